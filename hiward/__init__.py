@@ -1,0 +1,1 @@
+"""hiward: radiation-hardened cells for IHP SG13G2."""
