@@ -1,0 +1,62 @@
+# Library summary for the console
+
+import argparse
+import sys
+
+from hiward.liberty_read import LibertyError, read_liberty
+
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+KINDS = (("cell_rise", "rise"), ("cell_fall", "fall"))
+
+
+def middle(table):
+    """Return the value at the middle index of both table axes."""
+    row = (len(table.index_1) - 1) // 2
+    column = (len(table.index_2) - 1) // 2
+    return table.values[row][column], table.index_1[row], table.index_2[column]
+
+
+def cell_lines(cell_name, libraries):
+    lines = []
+    first = libraries[0][1].cells.get(cell_name)
+    if first is None:
+        raise LibertyError(f"{libraries[0][1].path}: has no cell {cell_name}")
+    area = first.group.attributes.get("area")
+    lines.append(f"{cell_name}: area {float(str(area).strip(chr(34))):.2f} um2")
+    for corner, library in libraries:
+        cell = library.cells.get(cell_name)
+        if cell is None:
+            raise LibertyError(f"{library.path}: has no cell {cell_name}")
+        for pin in cell.pins.values():
+            for timing in pin.timing:
+                parts = []
+                for kind, edge in KINDS:
+                    table = timing.tables.get(kind)
+                    if table is None:
+                        raise LibertyError(f"{library.path}: {cell_name} {pin.name} has no {kind}")
+                    value, slew, load = middle(table)
+                    parts.append(f"{edge} {value * library.time_ns * 1000:.1f} ps")
+                related = " ".join(timing.related_pins)
+                lines.append(f"  {corner:16s} {related} -> {pin.name}: {', '.join(parts)} "
+                              f"(slew {slew * library.time_ns * 1000:.0f} ps, load {load * library.capacitance_pf * 1000:.1f} fF)")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="hiward.summary")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--lib", default="lib/hiward_{corner}.lib")
+    args = parser.parse_args(argv)
+    try:
+        libraries = [(corner, read_liberty(args.lib.format(corner=corner))) for corner in CORNERS]
+        for cell in args.cells:
+            for line in cell_lines(cell, libraries):
+                print(line)
+    except LibertyError as error:
+        print(f"hiward.summary: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

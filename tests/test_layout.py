@@ -1,0 +1,187 @@
+# Stick-diagram generator against the cell conventions
+
+import copy
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from hiward import conventions as cv
+from hiward.layout import Builder, LayoutError, load_stick
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+CELLS = sorted(path.parent.name for path in (ROOT / "cells").glob("*/stick.py"))
+DBU = 1000
+
+
+def um(value):
+    return int(round(value * DBU))
+
+
+def box(x0, y0, x1, y1):
+    return db.Region(db.Box(um(x0), um(y0), um(x1), um(y1)))
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def drawn(request, tmp_path_factory):
+    cell, _ = load_stick(request.param, ROOT)
+    builder = Builder(cell).build()
+    path = tmp_path_factory.mktemp("gds") / f"{request.param}.gds"
+    builder.write(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(request.param)
+
+    def region(layer, datatype=0):
+        index = layout.find_layer(layer, datatype)
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+
+    print(f"checking {request.param} against the conventions")
+    return builder, region, top, layout
+
+
+def test_boundary_is_whole_sites(drawn):
+    builder, region, _, _ = drawn
+    bbox = region(189, 4).bbox()
+    assert (bbox.left, bbox.bottom) == (0, 0)
+    assert bbox.height() == um(cv.CELL_HEIGHT)
+    assert bbox.width() % um(cv.SITE_WIDTH) == 0
+
+
+def test_rails_as_conventions(drawn):
+    builder, region, _, _ = drawn
+    width = builder.width
+    metal1 = region(8)
+    for (net, y0, y1), (_, s0, s1) in zip(cv.RAILS_WIDE, cv.RAILS_SIDE):
+        margin = cv.RAIL_SIDE_MARGIN
+        assert (box(margin, y0, width - margin, y1) - metal1).is_empty(), f"{net} wide rail incomplete"
+        assert (box(0, s0, width, s1) - metal1).is_empty(), f"{net} side rail incomplete"
+
+        # kit width within the side margin
+        for x0, x1 in ((0, margin), (width - margin, width)):
+            band = metal1 & box(x0, y0, x1, y1)
+            assert (band ^ box(x0, s0, x1, s1)).is_empty(), \
+                f"{net} rail is not the kit's width within {margin} um of a side"
+
+
+def test_wells_and_implants_at_the_sides(drawn):
+    builder, region, _, _ = drawn
+    width = builder.width
+    nwell = region(31)
+    overhang = cv.NWELL_SIDE_OVERHANG
+    assert nwell.bbox() == box(-overhang, cv.NWELL_BOTTOM, width + overhang, cv.NWELL_TOP).bbox()
+
+    # pSD outside the cell is exactly the kit's edge pieces
+    psd = region(14)
+    expected = db.Region()
+    for y0, y1 in cv.PSD_EDGE:
+        expected += box(-cv.PSD_EDGE_OVERHANG, y0, 0, y1) + box(width, y0, width + cv.PSD_EDGE_OVERHANG, y1)
+    for y0, y1 in cv.TIE_PSD:
+        expected += box(-cv.TIE_PSD_OVERHANG, y0, 0, y1) + box(width, y0, width + cv.TIE_PSD_OVERHANG, y1)
+    outside = psd - box(0, -1, width, cv.CELL_HEIGHT + 1)
+    assert (outside ^ expected.merged()).is_empty()
+
+
+def test_tie_contacts_on_grid(drawn):
+    builder, region, _, _ = drawn
+    contacts = region(6)
+    count = 0
+    for _, _, y0, y1 in cv.TIES:
+        strip = box(0, y0, builder.width, y1)
+        for shape in (contacts & strip).each():
+            centre = shape.bbox().center()
+            k = (centre.x / DBU - cv.TIE_CONTACT_OFFSET) / cv.TIE_CONTACT_PITCH
+            assert abs(k - round(k)) < 1e-6, f"tie contact at x = {centre.x / DBU} is off the grid"
+            count += 1
+    assert count >= 2 * len(cv.TIES)
+
+
+def test_pins_on_grid_and_metal2_clear_of_rails(drawn):
+    builder, region, top, layout = drawn
+    labels = layout.find_layer(8, 25)
+    signals = [shape.text for shape in top.each_shape(labels) if shape.text.string not in ("VDD", "VSS")]
+    assert signals
+    for text in signals:
+        x, y = text.x / DBU / cv.PIN_PITCH_X, text.y / DBU / cv.PIN_PITCH_Y
+        assert abs(x - round(x)) < 1e-6 and abs(y - round(y)) < 1e-6, f"pin {text.string} off the grid"
+    metal2 = region(10)
+    bands = db.Region()
+    for y0, y1 in cv.METAL2_BANDS:
+        bands += box(-1, y0, builder.width + 1, y1)
+    assert (metal2 - bands).is_empty()
+
+
+def test_designed_values_meet_the_rules(drawn):
+    from hiward.layout import designed_values
+    builder = drawn[0]
+    values = designed_values(builder)
+    assert values["HW.TAP"] <= 2.0
+    assert values["HW.CNT"] >= 2
+    assert values["HW.RAIL"] >= 0.60
+    assert values["HW.RING"] == "closed"
+    assert values["HW.STACK"] <= 3
+
+
+# refused stick diagrams, each just past its limit
+def voter():
+    cell, _ = load_stick("hiward_maj3_1", ROOT)
+    return copy.deepcopy(cell)
+
+
+def test_pin_just_off_the_grid_is_refused():
+    cell = voter()
+    x, y = cell.pins["X"]
+    cell.pins["X"] = (x + 0.005, y)
+    with pytest.raises(LayoutError, match="off the pin grid"):
+        Builder(cell).build()
+
+
+def test_pin_on_the_grid_is_drawn():
+    cell = voter()
+    Builder(cell).build()
+
+
+def test_tie_contact_just_off_its_grid_is_refused():
+    cell = voter()
+    cell.tie_contacts = {0: [cv.TIE_CONTACT_OFFSET + cv.TIE_CONTACT_PITCH + 0.005]}
+    with pytest.raises(LayoutError, match="off the grid"):
+        Builder(cell).build()
+
+
+def test_device_with_one_contact_is_refused():
+    # an NMOS end region 5 nm short of two contact columns
+    cell = voter()
+    strip = cell.strips[0]
+    assert strip.kind == "nmos" and strip.end == pytest.approx(0.68)
+    strip.end = 0.675
+    with pytest.raises(LayoutError, match="holds 1 contact"):
+        Builder(cell).build()
+
+
+def test_metal2_in_a_rail_band_is_refused():
+    from hiward.layout import hline
+    cell = voter()
+    cell.metal2.append(hline("A", cv.METAL2_BANDS[0][1] - 0.095, 2.2, 2.6))
+    with pytest.raises(LayoutError, match="enters a rail band"):
+        Builder(cell).build()
+
+
+# bad stick diagrams stop the command with the file's name
+@pytest.mark.parametrize("case", ["missing", "garbled", "no_cell"])
+def test_bad_stick_names_the_file(case, tmp_path):
+    folder = tmp_path / "cells" / "hiward_broken_1"
+    folder.mkdir(parents=True)
+    shutil.copytree(ROOT / "rules", tmp_path / "rules")
+    if case != "missing":
+        shutil.copy(CASES / f"stick_{case}.py", folder / "stick.py")
+    result = subprocess.run([sys.executable, "-m", "hiward.layout", "hiward_broken_1", "--out", "out.gds"],
+                            cwd=tmp_path, capture_output=True, text=True,
+                            env={"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin"})
+    print(result.stderr.strip())
+    assert result.returncode == 2
+    assert "cells/hiward_broken_1/stick.py" in result.stderr
+    assert not (tmp_path / "out.gds").exists()
