@@ -1,0 +1,2 @@
+name = "netlist_garbled"
+ports = ["A", "X", "VDD", "VSS"]

@@ -1,0 +1,2 @@
+name = "netlist_ports"
+ports = ["A", "X", "VDD", "VSS"]

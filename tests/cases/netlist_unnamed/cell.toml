@@ -1,0 +1,2 @@
+name = "netlist_unnamed"
+ports = ["A", "X", "VDD", "VSS"]
