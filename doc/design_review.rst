@@ -1,0 +1,69 @@
+Design review findings
+======================
+
+The plan of the first release was reviewed before design work began, and the plan was then reviewed a second time. Every fault that the reviews found is listed below with the case that fails, the fix now in the plan and the test or run that covers it. Rows D1 to D9 come from the first review and rows R1 and R2 from the second. Where the part that a row covers is not built yet, the row names its entry in signoff/pending, which stays there until the part is built and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A rail widened to 0.60 um right up to the side edge leaves a Metal1 notch narrower than M1.b against the rail strap of sg13g2_decap_4 and 12 other kit cells.
+     - high
+     - The rails keep the kit's 0.44 um within 0.18 um of each side edge, and HW.RAIL is measured over the device's span.
+     - signoff's abutment check, with sg13g2_decap_4, sg13g2_decap_8, sg13g2_tiehi, sg13g2_buf_2 and sg13g2_and2_1 named in ``abuts`` of signoff/hiward.toml. The routed block with decap fill is not built yet (hiward:routed, plan:block:register_bank).
+   * - D2
+     - In hiward_tmredfrq_1 a trace from a voter input runs through the voted feedback into every copy, and clocked feedback hides the storage loop of a flip-flop, so copies and sensitive nodes are found wrong.
+     - high
+     - The netlist is reduced to gates by merging channel-connected devices, copies are what remains connected once supplies, cell inputs, voters and voter outputs are removed, and a voter input with no storage loop behind it makes QA exit 2.
+     - Netlist QA on both TMR flip-flops and the tied-input fault. Not built yet: plan:qa:qa_iso, plan:qa:qa_vote, plan:fault:qa_vote, plan:cell:hiward_tmrdfrq_1, plan:cell:hiward_tmredfrq_1.
+   * - D3
+     - A strike on one voted net that feeds all three multiplexers of hiward_tmredfrq_1 just before a clock edge loads the wrong value into every copy.
+     - high
+     - Each copy has its own feedback voter and its own DE buffer, and Q is buffered from the first feedback voter.
+     - Spec row tmredfrq_copy_strikes, which strikes 100 ps before a clock edge with DE low, and the critical-charge map of the voter nodes. Not built yet: hiward:spec:tmredfrq_copy_strikes, plan:study:strike_tmredfrq, plan:study:critical_charge_map.
+   * - D4
+     - A latch model of hiward_tgg_1 expects a rise on A alone to reach X at A = B = 0, which the C-element holds, so the logic or arcs check fails.
+     - high
+     - The cell is modelled as a C-element (Liberty statetable or signoff ``vectors``, a Verilog UDP) with arcs A to X and B to X only, and the model is run through ``signoff run --only logic,liberty,arcs`` on the schematic before layout.
+     - signoff's logic, liberty and arcs checks on hiward_tgg_1. Not built yet: plan:cell:hiward_tgg_1.
+   * - D5
+     - Characterisation at the kit's table sizes and a full critical-charge search on every node at both corners take many hours on two cores, far beyond the CI time.
+     - high
+     - Smaller tables and bounded searches keep characterisation and the study benches within the run budgets of the plan, and the full critical-charge map moves to ``make study`` outside CI.
+     - The characteriser prints its run count, and the CI timing report records run counts and wall times on two cores. Not built yet: plan:view:ci_time_report.
+   * - D6
+     - A HW.TAP fault that moves a tie far enough to miss the limit also opens the guard ring, so HW.RING fires as well and the fault is not caught by its own rule alone.
+     - medium
+     - HW.TAP is measured to the nearest tie contact, the fault removes only the nearby tie contacts and leaves the ring closed and contacted elsewhere, and HW.RING asks for two contacts on each ring.
+     - The HW.TAP fault, which must fire HW.TAP alone. Not built yet: plan:fault:hw_tap, plan:deck:hardening_lvs.
+   * - D7
+     - The Verilog path delay of hiward_filter1_1 is longer than pulses that the circuit passes, so gate-level simulation swallows them.
+     - medium
+     - Liberty keeps the delay and adds a min_pulse_width on A equal to the threshold, and the Verilog rejects pulses by PATHPULSE$A$X set to the threshold.
+     - signoff's arcs check on the filters and a Verilog test of pulses just above and just below the threshold. Not built yet: plan:cell:hiward_filter1_1, plan:cell:hiward_filter2_1, plan:cell:hiward_filter3_1.
+   * - D8
+     - Copy routes of unequal length and a mirror majority gate, which loads C less than A and B, spread the copies' clock-to-Q beyond the limit.
+     - medium
+     - Routes to and from the copies are matched in length, and every voter is load-symmetric, with three two-high stacks AB, BC and CA.
+     - The symmetric voter hiward_maj3_1, whose input capacitances on A, B and C are equal in lib/hiward_typ_1p20V_25C.lib, and the stack test in tests/test_netlist.py. The spread itself is not measured yet: hiward:spec:tmrdfrq_copy_spread, hiward:spec:tmredfrq_copy_spread.
+   * - D9
+     - A tap cell drawn only as ties extracts to no devices, so its leakage bench reads zero whatever is drawn and cannot fail.
+     - medium
+     - hiward_tap_1 carries MOS decoupling capacitors, its bench measures the capacitance and leakage from VDD to VSS, and its taps are proved by the hardening decks.
+     - Spec rows tap_capacitance and tap_leakage. Not built yet: hiward:spec:tap_capacitance, hiward:spec:tap_leakage, plan:cell:hiward_tap_1, plan:study:tap.
+   * - R1
+     - HW.SEP ignored the nets of each copy's clock, reset and enable buffers, so two copies' buffers placed side by side could be upset by one strike and still pass.
+     - high
+     - The description of HW.SEP in rules/hardening.toml counts the buffer nets as sensitive nodes.
+     - The HW.SEP measurement in the hardening deck. Not built yet: plan:deck:hw_sep_buffer_nets.
+   * - R2
+     - In the plain TMR flip-flop the next clock edge reloads D and erases a flip before it is counted, so a strike at a quiet instant never counts as a flip.
+     - high
+     - A quiet strike counts a flip when Q is wrong 1 ns after the strike with no clock edge in between, and also when Q is still wrong after the next clock edge.
+     - The quiet-strike bench of hiward_tmrdfrq_1. Not built yet: plan:study:quiet_strike_flip, hiward:spec:tmrdfrq_copy_strikes.

@@ -1,0 +1,554 @@
+# Cell characterisation
+
+import argparse
+import multiprocessing
+import os
+import shutil
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from itertools import product
+from pathlib import Path
+
+from hiward import liberty, spice
+from hiward.spice import SimulationError
+
+# table grid inside the kit's X1 range, 20-80 input slew in ns and load in pF
+SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)
+
+# The 20-80 part of a straight 0-100 ramp is 0.6 of its length.
+SLEW_SHARE = 0.6
+LOW_SHARE = 0.2
+HIGH_SHARE = 0.8
+
+# Transient timing in ns. Each edge gets a window that grows with the load,
+# and an output that has not settled by its end stops the run.
+START = 0.1
+SETTLE = 5.0
+SETTLE_PER_PF = 60.0
+MAX_STEP = 0.02
+TAIL = 0.1
+SETTLED_SHARE = 0.01
+
+# The default charge tolerance of 10 fC lets ngspice step across a whole
+# femtofarad edge, so it is lowered and the truncation error tightened.
+OPTIONS = ".option chgtol=1e-18 trtol=1 reltol=1e-4"
+
+PRBOUNDARY = (189, 4)
+SUPPLIES = ("VDD", "VSS")
+MAX_LEAKAGE_INPUTS = 8
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    inputs: tuple
+    outputs: tuple
+    function: object
+    netlist: Path
+    ports: tuple
+    area: float
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    kind: str
+    pin: str
+    state: tuple
+    slew: int
+    folder: Path
+    deck: str
+    names: tuple
+
+
+# logic functions
+
+class Function:
+    """Boolean function of cell.toml (! & | ^ and parentheses) with a Liberty form."""
+
+    def __init__(self, text, inputs):
+        self.text = text
+        self.inputs = tuple(inputs)
+        self.tokens = self._tokens(text)
+        self.position = 0
+        self.tree = self._or()
+        if self.position != len(self.tokens):
+            raise CharacteriseError(f"function '{text}': unexpected '{self.tokens[self.position]}'")
+
+    def _tokens(self, text):
+        tokens = []
+        index = 0
+        while index < len(text):
+            char = text[index]
+            if char.isspace():
+                index += 1
+            elif char in "!&|^()":
+                tokens.append(char)
+                index += 1
+            elif char.isalnum() or char == "_":
+                end = index
+                while end < len(text) and (text[end].isalnum() or text[end] == "_"):
+                    end += 1
+                tokens.append(text[index:end])
+                index = end
+            else:
+                raise CharacteriseError(f"function '{text}': unknown character '{char}'")
+        return tokens
+
+    def _peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else None
+
+    def _take(self):
+        token = self._peek()
+        if token is None:
+            raise CharacteriseError(f"function '{self.text}' ends early")
+        self.position += 1
+        return token
+
+    def _chain(self, operator, lower, kind):
+        terms = [lower()]
+        while self._peek() == operator:
+            self._take()
+            terms.append(lower())
+        return terms[0] if len(terms) == 1 else (kind, terms)
+
+    def _or(self):
+        return self._chain("|", self._xor, "or")
+
+    def _xor(self):
+        return self._chain("^", self._and, "xor")
+
+    def _and(self):
+        return self._chain("&", self._not, "and")
+
+    def _not(self):
+        if self._peek() == "!":
+            self._take()
+            return ("not", [self._not()])
+        return self._atom()
+
+    def _atom(self):
+        token = self._take()
+        if token == "(":
+            tree = self._or()
+            if self._take() != ")":
+                raise CharacteriseError(f"function '{self.text}': missing ')'")
+            return tree
+        if token in self.inputs:
+            return ("pin", token)
+        raise CharacteriseError(f"function '{self.text}': '{token}' is not an input")
+
+    def value(self, state, tree=None):
+        kind, body = tree or self.tree
+        if kind == "pin":
+            return bool(state[body])
+        values = [self.value(state, branch) for branch in body]
+        if kind == "not":
+            return not values[0]
+        if kind == "and":
+            return all(values)
+        if kind == "or":
+            return any(values)
+        return sum(values) % 2 == 1
+
+    def liberty(self, tree=None):
+        kind, body = tree or self.tree
+        if kind == "pin":
+            return body
+        if kind == "not":
+            return "!" + self.liberty(body[0])
+        operator = {"and": "*", "or": "+", "xor": "^"}[kind]
+        return "(" + operator.join(self.liberty(branch) for branch in body) + ")"
+
+
+def side_states(function, pin):
+    """Return the states of the other inputs that let pin switch the output, and the sense."""
+    others = [name for name in function.inputs if name != pin]
+    states = []
+    senses = set()
+    for values in product((0, 1), repeat=len(others)):
+        state = dict(zip(others, values))
+        low = function.value({**state, pin: 0})
+        high = function.value({**state, pin: 1})
+        if low != high:
+            states.append(tuple(zip(others, values)))
+            senses.add("positive_unate" if high else "negative_unate")
+    if not states:
+        raise CharacteriseError(f"function '{function.text}' does not depend on {pin}")
+    if len(senses) > 1:
+        raise CharacteriseError(f"function '{function.text}' is not unate in {pin}")
+    return states, senses.pop()
+
+
+def slowest(samples):
+    """Return the sample with the largest delay; the first one wins a tie.
+
+    Each sample is a tuple (state, delay, slew, ...).
+    """
+    if not samples:
+        raise CharacteriseError("no side state to choose from")
+    best = samples[0]
+    for sample in samples[1:]:
+        if sample[1] > best[1]:
+            best = sample
+    return best
+
+
+def state_text(state):
+    return " ".join(f"{name}={value}" for name, value in state) or "alone"
+
+
+def when_text(names, values):
+    return "&".join(name if value else "!" + name for name, value in zip(names, values))
+
+
+# inputs of the characteriser
+
+def load_corner(limits, name):
+    """Read one corner of the locked limits."""
+    path = Path(limits)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise CharacteriseError(f"{path}: cannot read: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: not TOML: {error}") from None
+    for entry in data.get("corner", []):
+        if entry.get("name") == name:
+            try:
+                return Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                              entry.get("res", "typ"), entry.get("cap", "typ"))
+            except KeyError as error:
+                raise CharacteriseError(f"{path}: corner {name} has no {error.args[0]}") from None
+    known = ", ".join(entry.get("name", "?") for entry in data.get("corner", []))
+    raise CharacteriseError(f"{path}: no corner named {name} (corners: {known or 'none'})")
+
+
+def cell_area(gds, name):
+    """Return the area of the cell's prBoundary in um2."""
+    import klayout.db as db
+
+    path = Path(gds)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: layout is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CharacteriseError(f"{path}: cannot read: {error}") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise CharacteriseError(f"{path}: no cell {name}")
+    layer = layout.find_layer(*PRBOUNDARY)
+    region = db.Region() if layer is None else db.Region(cell.begin_shapes_rec(layer))
+    if region.is_empty():
+        raise CharacteriseError(f"{path}: {name} has no prBoundary on {PRBOUNDARY[0]}/{PRBOUNDARY[1]}")
+    return round(region.merged().area() * layout.dbu ** 2, 6)
+
+
+def load_cell(name, cells, netlist_pattern, gds_pattern):
+    """Read a cell's description, its extracted netlist's ports and its area."""
+    path = Path(cells) / name / "cell.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise CharacteriseError(f"{path}: cannot read: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: not TOML: {error}") from None
+    for key in ("inputs", "outputs", "function"):
+        if key not in data:
+            raise CharacteriseError(f"{path}: no {key}")
+    inputs = tuple(data["inputs"])
+    outputs = tuple(data["outputs"])
+    if len(outputs) != 1:
+        raise CharacteriseError(f"{path}: one output is supported, found {len(outputs)}")
+    if len(inputs) > MAX_LEAKAGE_INPUTS:
+        raise CharacteriseError(f"{path}: {len(inputs)} inputs, at most {MAX_LEAKAGE_INPUTS}")
+    function = Function(data["function"], inputs)
+
+    netlist = Path(netlist_pattern.format(cell=name))
+    if not netlist.is_file():
+        raise CharacteriseError(f"{netlist}: extracted netlist is missing")
+    ports = tuple(port.upper() for port in spice.subckt_ports(netlist.read_text(), name))
+    for port in ports:
+        if port not in inputs + outputs and port not in SUPPLIES:
+            raise CharacteriseError(f"{netlist}: port {port} of {name} is no input, output or supply")
+    for pin in inputs + outputs:
+        if pin not in ports:
+            raise CharacteriseError(f"{netlist}: {name} has no port {pin}")
+
+    area = cell_area(gds_pattern.format(cell=name), name)
+    return Cell(name, inputs, outputs, function, netlist, ports, area)
+
+
+# decks
+
+def header(cell, corner, title):
+    netlist_text = cell.netlist.read_text()
+    lines = [f"* {title}"]
+    lines += spice.model_lines(netlist_text, corner.process, corner.res, corner.cap)
+    lines += [f'.include "{cell.netlist.resolve()}"', f".temp {corner.temp:g}", OPTIONS]
+    return lines
+
+
+def control(lines):
+    return [".control"] + spice.osdi_lines() + ["set num_threads=1"] + lines + [".endc", ".end", ""]
+
+
+def edge_times(slew, load):
+    """Return the ramp and the start of the rising edge, the falling edge and the stop, in ns."""
+    ramp = slew / SLEW_SHARE
+    settle = SETTLE + SETTLE_PER_PF * load
+    fall = START + ramp + settle
+    return ramp, START, fall, fall + ramp + settle
+
+
+def timing_deck(cell, corner, output, pin, state, slew, sense):
+    vdd = corner.vdd
+    title = f"{cell.name} {pin} to {output}, {state_text(state)}, slew {slew:g} ns, {corner.name}"
+    lines = header(cell, corner, title)
+
+    # sources and load
+    ramp, start, fall, _ = edge_times(slew, LOADS[0])
+    lines.append(f".param load={LOADS[0] * 1e-12:.6g} fall={fall * 1e-9:.9g}")
+    lines += [f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]
+    lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 {start * 1e-9:.9g} 0 {(start + ramp) * 1e-9:.9g} {vdd:g} "
+                 f"{{fall}} {vdd:g} {{fall+{ramp * 1e-9:.9g}}} 0)")
+    for name, value in state:
+        lines.append(f"v{name.lower()} {name.lower()} 0 {vdd * value:g}")
+    lines.append("xdut " + " ".join(port.lower() for port in cell.ports) + f" {cell.name}")
+    lines.append(f"cload {output.lower()} 0 {{load}}")
+
+    # one transient per load, both input edges
+    source = f"i(v{pin.lower()})"
+    out = f"v({output.lower()})"
+    inp = f"v({pin.lower()})"
+    low, middle, high = LOW_SHARE * vdd, 0.5 * vdd, HIGH_SHARE * vdd
+    out_rise = "rise" if sense == "positive_unate" else "fall"
+    out_fall = "fall" if sense == "positive_unate" else "rise"
+    steps = []
+    names = []
+    for index, load in enumerate(LOADS):
+        ramp, start, fall, stop = edge_times(slew, load)
+        if index:
+            steps += [f"alterparam load={load * 1e-12:.6g}", f"alterparam fall={fall * 1e-9:.9g}", "reset"]
+        steps.append(f"tran 1e-12 {(stop + TAIL) * 1e-9:.9g} 0 {MAX_STEP * 1e-9:.6g}")
+        edges = (("r", "rise", out_rise, start, fall), ("f", "fall", out_fall, fall, stop))
+        for tag, in_edge, out_edge, begin, end in edges:
+            first_level, second_level = (low, high) if out_edge == "rise" else (high, low)
+            key = f"{tag}{index}"
+            span = f"from={begin * 1e-9:.9g} to={end * 1e-9:.9g}"
+            steps += [
+                f"meas tran d{key} trig {inp} val={middle:.6g} {in_edge}=1 targ {out} val={middle:.6g} {out_edge}=1",
+                f"meas tran s{key} trig {out} val={first_level:.6g} {out_edge}=1 "
+                f"targ {out} val={second_level:.6g} {out_edge}=1",
+                f"meas tran qi{key} integ {source} {span}",
+                f"meas tran qs{key} integ i(vvdd) {span}",
+                f"meas tran ii{key} find {source} at={end * 1e-9:.9g}",
+                f"meas tran is{key} find i(vvdd) at={end * 1e-9:.9g}",
+                f"meas tran vb{key} find {out} at={begin * 1e-9:.9g}",
+                f"meas tran ve{key} find {out} at={end * 1e-9:.9g}",
+            ]
+            names += [f"{prefix}{key}" for prefix in ("d", "s", "qi", "qs", "ii", "is", "vb", "ve")]
+    return "\n".join(lines + control(steps)), tuple(names)
+
+
+def leakage_deck(cell, corner):
+    vdd = corner.vdd
+    lines = header(cell, corner, f"{cell.name} leakage per input state, {corner.name}")
+    steps = ["op"]
+    names = []
+
+    # Every instance has sources of its own, inputs included, because the gate
+    # current that an input source gives is leakage of this cell too.
+    for index, values in enumerate(product((0, 1), repeat=len(cell.inputs))):
+        level = dict(zip(cell.inputs, values))
+        sources = [(port, vdd * level[port] if port in level else vdd if port == "VDD" else 0.0)
+                   for port in cell.ports if port not in cell.outputs]
+        lines.append(f"x{index} " + " ".join(f"{port.lower()}_{index}" for port in cell.ports) + f" {cell.name}")
+        lines += [f"v{port.lower()}_{index} {port.lower()}_{index} 0 {value:g}" for port, value in sources]
+        total = " + ".join(f"v({port.lower()}_{index})*i(v{port.lower()}_{index})" for port, _ in sources)
+        steps.append(f"let leak{index} = -({total})")
+        steps.append(f"print leak{index}")
+        names.append(f"leak{index}")
+    return "\n".join(lines + control(steps)), tuple(names)
+
+
+def jobs_for(cell, corner, work):
+    jobs = []
+    output = cell.outputs[0]
+    for pin in cell.inputs:
+        states, sense = side_states(cell.function, pin)
+        for state in states:
+            for slew_index, slew in enumerate(SLEWS):
+                folder = work / cell.name / f"{pin}_{''.join(str(value) for _, value in state)}_s{slew_index}"
+                deck, names = timing_deck(cell, corner, output, pin, state, slew, sense)
+                jobs.append(Job(cell.name, "timing", pin, state, slew_index, folder, deck, names))
+    deck, names = leakage_deck(cell, corner)
+    jobs.append(Job(cell.name, "leakage", "", (), -1, work / cell.name / "leakage", deck, names))
+    return jobs
+
+
+def run_job(job):
+    return job, spice.run(job.deck, job.folder, job.names)
+
+
+# results to Liberty
+
+def timing_point(values, index, corner, slew, load, sense):
+    """Turn one load's measurements into delays and slews in ns, energies in pJ and pin charge in pF."""
+    vdd = corner.vdd
+    ramp, start, fall, stop = edge_times(slew, load)
+    point = {}
+    for tag, begin, end in (("r", start, fall), ("f", fall, stop)):
+        key = f"{tag}{index}"
+        length = (end - begin) * 1e-9
+        out_rises = (tag == "r") == (sense == "positive_unate")
+        first, last = values[f"vb{key}"], values[f"ve{key}"]
+        target = vdd if out_rises else 0.0
+        if abs(last - target) > SETTLED_SHARE * vdd:
+            raise CharacteriseError(f"output at {last:.4g} V, not settled to {target:g} V "
+                                    f"at the end of edge {key}")
+
+        # Internal energy is the charge drawn from VDD times VDD, less VDD's
+        # current after the edge taken over the whole window as leakage, and
+        # less the charge that VDD puts on the load where the output rises.
+        energy = vdd * (-values[f"qs{key}"] + values[f"is{key}"] * length)
+        if out_rises:
+            energy -= load * 1e-12 * vdd * (last - first)
+
+        # Pin charge comes from the input's own source, less its gate leakage
+        # the same way, since that leakage is a sizeable share at 125 C.
+        charge = -values[f"qi{key}"] + values[f"ii{key}"] * length
+        if tag == "f":
+            charge = -charge
+
+        edge = "rise" if out_rises else "fall"
+        point[edge] = (values[f"d{key}"] * 1e9, values[f"s{key}"] * 1e9, energy * 1e12)
+        point["in_rise" if tag == "r" else "in_fall"] = charge / vdd * 1e12
+    return point
+
+
+def build_cell(cell, corner, results):
+    output = cell.outputs[0]
+    arcs = []
+    capacitances = {}
+    for pin in cell.inputs:
+        states, sense = side_states(cell.function, pin)
+        tables = {name: [[0.0] * len(LOADS) for _ in SLEWS] for name in liberty.TABLES}
+        charges = {"rise": [], "fall": []}
+        for slew_index, slew in enumerate(SLEWS):
+            for load_index, load in enumerate(LOADS):
+                samples = {"rise": [], "fall": []}
+                for state in states:
+                    folder, values = results[(cell.name, "timing", pin, state, slew_index)]
+                    try:
+                        point = timing_point(values, load_index, corner, slew, load, sense)
+                    except CharacteriseError as error:
+                        raise CharacteriseError(f"{folder}: {error}") from None
+                    for edge in ("rise", "fall"):
+                        samples[edge].append((state,) + point[edge])
+                        charges[edge].append(point["in_" + edge])
+
+                # Take each edge from its slowest side state, slew and energy included.
+                for edge in ("rise", "fall"):
+                    _, delay, transition, energy = slowest(samples[edge])
+                    tables[f"cell_{edge}"][slew_index][load_index] = delay
+                    tables[f"{edge}_transition"][slew_index][load_index] = transition
+                    tables[f"{edge}_power"][slew_index][load_index] = energy
+        arcs.append(liberty.Arc(pin, sense, tables))
+        capacitances[pin] = {edge: (sum(values) / len(values), min(values), max(values))
+                             for edge, values in charges.items()}
+
+    # leakage per input state
+    _, values = results[(cell.name, "leakage", "", (), -1)]
+    leakage = [(when_text(cell.inputs, state), values[f"leak{index}"] * 1e12)
+               for index, state in enumerate(product((0, 1), repeat=len(cell.inputs)))]
+
+    pins = [liberty.Pin(output, "output", function=cell.function.liberty(), arcs=arcs,
+                        min_capacitance=LOADS[0], max_capacitance=LOADS[-1])]
+    pins += [liberty.Pin(pin, "input", capacitance=capacitances[pin], max_transition=SLEWS[-1])
+             for pin in cell.inputs]
+    return liberty.Cell(cell.name, cell.area, leakage, pins)
+
+
+# command line
+
+def characterise(args):
+    # Remove an older library first, so a failed run leaves none that looks current.
+    out = Path(args.out)
+    out.unlink(missing_ok=True)
+
+    corner = load_corner(args.limits, args.corner)
+    cells = [load_cell(name, args.cells, args.netlist, args.gds) for name in args.cell]
+    work = Path(args.work) / corner.name
+    for cell in cells:
+        shutil.rmtree(work / cell.name, ignore_errors=True)
+    jobs = [job for cell in cells for job in jobs_for(cell, corner, work)]
+
+    # run every deck, each in its own folder
+    print(f"{corner.name}: {len(jobs)} ngspice runs for {', '.join(args.cell)} on {args.jobs} workers",
+          flush=True)
+    start = time.monotonic()
+    results = {}
+    with multiprocessing.Pool(args.jobs) as pool:
+        for done, (job, values) in enumerate(pool.imap_unordered(run_job, jobs), 1):
+            results[(job.cell, job.kind, job.pin, job.state, job.slew)] = (job.folder, values)
+            what = "leakage" if job.kind == "leakage" else (
+                f"{job.pin} with {state_text(job.state)}, slew {SLEWS[job.slew]:g} ns")
+            print(f"  [{done}/{len(jobs)}] {job.cell} {what}", flush=True)
+    seconds = time.monotonic() - start
+
+    # write the whole library or nothing
+    library = liberty.Library(
+        name=f"hiward_{corner.name}", vdd=corner.vdd, temp=corner.temp, slews=SLEWS, loads=LOADS,
+        cells=[build_cell(cell, corner, results) for cell in cells])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    temporary = out.with_name(out.name + ".tmp")
+    temporary.write_text(liberty.write(library))
+    os.replace(temporary, out)
+    print(f"{corner.name}: {len(jobs)} ngspice runs, {seconds:.1f} s wall time, wrote {out}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hiward.characterise",
+                                     description="Characterise cells with ngspice and write Liberty.")
+    parser.add_argument("cell", nargs="+")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--limits", default="signoff/hiward.limits.toml")
+    parser.add_argument("--cells", default="cells")
+    parser.add_argument("--netlist", default="build/extracted/{cell}.spice")
+    parser.add_argument("--gds", default="build/gds/{cell}.gds")
+    parser.add_argument("--work", default="build/char")
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    try:
+        characterise(args)
+    except (CharacteriseError, SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

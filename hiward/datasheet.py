@@ -1,0 +1,680 @@
+# Cell datasheets
+
+import argparse
+import itertools
+import os
+import re
+import sys
+import tomllib
+from bisect import bisect_right
+from pathlib import Path
+
+import klayout.db as db
+
+from hiward.liberty_read import LibertyError, read_liberty
+
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+BOUNDARY = (189, 4)
+KIT_LIB_DIR = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+KIT_LIB_NAME = "sg13g2_stdcell_{corner}.lib"
+
+VOLTAGE_UNITS_V = {"1V": 1.0, "1mV": 0.001}
+LEAKAGE_UNITS_PW = {"1pW": 1.0, "1nW": 1000.0, "1uW": 1e6, "1mW": 1e9}
+
+# voter of kit cells: instance, cell, pin to net, output net
+KIT_VOTER = [
+    ("or2", "sg13g2_or2_1", {"A": "A", "B": "B"}, "ab_or"),
+    ("and2", "sg13g2_and2_1", {"A": "A", "B": "B"}, "ab_and"),
+    ("a21o", "sg13g2_a21o_1", {"A1": "ab_or", "A2": "C", "B1": "ab_and"}, "X"),
+]
+KIT_VOTER_INPUTS = ("A", "B", "C")
+KIT_VOTER_OUTPUT = "X"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# Boolean expressions of Liberty and cell.toml
+
+EXPRESSION_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()])")
+
+
+def _expression_tokens(text, where):
+    tokens = []
+    position = 0
+    while text[position:].strip():
+        match = EXPRESSION_TOKEN.match(text, position)
+        if not match:
+            raise DatasheetError(f"{where}: cannot read '{text}' at '{text[position:].strip()}'")
+        tokens.append(match.group(1))
+        position = match.end()
+    if not tokens:
+        raise DatasheetError(f"{where}: empty expression")
+    return tokens
+
+
+def evaluate(text, values, where="expression"):
+    """Evaluate a Liberty boolean expression for a dict of 0 and 1 values."""
+    tokens = _expression_tokens(text, where)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def any_or():
+        value = any_xor()
+        while peek() in ("|", "+"):
+            take()
+            value = any_xor() | value
+        return value
+
+    def any_xor():
+        value = all_and()
+        while peek() == "^":
+            take()
+            value = all_and() ^ value
+        return value
+
+    def all_and():
+        value = unary()
+        while peek() is not None and peek() not in ("|", "+", "^", ")"):
+            if peek() in ("&", "*"):
+                take()
+            value = unary() & value
+        return value
+
+    def unary():
+        if peek() == "!":
+            take()
+            return 1 - unary()
+        value = atom()
+        while peek() == "'":
+            take()
+            value = 1 - value
+        return value
+
+    def atom():
+        token = take() if peek() is not None else None
+        if token == "(":
+            value = any_or()
+            if peek() != ")":
+                raise DatasheetError(f"{where}: '{text}' has an unclosed bracket")
+            take()
+            return value
+        if token in ("0", "1"):
+            return int(token)
+        if token is None or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", token):
+            raise DatasheetError(f"{where}: cannot read '{text}' at '{token}'")
+        if token not in values:
+            raise DatasheetError(f"{where}: '{text}' names {token}, which has no value")
+        return values[token]
+
+    result = any_or()
+    if peek() is not None:
+        raise DatasheetError(f"{where}: cannot read '{text}' at '{peek()}'")
+    return result
+
+
+def is_majority(function, inputs, where):
+    if len(inputs) != 3:
+        return False
+    for bits in itertools.product((0, 1), repeat=3):
+        if evaluate(function, dict(zip(inputs, bits)), where) != int(sum(bits) >= 2):
+            return False
+    return True
+
+
+# Tables
+
+def middle(index):
+    return len(index) // 2
+
+
+def interpolate(table, slew, load, where):
+    """Interpolate a 2-D table bilinearly inside its index range."""
+    index_1, index_2 = table.index_1, table.index_2
+    for value, index, what in ((slew, index_1, "input slew"), (load, index_2, "load")):
+        if len(index) < 2 or not index[0] <= value <= index[-1]:
+            raise DatasheetError(f"{where}: {what} {value:g} is outside the table index "
+                                 f"{index[0] if index else ''} to {index[-1] if index else ''}")
+
+    def bracket(index, value):
+        i = min(max(bisect_right(index, value) - 1, 0), len(index) - 2)
+        share = (value - index[i]) / (index[i + 1] - index[i])
+        return i, share
+
+    i, u = bracket(index_1, slew)
+    j, v = bracket(index_2, load)
+    rows = table.values
+    low = rows[i][j] + (rows[i][j + 1] - rows[i][j]) * v
+    high = rows[i + 1][j] + (rows[i + 1][j + 1] - rows[i + 1][j]) * v
+    return low + (high - low) * u
+
+
+def _numbers(text, where):
+    try:
+        return [float(item) for item in re.split(r"[,\s]+", text.strip()) if item]
+    except ValueError:
+        raise DatasheetError(f"{where}: '{text}' holds something that is not a number") from None
+
+
+class PowerTable:
+    def __init__(self, group, templates, where):
+        template = templates.get(group.args[0] if group.args else "", {})
+        index_1 = group.complex_args("index_1")
+        index_2 = group.complex_args("index_2")
+        self.index_1 = _numbers(",".join(index_1), where) if index_1 else template.get("index_1", [])
+        self.index_2 = _numbers(",".join(index_2), where) if index_2 else template.get("index_2", [])
+        values = group.complex_args("values")
+        if not values:
+            raise DatasheetError(f"{where}: {group.kind} has no values")
+        self.values = [_numbers(row, where) for row in values]
+        if len(self.values) != len(self.index_1) or any(len(row) != len(self.index_2) for row in self.values):
+            raise DatasheetError(f"{where}: {group.kind} values do not fill its index")
+
+
+def _power_templates(library):
+    templates = {}
+    for group in library.group.children("power_lut_template"):
+        index_1 = group.complex_args("index_1")
+        index_2 = group.complex_args("index_2")
+        where = f"{library.path}:{group.line}"
+        templates[group.args[0]] = {
+            "index_1": _numbers(",".join(index_1), where) if index_1 else [],
+            "index_2": _numbers(",".join(index_2), where) if index_2 else [],
+        }
+    return templates
+
+
+# Liberty figures of one cell at one corner
+
+def _unit(library, name, units):
+    text = library.group.attributes.get(name)
+    if text not in units:
+        raise DatasheetError(f"{library.path}: {name} is '{text}', not one of {', '.join(units)}")
+    return units[text]
+
+
+def _at_middle(table, scale, where):
+    if not table.index_1 or not table.index_2:
+        raise DatasheetError(f"{where}: table has no index_1 and index_2")
+    row, column = middle(table.index_1), middle(table.index_2)
+    return table.values[row][column] * scale, table.index_1[row], table.index_2[column]
+
+
+def corner_figures(library, cell_name, inputs, outputs):
+    """Read pin capacitance, delays, energy and leakage of a cell at the middle table point."""
+    where = f"{library.path}"
+    cell = library.cells.get(cell_name)
+    if cell is None:
+        raise DatasheetError(f"{where}: has no cell {cell_name}")
+    for pin in inputs + outputs:
+        if pin not in cell.pins:
+            raise DatasheetError(f"{where}: cell {cell_name} has no pin {pin}")
+
+    time_ps = library.time_ns * 1000
+    capacitance_ff = library.capacitance_pf * 1000
+    volt = _unit(library, "voltage_unit", VOLTAGE_UNITS_V)
+    energy_fj = library.capacitance_pf * volt * volt * 1000
+    leakage_pw = _unit(library, "leakage_power_unit", LEAKAGE_UNITS_PW)
+
+    # pin capacitance
+    capacitance = {}
+    for pin in inputs:
+        value = cell.pins[pin].capacitance
+        if value is None:
+            raise DatasheetError(f"{where}:{cell.pins[pin].line}: input {pin} of {cell_name} has no capacitance")
+        capacitance[pin] = value * capacitance_ff
+
+    # delays, the slowest timing group of each input
+    delays = []
+    for output in outputs:
+        for pin in inputs:
+            groups = [timing for timing in cell.pins[output].timing if pin in timing.related_pins]
+            if not groups:
+                raise DatasheetError(f"{where}: {cell_name} has no arc from {pin} to {output}")
+            figure = {"input": pin, "output": output, "groups": len(groups)}
+            for edge, name in (("rise", "cell_rise"), ("fall", "cell_fall")):
+                points = []
+                for timing in groups:
+                    table = timing.tables.get(name)
+                    if table is None:
+                        raise DatasheetError(f"{where}:{timing.line}: arc {pin} to {output} of "
+                                             f"{cell_name} has no {name}")
+                    points.append(_at_middle(table, time_ps, f"{where}:{table.line}"))
+                figure[edge], figure["slew_ns"], figure["load_pf"] = max(points)
+                figure["slew_ns"] *= library.time_ns
+                figure["load_pf"] *= library.capacitance_pf
+            delays.append(figure)
+
+    # internal energy, the largest group of each input
+    templates = _power_templates(library)
+    energy = []
+    for output in outputs:
+        output_group = next(group for group in cell.group.children("pin") if output in group.args)
+        for pin in inputs:
+            groups = [group for group in output_group.children("internal_power")
+                      if pin in group.attributes.get("related_pin", "").split()]
+            if not groups:
+                raise DatasheetError(f"{where}: {cell_name} has no internal_power from {pin} to {output}")
+            figure = {"input": pin, "output": output}
+            for edge, name in (("rise", "rise_power"), ("fall", "fall_power")):
+                points = []
+                for group in groups:
+                    tables = group.children(name)
+                    if not tables:
+                        raise DatasheetError(f"{where}:{group.line}: internal_power from {pin} of "
+                                             f"{cell_name} has no {name}")
+                    table = PowerTable(tables[0], templates, f"{where}:{tables[0].line}")
+                    points.append(_at_middle(table, energy_fj, f"{where}:{tables[0].line}"))
+                figure[edge], figure["slew_ns"], figure["load_pf"] = max(points)
+                figure["slew_ns"] *= library.time_ns
+                figure["load_pf"] *= library.capacitance_pf
+            energy.append(figure)
+
+    # leakage
+    total = cell.group.attributes.get("cell_leakage_power")
+    if total is None:
+        raise DatasheetError(f"{where}:{cell.line}: {cell_name} has no cell_leakage_power")
+    states = [group.attributes.get("value") for group in cell.group.children("leakage_power")]
+    if not states or None in states:
+        raise DatasheetError(f"{where}:{cell.line}: {cell_name} has no leakage_power per state")
+    try:
+        total = float(total) * leakage_pw
+        states = [float(value) * leakage_pw for value in states]
+    except ValueError:
+        raise DatasheetError(f"{where}:{cell.line}: leakage of {cell_name} is not a number") from None
+
+    return {
+        "capacitance_ff": capacitance,
+        "delays": delays,
+        "energy": energy,
+        "leakage_pw": {"cell": total, "lowest": min(states), "highest": max(states), "states": len(states)},
+    }
+
+
+# Voter of kit cells
+
+KIT_FUNCTIONS = {
+    "sg13g2_or2_1": lambda pins: pins["A"] | pins["B"],
+    "sg13g2_and2_1": lambda pins: pins["A"] & pins["B"],
+    "sg13g2_a21o_1": lambda pins: (pins["A1"] & pins["A2"]) | pins["B1"],
+}
+
+
+def _net_values(values):
+    nets = dict(values)
+    for _, cell_name, pins, output in KIT_VOTER:
+        nets[output] = KIT_FUNCTIONS[cell_name]({pin: nets[net] for pin, net in pins.items()})
+    return nets
+
+
+def _kit_arc(library, cell_name, pin, state, where):
+    """Pick the timing groups of an arc whose when holds in a pin state; fall back to the default."""
+    output = library.cells[cell_name].pins["X"]
+    groups = [timing for timing in output.timing if pin in timing.related_pins]
+    conditional = [timing for timing in groups
+                   if timing.when and evaluate(timing.when, state, f"{where} {cell_name}")]
+    chosen = conditional or [timing for timing in groups if not timing.when]
+    if not chosen:
+        raise DatasheetError(f"{where}: {cell_name} has no arc from {pin} for state {state}")
+    for timing in chosen:
+        if timing.timing_sense != "positive_unate":
+            raise DatasheetError(f"{where}: {cell_name} arc from {pin} is {timing.timing_sense}, "
+                                 f"and only positive_unate arcs are followed")
+    return chosen
+
+
+def kit_input_capacitance(library):
+    capacitance = {net: 0.0 for net in KIT_VOTER_INPUTS}
+    for _, cell_name, pins, _ in KIT_VOTER:
+        for pin, net in pins.items():
+            if net in capacitance:
+                capacitance[net] += library.cells[cell_name].pins[pin].capacitance * library.capacitance_pf
+    return capacitance
+
+
+def kit_voter_delay(library, pin, edge, slew_ns, load_pf, side):
+    """Return the delay in ns from a voter input to X through the kit cells, for one side state."""
+    where = str(library.path)
+    for _, cell_name, _, _ in KIT_VOTER:
+        if cell_name not in library.cells:
+            raise DatasheetError(f"{where}: has no cell {cell_name}")
+    before = _net_values({**side, pin: 0})
+    after = _net_values({**side, pin: 1})
+    if before[KIT_VOTER_OUTPUT] == after[KIT_VOTER_OUTPUT]:
+        return None
+
+    # load of each net: the pins it drives, or the stated load on X
+    loads = {KIT_VOTER_OUTPUT: load_pf}
+    for _, cell_name, pins, _ in KIT_VOTER:
+        for cell_pin, net in pins.items():
+            loads[net] = loads.get(net, 0.0) + library.cells[cell_name].pins[cell_pin].capacitance * library.capacitance_pf
+
+    # follow the switching nets stage by stage
+    arrival = {pin: (0.0, slew_ns)}
+    names = ("cell_rise", "rise_transition") if edge == "rise" else ("cell_fall", "fall_transition")
+    for _, cell_name, pins, output in KIT_VOTER:
+        switching = [(cell_pin, net) for cell_pin, net in pins.items() if net in arrival]
+        if before[output] == after[output] or not switching:
+            continue
+        if len(switching) != 1:
+            raise DatasheetError(f"{where}: more than one input of {cell_name} switches")
+        cell_pin, net = switching[0]
+        state = {name: after[other] for name, other in pins.items()}
+        start, slew = arrival[net]
+        worst = None
+        for timing in _kit_arc(library, cell_name, cell_pin, state, where):
+            stage = f"{where}:{timing.line}"
+            delay = interpolate(timing.tables[names[0]], slew / library.time_ns,
+                                loads[output] / library.capacitance_pf, stage) * library.time_ns
+            out_slew = interpolate(timing.tables[names[1]], slew / library.time_ns,
+                                   loads[output] / library.capacitance_pf, stage) * library.time_ns
+            if worst is None or delay > worst[0]:
+                worst = (delay, out_slew)
+        arrival[output] = (start + worst[0], worst[1])
+    return arrival[KIT_VOTER_OUTPUT][0]
+
+
+def kit_voter_figures(library, slew_ns, load_pf):
+    """Return the slowest rise and fall delay of each voter input, in ps, over its side states."""
+    figures = {}
+    for pin in KIT_VOTER_INPUTS:
+        others = [name for name in KIT_VOTER_INPUTS if name != pin]
+        figure = {}
+        for edge in ("rise", "fall"):
+            delays = []
+            for bits in itertools.product((0, 1), repeat=len(others)):
+                delay = kit_voter_delay(library, pin, edge, slew_ns, load_pf, dict(zip(others, bits)))
+                if delay is not None:
+                    delays.append(delay)
+            if not delays:
+                raise DatasheetError(f"{library.path}: no side state makes {pin} reach X")
+            figure[edge] = max(delays) * 1000
+        figures[pin] = figure
+    return figures
+
+
+def kit_voter_area(library):
+    total = 0.0
+    for _, cell_name, _, _ in KIT_VOTER:
+        area = library.cells[cell_name].group.attributes.get("area")
+        if area is None:
+            raise DatasheetError(f"{library.path}: {cell_name} has no area")
+        total += float(area)
+    return total
+
+
+# Inputs
+
+def shown(path):
+    """Write a path relative to the project or to $PDK_ROOT."""
+    path = Path(path)
+    kit = os.environ.get("PDK_ROOT")
+    if path.is_absolute():
+        if kit and path.is_relative_to(Path(kit)):
+            return "$PDK_ROOT/" + str(path.relative_to(kit))
+        if path.is_relative_to(Path.cwd()):
+            return str(path.relative_to(Path.cwd()))
+    return str(path)
+
+
+def expand(path):
+    text = str(path)
+    if "$PDK_ROOT" in text:
+        kit = os.environ.get("PDK_ROOT")
+        if not kit:
+            raise DatasheetError(f"{text}: PDK_ROOT is not set")
+        text = text.replace("$PDK_ROOT", kit)
+    return Path(text)
+
+
+def read_library(path):
+    try:
+        library = read_liberty(path)
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from error
+    first = Path(path).read_text().splitlines()[0].strip()
+    if not (first.startswith("/*") and first.endswith("*/")) or not first[2:-2].strip():
+        raise DatasheetError(f"{path}:1: has no comment on its first line to say where it comes from")
+    return library, first[2:-2].strip()
+
+
+def read_cell(path):
+    try:
+        cell = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: cannot be read ({error})") from error
+    for key in ("name", "about", "inputs", "outputs", "function", "ports"):
+        if key not in cell:
+            raise DatasheetError(f"{path}: has no {key}")
+    return cell
+
+
+def read_boundary(path, cell_name):
+    if not Path(path).is_file():
+        raise DatasheetError(f"{path}: cannot be read (no such file)")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise DatasheetError(f"{path}: cannot be read ({error})") from error
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise DatasheetError(f"{path}: has no cell {cell_name}")
+    layer = layout.find_layer(*BOUNDARY)
+    box = None if layer is None else cell.dbbox_per_layer(layer)
+    if box is None or box.empty():
+        raise DatasheetError(f"{path}: {cell_name} has no prBoundary ({BOUNDARY[0]}/{BOUNDARY[1]})")
+    return box.width(), box.height()
+
+
+# Page
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(item) for item in row) + " |" for row in rows]
+    return lines
+
+
+def number(value, digits=1):
+    return f"{value:.{digits}f}"
+
+
+def page(cell_name, cell, corners, gds, width, height, kit, sources):
+    lines = [
+        f"<!-- generated by hiward.datasheet from {', '.join(sources)} -->",
+        f"# {cell_name}",
+        "",
+        f"{cell['about'][0].upper()}{cell['about'][1:]}. The output follows "
+        f"{' '.join(cell['outputs'])} = {cell['function']}.",
+        "",
+        "## Sources",
+        "",
+        "Every figure of a corner is read from that corner's Liberty, whose first line says how it "
+        f"was written. The area is the prBoundary ({BOUNDARY[0]}/{BOUNDARY[1]}) of `{gds}`.",
+        "",
+    ]
+    rows = [(name, f"`{data['path']}`", data["header"]) for name, data in corners.items()]
+    lines += table(("Corner", "Liberty", "First line of the Liberty"), rows)
+
+    # pins
+    lines += ["", "## Pins", ""]
+    rows = []
+    for port in cell["ports"]:
+        if port in cell["inputs"]:
+            direction = "input"
+        elif port in cell["outputs"]:
+            direction = "output"
+        else:
+            direction = "supply"
+        values = [number(data["figures"]["capacitance_ff"][port], 2) if port in cell["inputs"] else ""
+                  for data in corners.values()]
+        rows.append((port, direction, *values))
+    lines += table(("Pin", "Direction", *(f"Capacitance at {name} (fF)" for name in corners)), rows)
+
+    # area
+    lines += ["", "## Area", ""]
+    lines += table(("Width (um)", "Height (um)", "Area (um2)"),
+                   [(number(width, 2), number(height, 2), number(width * height, 2))])
+
+    # delays
+    lines += ["", "## Delays", "",
+              "Each delay is cell_rise or cell_fall at the middle entry of its table, whose input slew "
+              "and load are given in each row. Where an arc has several timing groups, the slowest is "
+              "given.", ""]
+    rows = []
+    for name, data in corners.items():
+        for figure in data["figures"]["delays"]:
+            rows.append((name, f"{figure['input']} to {figure['output']}", number(figure["slew_ns"], 4),
+                         number(figure["load_pf"], 4), number(figure["rise"]), number(figure["fall"])))
+    lines += table(("Corner", "Arc", "Input slew (ns)", "Load (pF)", "Rise (ps)", "Fall (ps)"), rows)
+
+    # energy
+    lines += ["", "## Internal energy", "",
+              "Each energy is rise_power or fall_power of the output at the middle entry of its table. "
+              "Where an input has several internal_power groups, the largest is given.", ""]
+    rows = []
+    for name, data in corners.items():
+        for figure in data["figures"]["energy"]:
+            rows.append((name, f"{figure['input']} to {figure['output']}", number(figure["slew_ns"], 4),
+                         number(figure["load_pf"], 4), number(figure["rise"], 2), number(figure["fall"], 2)))
+    lines += table(("Corner", "Arc", "Input slew (ns)", "Load (pF)",
+                    "Output rising (fJ)", "Output falling (fJ)"), rows)
+
+    # leakage
+    lines += ["", "## Leakage", ""]
+    rows = []
+    for name, data in corners.items():
+        leakage = data["figures"]["leakage_pw"]
+        rows.append((name, number(leakage["cell"]), number(leakage["lowest"]), number(leakage["highest"]),
+                     leakage["states"]))
+    lines += table(("Corner", "cell_leakage_power (pW)", "Lowest state (pW)", "Highest state (pW)",
+                    "States"), rows)
+
+    if kit:
+        lines += kit_section(cell, corners, width * height, kit)
+    return "\n".join(lines) + "\n"
+
+
+def kit_section(cell, corners, area, kit):
+    lines = [
+        "", "## Against a voter of kit cells", "",
+        "The kit voter is sg13g2_or2_1 and sg13g2_and2_1 on A and B, whose outputs drive A1 and B1 "
+        "of sg13g2_a21o_1, with C on A2. Its delays are computed by hiward.datasheet from the kit's "
+        "Liberty of the same corner, stage by stage, at the input slew and load of each row of the "
+        "delay table below. The first stage is loaded by the input capacitance of the a21o pin that "
+        "it drives, and the a21o sees the first stage's output slew and drives the row's load. The kit tables are interpolated bilinearly, and the wiring between the kit cells "
+        "is left out. For A and B the slower of the two paths is given, through the or2 with the "
+        "other input low and C high, or through the and2 with the other input high and C low.",
+        "",
+    ]
+    rows = [(name, f"`{data['path']}`") for name, data in kit.items()]
+    lines += table(("Corner", "Kit Liberty"), rows)
+    lines += [""]
+
+    # delays side by side
+    rows = []
+    for name, data in corners.items():
+        for figure in data["figures"]["delays"]:
+            pin = cell["inputs"].index(figure["input"])
+            kit_pin = KIT_VOTER_INPUTS[pin]
+            kit_figure = kit[name]["delays"][kit_pin]
+            rows.append((name, f"{figure['input']} to {figure['output']}", number(figure["slew_ns"], 4),
+                         number(figure["load_pf"], 4), number(figure["rise"]), number(kit_figure["rise"]),
+                         number(figure["fall"]), number(kit_figure["fall"])))
+    lines += table(("Corner", "Arc", "Input slew (ns)", "Load (pF)", "Rise (ps)", "Kit rise (ps)",
+                    "Fall (ps)", "Kit fall (ps)"), rows)
+
+    # capacitance and area
+    lines += [""]
+    rows = []
+    for name, data in corners.items():
+        for index, pin in enumerate(cell["inputs"]):
+            rows.append((name, pin, number(data["figures"]["capacitance_ff"][pin], 2),
+                         number(kit[name]["capacitance_pf"][KIT_VOTER_INPUTS[index]] * 1000, 2)))
+    lines += table(("Corner", "Pin", "Capacitance (fF)", "Kit capacitance (fF)"), rows)
+    lines += [""]
+    kit_area = next(iter(kit.values()))["area"]
+    lines += table(("Area (um2)", "Kit area (um2)"), [(number(area, 2), number(kit_area, 2))])
+    return lines
+
+
+def build(cell_name, libraries, gds, cell_path, kit_dir):
+    """Read every input and return the datasheet text."""
+    cell = read_cell(cell_path)
+    if cell["name"] != cell_name:
+        raise DatasheetError(f"{cell_path}: names {cell['name']}, not {cell_name}")
+    inputs, outputs = list(cell["inputs"]), list(cell["outputs"])
+
+    corners = {}
+    for corner, path in libraries.items():
+        library, header = read_library(path)
+        corners[corner] = {"path": shown(path), "header": header, "library": library,
+                           "figures": corner_figures(library, cell_name, inputs, outputs)}
+    width, height = read_boundary(gds, cell_name)
+
+    # kit voter at each corner, only for a majority voter
+    kit = {}
+    if len(outputs) == 1 and is_majority(cell["function"], inputs, str(cell_path)):
+        for corner, data in corners.items():
+            path = expand(Path(kit_dir) / KIT_LIB_NAME.format(corner=corner))
+            library, _ = read_kit(path)
+            points = {(figure["slew_ns"], figure["load_pf"]) for figure in data["figures"]["delays"]}
+            if len(points) != 1:
+                raise DatasheetError(f"{data['path']}: the delay tables of {cell_name} do not share a "
+                                     f"middle point, so no kit voter can be put beside them")
+            slew_ns, load_pf = points.pop()
+            kit[corner] = {"path": shown(path), "delays": kit_voter_figures(library, slew_ns, load_pf),
+                           "capacitance_pf": kit_input_capacitance(library), "area": kit_voter_area(library)}
+
+    sources = [data["path"] for data in corners.values()] + [shown(gds), shown(cell_path)]
+    return page(cell_name, cell, corners, shown(gds), width, height, kit, sources)
+
+
+def read_kit(path):
+    try:
+        return read_liberty(path), None
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from error
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hiward.datasheet",
+                                     description="Write one cell's datasheet from its Liberty and layout.")
+    parser.add_argument("cell")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--lib", nargs=2, action="append", metavar=("CORNER", "PATH"),
+                        help="Liberty of a corner (default: lib/hiward_CORNER.lib for both corners)")
+    parser.add_argument("--gds", help="default: build/gds/CELL.gds")
+    parser.add_argument("--cell-toml", help="default: cells/CELL/cell.toml")
+    parser.add_argument("--kit-lib-dir", default=KIT_LIB_DIR)
+    args = parser.parse_args(argv)
+
+    libraries = dict(args.lib) if args.lib else {corner: f"lib/hiward_{corner}.lib" for corner in CORNERS}
+    gds = args.gds or f"build/gds/{args.cell}.gds"
+    cell_path = args.cell_toml or f"cells/{args.cell}/cell.toml"
+    print(f"datasheet: {args.cell} from {', '.join(libraries.values())}, {gds} and {cell_path}")
+    try:
+        text = build(args.cell, libraries, gds, cell_path, args.kit_lib_dir)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    scratch = out.with_name(out.name + ".tmp")
+    scratch.write_text(text)
+    scratch.replace(out)
+    print(f"datasheet: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

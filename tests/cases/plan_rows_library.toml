@@ -1,0 +1,3 @@
+# library with one cell
+[library]
+cells = ["hiward_maj3_1"]

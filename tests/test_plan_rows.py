@@ -1,0 +1,155 @@
+# Plan rows against the library
+
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "hiward.toml"
+PENDING = ROOT / "signoff" / "pending"
+CASES = ROOT / "tests" / "cases"
+
+# cells of the plan's Cells table
+PLAN_CELLS = [
+    "hiward_maj3_1",
+    "hiward_tgg_1",
+    "hiward_filter1_1",
+    "hiward_tmrdfrq_1",
+    "hiward_maj3_4",
+    "hiward_filter2_1",
+    "hiward_filter3_1",
+    "hiward_tmredfrq_1",
+    "hiward_tiehi_1",
+    "hiward_tielo_1",
+    "hiward_tap_1",
+    "hiward_dlatq_dice_1",
+    "hiward_tmrsdfrq_1",
+]
+
+KEY = re.compile(r"[A-Za-z0-9_.*-]+(:[A-Za-z0-9_.*/-]+)+")
+MIN_REASON_WORDS = 3
+
+
+class PendingError(Exception):
+    pass
+
+
+def read_pending(path):
+    """Read the pending list into (key, reason, line number) rows."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PendingError(f"{path}: cannot be read ({error.strerror or error})") from error
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2 or not KEY.fullmatch(parts[0]):
+            raise PendingError(f"{path}:{number}: not a row of a key and a reason: {line.strip()!r}")
+        rows.append((parts[0], parts[1].strip(), number))
+    if not rows:
+        raise PendingError(f"{path}: holds no rows")
+    return rows
+
+
+def library_cells(path):
+    """Return the cells that a sign-off configuration lists, in [library] and [[cell]]."""
+    path = Path(path)
+    try:
+        config = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PendingError(f"{path}: cannot be read ({error})") from error
+    cells = config.get("library", {}).get("cells")
+    if not isinstance(cells, list) or not cells:
+        raise PendingError(f"{path}: has no [library] cells")
+    extra = [entry.get("name") for entry in config.get("cell", [])]
+    return set(cells) | {name for name in extra if name}
+
+
+def plan_row_problems(plan_cells, cells, rows):
+    """List every plan cell that is both built and pending or neither, and every short reason."""
+    problems = []
+    pending = {key.split(":", 2)[2]: number for key, _, number in rows if key.startswith("plan:cell:")}
+    for cell in plan_cells:
+        if cell in cells and cell in pending:
+            problems.append(f"{cell} is in the library and on the plan row of line {pending[cell]}")
+        elif cell not in cells and cell not in pending:
+            problems.append(f"{cell} is neither in the library nor on a plan:cell row")
+    for cell, number in pending.items():
+        if cell not in plan_cells:
+            problems.append(f"line {number}: plan:cell:{cell} names no cell of the plan")
+    for key, reason, number in rows:
+        if len(reason.split()) < MIN_REASON_WORDS:
+            problems.append(f"line {number}: {key} has a reason of fewer than {MIN_REASON_WORDS} words")
+    return problems
+
+
+def check(config, pending):
+    print(f"checking {Path(pending).name} against {Path(config).name}")
+    problems = plan_row_problems(PLAN_CELLS, library_cells(config), read_pending(pending))
+    for problem in problems:
+        print(problem)
+    return problems
+
+
+def test_project_plan_rows_match_the_library():
+    assert check(CONFIG, PENDING) == []
+
+
+def test_project_reasons_have_three_words():
+    for key, reason, _ in read_pending(PENDING):
+        assert len(reason.split()) >= MIN_REASON_WORDS, key
+
+
+def test_complete_case_passes():
+    assert check(CASES / "plan_rows_library.toml", CASES / "plan_rows_complete.pending") == []
+
+
+@pytest.mark.parametrize("config, pending, words", [
+    ("plan_rows_both.toml", "plan_rows_complete.pending",
+     "hiward_tgg_1 is in the library and on the plan row of line 1"),
+    ("plan_rows_extra_cell.toml", "plan_rows_complete.pending",
+     "hiward_tgg_1 is in the library and on the plan row of line 1"),
+    ("plan_rows_library.toml", "plan_rows_neither.pending",
+     "hiward_filter1_1 is neither in the library nor on a plan:cell row"),
+    ("plan_rows_library.toml", "plan_rows_short_reason.pending",
+     "line 10: plan:cell:hiward_tap_1 has a reason of fewer than 3 words"),
+    ("plan_rows_library.toml", "plan_rows_unknown_cell.pending",
+     "line 14: plan:cell:hiward_nand9_1 names no cell of the plan"),
+])
+def test_broken_cases_fail(config, pending, words):
+    problems = check(CASES / config, CASES / pending)
+    assert words in problems
+
+
+@pytest.mark.parametrize("pending, line", [
+    ("plan_rows_garbled.pending", 4),
+    ("plan_rows_no_key.pending", 4),
+])
+def test_garbled_row_fails_the_reader(pending, line):
+    with pytest.raises(PendingError, match=rf"{pending}:{line}: not a row") as caught:
+        read_pending(CASES / pending)
+    print(caught.value)
+
+
+def test_missing_pending_fails_naming_the_file(tmp_path):
+    with pytest.raises(PendingError, match="nothing.pending"):
+        read_pending(tmp_path / "nothing.pending")
+
+
+def test_empty_pending_fails(tmp_path):
+    path = tmp_path / "empty.pending"
+    path.write_text("\n")
+    with pytest.raises(PendingError, match="empty.pending: holds no rows"):
+        read_pending(path)
+
+
+def test_configuration_without_cells_fails(tmp_path):
+    path = tmp_path / "bare.toml"
+    path.write_text('name = "bare"\n')
+    with pytest.raises(PendingError, match=r"bare.toml: has no \[library\] cells"):
+        library_cells(path)

@@ -1,0 +1,71 @@
+# Cell conventions
+
+Every hiward cell is double height and covers two rows of the kit's CoreSite. The lower row is placed in R0 and the upper row in MX, so VSS runs along the top and bottom edges and VDD along the middle. The rails, ties, wells and implants at the cell's side edges match the kit's sg13g2_stdcell cells, so a hiward cell abuts a kit cell or another hiward cell in every flip. All values on this page are in um, with y measured from the cell origin on the centre line of the lower VSS rail.
+
+The values that the layout generator uses are held in hiward/conventions.py, and tests/test_layout.py holds the generator to this page. If you change a value, change it in both places.
+
+## Site
+
+| Property | Value | Name in hiward/conventions.py |
+|---|---|---|
+| Site name | hiward_dh | SITE_NAME |
+| Site width | 0.48 | SITE_WIDTH |
+| Kit row height | 3.78 | ROW_HEIGHT |
+| Site and cell height | 7.56 | CELL_HEIGHT |
+
+The site is defined in the library's LEF. Every macro names it in its SITE line and has SYMMETRY X Y, and every cell width is a whole number of sites. The rows are created with `initialize_floorplan -site CoreSite -additional_sites hiward_dh`. OpenROAD then starts a double-height row on each CoreSite row that has VSS at its bottom, so a hiward cell always has VSS outside and VDD in the middle. Note that the placer checks no supply pin. A macro that names CoreSite, or has its rails swapped, is placed and routed without a warning and is caught only by LVS of the routed block.
+
+## Rails
+
+The rails are drawn on Metal1 and reach 0.22 um past the cell's top and bottom edges, as the kit's do. Away from the side edges they widen inwards to 0.60 um, which is the width that HW.RAIL in rules/hardening.toml asks for. Within 0.18 um of each side edge they keep the kit's 0.44 um.
+
+| Rail | Net | Within 0.18 um of a side edge | Elsewhere |
+|---|---|---|---|
+| Lower | VSS | -0.22 to 0.22 | -0.22 to 0.38 |
+| Middle | VDD | 3.56 to 4.00 | 3.48 to 4.08 |
+| Upper | VSS | 7.34 to 7.78 | 7.18 to 7.78 |
+
+The narrow ends are needed because 13 kit cells (sg13g2_decap_4, sg13g2_decap_8, sg13g2_tiehi, sg13g2_buf_2 and sg13g2_and2_1 among them) have a rail strap 0.11 to 0.15 um from their side edge. A wide rail beside such a strap leaves a Metal1 notch narrower than M1.b (0.18 um). The narrow part is RAILS_SIDE, the wide part is RAILS_WIDE, and the margin is RAIL_SIDE_MARGIN.
+
+The two VSS rails are separate pieces of the VSS pin, and the row joins them.
+
+## Ties, wells and implants
+
+Each cell is tapped by its own tie strips under the rails. The strips run the full width of the cell.
+
+| Strip | Net | Well | Activ | pSD |
+|---|---|---|---|---|
+| Lower substrate tie | VSS | substrate | -0.15 to 0.15 | -0.18 to 0.18 |
+| NWell tie | VDD | NWell | 3.63 to 3.93 | none |
+| Upper substrate tie | VSS | substrate | 7.41 to 7.71 | 7.38 to 7.74 |
+
+The contacts on every strip are centred on the strip and at x = 0.24 + 0.48 k (TIE_CONTACT_OFFSET and TIE_CONTACT_PITCH). They therefore coincide with the contacts of a flipped or shifted neighbour, and Cnt.b and the CntB spacing rules hold across every junction.
+
+At the side edges the wells and implants are those of the kit's cells.
+
+| Layer at the side edges | Lower row | Middle | Upper row | Past the side edge |
+|---|---|---|---|---|
+| NWell | from 1.75 | continuous | up to 5.81 | 0.24 |
+| pSD for PMOS | 1.76 to 3.60 | none over the NWell tie | 3.96 to 5.80 | 0.07 |
+| pSD of the substrate ties | -0.18 to 0.18 | none | 7.38 to 7.74 | 0.07 |
+
+The names are NWELL_BOTTOM, NWELL_TOP and NWELL_SIDE_OVERHANG for the NWell, PSD_EDGE and PSD_EDGE_OVERHANG for the PMOS implant, and TIE_PSD and TIE_PSD_OVERHANG for the tie implant. Inside a cell the NWell is cut into one island for each redundant copy, as HW.NWELL requires, and only the band at the side edges is continuous.
+
+## Taps
+
+Every cell is tapped by itself. Each NMOS is placed inside a closed P+ substrate-tie ring and each PMOS inside a closed N+ NWell-tie ring, and each ring holds at least two contacts. HW.TAP bounds the distance from every source and drain to the nearest tie contact of its own well, well inside the kit's latch-up rules LU.a and LU.b. No tap cells are therefore needed for latch-up. hiward_tap_1 is placed only to widen a guard band between blocks and to tap kit cells that sit beside hiward cells.
+
+## Pins
+
+Signal pins are drawn on Metal1. Every signal pin contains at least one point at x = 0.48 k and y = 0.42 j from the cell origin (PIN_PITCH_X and PIN_PITCH_Y), as 281 of the kit's 283 signal pins do. The grid follows the tech LEF, which gives Metal2 and Metal4 a pitch of 0.48 um and Metal1 and Metal3 a pitch of 0.42 um, so the router reaches each pin on a track. The supply pins are the rails.
+
+## Metal2
+
+Metal2 inside a cell must stay within the two bands below (METAL2_BANDS). The power grid drops Metal1-to-TopMetal1 via stacks with Metal2 pads onto the rails, and Metal2 in a rail band would short to them or break their spacing.
+
+| Band | Bottom | Top |
+|---|---|---|
+| Lower row | 0.59 | 3.27 |
+| Upper row | 4.29 | 6.97 |
+
+All drawn coordinates are snapped to the 0.005 um manufacturing grid (GRID).
