@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the first release was reviewed before design work began, and the plan was then reviewed a second time. Every fault that the reviews found is listed below with the case that fails, the fix now in the plan and the test or run that covers it. Rows D1 to D9 come from the first review and rows R1 and R2 from the second. Where the part that a row covers is not built yet, the row names its entry in signoff/pending, which stays there until the part is built and passes.
+The plan of the first release was reviewed before design work began and was read a second time against the specification. A third round followed the change to both half rows. Every fault that these rounds found is listed below with the case that fails, the fix now in the plan and the test or run that covers it. Rows D1 to D9 come from the first round, D10 and D11 from the second, D12 from the layout of the first cell and D13 and D14 from the review of the half-row change. Where the part that a row covers is not built yet, the row names its entry in signoff/pending, which stays there until the part is built and passes.
 
 .. list-table::
    :header-rows: 1
@@ -51,19 +51,34 @@ The plan of the first release was reviewed before design work began, and the pla
      - Copy routes of unequal length and a mirror majority gate, which loads C less than A and B, spread the copies' clock-to-Q beyond the limit.
      - medium
      - Routes to and from the copies are matched in length, and every voter is load-symmetric, with three two-high stacks AB, BC and CA.
-     - The symmetric voter hiward_maj3_1, whose input capacitances on A, B and C are equal in lib/hiward_typ_1p20V_25C.lib, and the stack test in tests/test_netlist.py. The spread itself is not measured yet: hiward:spec:tmrdfrq_copy_spread, hiward:spec:tmredfrq_copy_spread.
+     - The stack test in tests/test_netlist.py holds the schematic of hiward_maj3_1 to three two-high stacks. tests/test_loads.py holds the input capacitances of A, B and C in its Liberty to within 0.1 fF of each other, and fails on the drawn cell, whose Metal2 of A couples to the inner node Y (miss:maj3_1_input_loads). The spread itself is not measured yet: hiward:spec:tmrdfrq_copy_spread, hiward:spec:tmredfrq_copy_spread.
    * - D9
      - A tap cell drawn only as ties extracts to no devices, so its leakage bench reads zero whatever is drawn and cannot fail.
      - medium
      - hiward_tap_1 carries MOS decoupling capacitors, its bench measures the capacitance and leakage from VDD to VSS, and its taps are proved by the hardening decks.
      - Spec rows tap_capacitance and tap_leakage. Not built yet: hiward:spec:tap_capacitance, hiward:spec:tap_leakage, plan:cell:hiward_tap_1, plan:study:tap.
-   * - R1
-     - HW.SEP ignored the nets of each copy's clock, reset and enable buffers, so two copies' buffers placed side by side could be upset by one strike and still pass.
+   * - D10
+     - HW.SEP measured only nets on storage loops. Copy 1's slave node 1.2 um from copy 2's reset buffer lets one particle flip copy 1 and reset copy 2, so two copies outvote the third and HW.SEP reports nothing.
      - high
-     - The description of HW.SEP in rules/hardening.toml counts the buffer nets as sensitive nodes.
-     - The HW.SEP measurement in the hardening deck. Not built yet: plan:deck:hw_sep_buffer_nets.
-   * - R2
-     - In the plain TMR flip-flop the next clock edge reloads D and erases a flip before it is counted, so a strike at a quiet instant never counts as a flip.
+     - A sensitive node is any net of a copy whose disturbance can change what it stores: its storage loops, its own clock, reset and enable buffers, its multiplexer and the output of a feedback voter that feeds it alone. The HW.SEP row of rules/hardening.toml says so, and tests/test_rules.py holds it to these words.
+     - A case in tests/cases with a reset-buffer junction 1.2 um from another copy's storage node, which HW.SEP must flag, and HW.SEP on both TMR cells. Not built yet: plan:deck:hw_sep_buffer_nets, plan:deck:hardening_lvs.
+   * - D11
+     - hiward_tmrdfrq_1 has no enable, so the next clock edge reloads D into every copy. A quiet strike that upsets two copies leaves Q wrong for the rest of the cycle, yet a flip counted only after that edge is never seen.
      - high
-     - A quiet strike counts a flip when Q is wrong 1 ns after the strike with no clock edge in between, and also when Q is still wrong after the next clock edge.
-     - The quiet-strike bench of hiward_tmrdfrq_1. Not built yet: plan:study:quiet_strike_flip, hiward:spec:tmrdfrq_copy_strikes.
+     - The bench holds D at the stored value. A flip is a Q that differs from the stored value 1 ns after the strike with no clock edge in between, or after the next edge, and quiet strikes are placed at least 1.5 ns before that edge.
+     - The strike bench of hiward_tmrdfrq_1 with a planted double upset (two copies struck together) that must count as a flip. Not built yet: plan:study:quiet_strike_flip, plan:study:strike_tmrdfrq, hiward:spec:tmrdfrq_copy_strikes.
+   * - D12
+     - hiward_maj3_1 drawn with all 14 devices in the lower half row needs 15 sites and 54.4 um2, 1.76 times a voter of kit cells, and a TMR flip-flop cannot be drawn that way at all.
+     - high
+     - Cells fold over both half rows, each half in its own rings, and signals cross under the middle rail in GatPoly through a gap in the NWell tie strip, outside every ring.
+     - The folded hiward_maj3_1 in signoff and in the routed block. Not built yet: plan:layout:hiward_maj3_1_folded.
+   * - D13
+     - Two TMR copies at the same x in different halves share one NWell band and one ring side, and their PMOS drains lie 0.96 um apart.
+     - high
+     - Each copy is a vertical slice over both halves in its own NWell island, and slices keep 0.62 um between islands and 2.5 um between junctions.
+     - HW.NWELL, HW.BAND and HW.SEP on hiward_tmrdfrq_1 and the NWell-merge fault. Not built yet: plan:cell:hiward_tmrdfrq_1, plan:fault:hw_nwell, plan:deck:hardening_lvs.
+   * - D14
+     - A poly channel between a PMOS ring and the rail band does not fit in a half row built from the kit's minimum values.
+     - medium
+     - Crossings run only in columns outside the PMOS rings of both halves.
+     - The generator's refusal of a crossing that cuts a ring, and the folded hiward_maj3_1 in signoff. Not built yet: plan:layout:hiward_maj3_1_folded.

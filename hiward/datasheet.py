@@ -498,7 +498,10 @@ def page(cell_name, cell, corners, gds, width, height, kit, sources):
         "## Sources",
         "",
         "Every figure of a corner is read from that corner's Liberty, whose first line says how it "
-        f"was written. The area is the prBoundary ({BOUNDARY[0]}/{BOUNDARY[1]}) of `{gds}`.",
+        "was written. `make` writes each Liberty with `python -m hiward.characterise --corner CORNER`, "
+        f"which runs ngspice on `build/extracted/{cell_name}.spice` from `signoff extract`, and "
+        "reports/ci_time.md names the run that made the committed files. "
+        f"The area is the prBoundary ({BOUNDARY[0]}/{BOUNDARY[1]}) of `{gds}`.",
         "",
     ]
     rows = [(name, f"`{data['path']}`", data["header"]) for name, data in corners.items()]

@@ -100,7 +100,6 @@ def test_kit_voter_takes_the_slower_path_in_both_orders():
     assert datasheet.kit_input_capacitance(library) == pytest.approx({"A": 0.003, "B": 0.0034, "C": 0.004})
 
 
-@pytest.mark.skipif(not KIT_LIB.is_dir(), reason="no kit Liberty")
 def test_kit_voter_from_the_kit_liberty():
     library = read_liberty(KIT_LIB / "sg13g2_stdcell_typ_1p20V_25C.lib")
     assert datasheet.kit_voter_area(library) == pytest.approx(30.84, abs=0.01)

@@ -153,3 +153,12 @@ def test_configuration_without_cells_fails(tmp_path):
     path.write_text('name = "bare"\n')
     with pytest.raises(PendingError, match=r"bare.toml: has no \[library\] cells"):
         library_cells(path)
+
+
+def test_every_miss_row_names_a_test_and_back():
+    named = set()
+    for path in (ROOT / "tests").glob("test_*.py"):
+        named |= set(re.findall(r"miss:([A-Za-z0-9_]+)", path.read_text()))
+    listed = {key.split(":", 1)[1] for key, _, _ in read_pending(PENDING) if key.startswith("miss:")}
+    print(f"misses named in tests: {sorted(named)}, listed: {sorted(listed)}")
+    assert named == listed

@@ -47,7 +47,7 @@ def test_sources_cite_the_talk_by_section(rules):
 
 def test_sensitive_nodes_include_buffer_nets(rules):
     measure = rules["HW.SEP"].measure
-    for words in ("storage loops", "clock", "reset", "enable", "stored value"):
+    for words in ("storage loops", "clock", "reset", "enable", "stored value", "multiplexer", "feedback voter"):
         assert words in measure
 
 

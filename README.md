@@ -1,6 +1,8 @@
 # hiward
 
-hiward is a library of radiation-hardened standard cells for the IHP SG13G2 process, together with the KLayout decks that prove their hardening. Every cell is double height and abuts the kit's sg13g2_stdcell cells in a pair of rows. The cells are built from Python source: the netlists are written with Hdl21 and ihp-hdl21, the layouts are expanded from stick diagrams with klayout.db, and the Liberty comes from the project's own ngspice runs on the extracted netlists. The hardening decks read any cell GDS, so you can also run them on a library that hiward did not make.
+hiward is a library of radiation-hardened standard cells for the IHP SG13G2 process. Every cell is double height and abuts the kit's sg13g2_stdcell cells in a pair of rows. The cells are built from Python source: the netlists are written with Hdl21 and ihp-hdl21, the layouts are expanded from stick diagrams with klayout.db, and the Liberty comes from the project's own ngspice runs on the extracted netlists.
+
+The first cell, the majority voter hiward_maj3_1, is built and passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt checks. The KLayout decks that prove the hardening of a cell GDS, the netlist QA, the TMR flip-flops, the filters and the routed register bank are not written yet. Each of them has a row in signoff/pending, and `make` prints that list. Until the decks exist, the layout generator prints the designed value of each hardening rule for every cell it draws.
 
 ## Building and testing
 
@@ -35,3 +37,4 @@ The library is signed off only when the last line that signoff prints is `SIGNOF
 | doc/conventions.md | site, rails, ties, wells, pins and Metal2 bands of every cell |
 | doc/design_review.rst | the faults found in the design review and the test or run that covers each |
 | doc/datasheets/ | one datasheet for each cell, written by `python -m hiward.datasheet` |
+| reports/ci_time.md | wall time of CI and run counts of the characteriser, with the run that measured them |
