@@ -16,7 +16,6 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 TABLE_CORNER := typ_1p20V_25C
 CONFIG := signoff/hiward.toml
 
-PACKAGE := $(wildcard hiward/*.py)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
@@ -61,11 +60,11 @@ build/extracted/%.spice: build/gds/%.gds netlists/%.spice $(CONFIG)
 	test -s $@
 
 # characterisation, one Liberty per corner
-build/lib/hiward_%.lib: $(EXTRACTED) $(LAYOUTS) hiward/characterise.py hiward/liberty.py signoff/hiward.limits.toml $(CELLS:%=cells/%/cell.toml) | $(VENV)/.installed
+build/lib/hiward_%.lib: $(EXTRACTED) $(LAYOUTS) hiward/characterise.py hiward/gds.py hiward/liberty.py signoff/hiward.limits.toml $(CELLS:%=cells/%/cell.toml) | $(VENV)/.installed
 	$(PYTHON) -m hiward.characterise --corner $* --jobs $(JOBS) --out $@ $(CELLS)
 
 # abstract and model
-$(LEF): $(LAYOUTS) hiward/lef.py hiward/conventions.py $(CELLS:%=cells/%/cell.toml) | $(VENV)/.installed
+$(LEF): $(LAYOUTS) hiward/lef.py hiward/gds.py hiward/conventions.py $(CELLS:%=cells/%/cell.toml) | $(VENV)/.installed
 	$(PYTHON) -m hiward.lef $(CELLS) --out $@
 
 $(VERILOG): build/lib/hiward_$(TABLE_CORNER).lib hiward/verilog.py hiward/liberty_read.py | $(VENV)/.installed
@@ -82,7 +81,7 @@ commit-views: views
 # datasheets from the committed Liberty and the layout
 datasheets: commit-views $(DATASHEETS)
 
-doc/datasheets/%.md: lib/hiward_typ_1p20V_25C.lib lib/hiward_slow_1p08V_125C.lib build/gds/%.gds hiward/datasheet.py | $(VENV)/.installed
+doc/datasheets/%.md: lib/hiward_typ_1p20V_25C.lib lib/hiward_slow_1p08V_125C.lib build/gds/%.gds hiward/datasheet.py hiward/gds.py | $(VENV)/.installed
 	$(PYTHON) -m hiward.datasheet $* --out $@
 
 summary: datasheets

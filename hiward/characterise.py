@@ -221,15 +221,19 @@ def when_text(names, values):
 
 # inputs of the characteriser
 
-def load_corner(limits, name):
-    """Read one corner of the locked limits."""
-    path = Path(limits)
+def read_toml(path):
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except OSError as error:
         raise CharacteriseError(f"{path}: cannot read: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise CharacteriseError(f"{path}: not TOML: {error}") from None
+
+
+def load_corner(limits, name):
+    """Read one corner of the locked limits."""
+    path = Path(limits)
+    data = read_toml(path)
     for entry in data.get("corner", []):
         if entry.get("name") == name:
             try:
@@ -245,17 +249,10 @@ def cell_area(gds, name):
     """Return the area of the cell's prBoundary in um2."""
     import klayout.db as db
 
+    from hiward.gds import open_cell
+
     path = Path(gds)
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: layout is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CharacteriseError(f"{path}: cannot read: {error}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise CharacteriseError(f"{path}: no cell {name}")
+    layout, cell = open_cell(path, name, CharacteriseError)
     layer = layout.find_layer(*PRBOUNDARY)
     region = db.Region() if layer is None else db.Region(cell.begin_shapes_rec(layer))
     if region.is_empty():
@@ -266,12 +263,7 @@ def cell_area(gds, name):
 def load_cell(name, cells, netlist_pattern, gds_pattern):
     """Read a cell's description, its extracted netlist's ports and its area."""
     path = Path(cells) / name / "cell.toml"
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CharacteriseError(f"{path}: cannot read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{path}: not TOML: {error}") from None
+    data = read_toml(path)
     for key in ("inputs", "outputs", "function"):
         if key not in data:
             raise CharacteriseError(f"{path}: no {key}")

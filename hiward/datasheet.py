@@ -9,8 +9,7 @@ import tomllib
 from bisect import bisect_right
 from pathlib import Path
 
-import klayout.db as db
-
+from hiward.gds import open_cell
 from hiward.liberty_read import LibertyError, read_liberty
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -458,16 +457,7 @@ def read_cell(path):
 
 
 def read_boundary(path, cell_name):
-    if not Path(path).is_file():
-        raise DatasheetError(f"{path}: cannot be read (no such file)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise DatasheetError(f"{path}: cannot be read ({error})") from error
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise DatasheetError(f"{path}: has no cell {cell_name}")
+    layout, cell = open_cell(path, cell_name, DatasheetError)
     layer = layout.find_layer(*BOUNDARY)
     box = None if layer is None else cell.dbbox_per_layer(layer)
     if box is None or box.empty():

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from hiward import conventions as cv
+from hiward.gds import open_cell
 
 METAL1 = (8, 0)
 METAL1_TEXT = (8, 25)
@@ -39,16 +40,7 @@ def rects(region):
 
 def read_cell(gds, name):
     """Return the size, the Metal1 pieces by net and the obstruction regions of one cell."""
-    if not Path(gds).is_file():
-        raise LefError(f"{gds}: layout not found")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"{gds}: cannot be read ({error})") from error
-    cell = layout.cell(name)
-    if cell is None:
-        raise LefError(f"{gds}: has no cell {name}")
+    layout, cell = open_cell(gds, name, LefError)
 
     # copy shapes out, so the regions outlive the layout
     def region(layer):
