@@ -36,7 +36,7 @@ The plan of the first release was reviewed before design work began and was read
      - Characterisation at the kit's table sizes and a full critical-charge search on every node at both corners take many hours on two cores, far beyond the CI time.
      - high
      - Smaller tables and bounded searches keep characterisation and the study benches within the run budgets of the plan, and the full critical-charge map moves to ``make study`` outside CI.
-     - The characteriser prints its run count, and the CI timing report records run counts and wall times on two cores. Not built yet: plan:view:ci_time_report.
+     - The characteriser prints its run count, and reports/ci_time.md records the run counts and wall times of CI on eight and on two cores for hiward_maj3_1. The budgets of the cells still to come are measured as each is built.
    * - D6
      - A HW.TAP fault that moves a tie far enough to miss the limit also opens the guard ring, so HW.RING fires as well and the fault is not caught by its own rule alone.
      - medium
