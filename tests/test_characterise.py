@@ -28,7 +28,8 @@ TOLERANCE = 0.03
 
 
 def netlist():
-    return EXTRACTED if EXTRACTED.is_file() else STANDIN
+    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing: run make views first"
+    return EXTRACTED
 
 
 def write_gds(path, name, width, height, boundary=True):
