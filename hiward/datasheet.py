@@ -522,22 +522,14 @@ def page(cell_name, cell, corners, gds, width, height, kit, sources):
               "Each delay is cell_rise or cell_fall at the middle entry of its table, whose input slew "
               "and load are given in each row. Where an arc has several timing groups, the slowest is "
               "given.", ""]
-    rows = []
-    for name, data in corners.items():
-        for figure in data["figures"]["delays"]:
-            rows.append((name, f"{figure['input']} to {figure['output']}", number(figure["slew_ns"], 4),
-                         number(figure["load_pf"], 4), number(figure["rise"]), number(figure["fall"])))
+    rows = arc_rows(corners, "delays", 1)
     lines += table(("Corner", "Arc", "Input slew (ns)", "Load (pF)", "Rise (ps)", "Fall (ps)"), rows)
 
     # energy
     lines += ["", "## Internal energy", "",
               "Each energy is rise_power or fall_power of the output at the middle entry of its table. "
               "Where an input has several internal_power groups, the largest is given.", ""]
-    rows = []
-    for name, data in corners.items():
-        for figure in data["figures"]["energy"]:
-            rows.append((name, f"{figure['input']} to {figure['output']}", number(figure["slew_ns"], 4),
-                         number(figure["load_pf"], 4), number(figure["rise"], 2), number(figure["fall"], 2)))
+    rows = arc_rows(corners, "energy", 2)
     lines += table(("Corner", "Arc", "Input slew (ns)", "Load (pF)",
                     "Output rising (fJ)", "Output falling (fJ)"), rows)
 
@@ -554,6 +546,16 @@ def page(cell_name, cell, corners, gds, width, height, kit, sources):
     if kit:
         lines += kit_section(cell, corners, width * height, kit)
     return "\n".join(lines) + "\n"
+
+
+def arc_rows(corners, kind, digits):
+    rows = []
+    for name, data in corners.items():
+        for figure in data["figures"][kind]:
+            rows.append((name, f"{figure['input']} to {figure['output']}", number(figure["slew_ns"], 4),
+                         number(figure["load_pf"], 4), number(figure["rise"], digits),
+                         number(figure["fall"], digits)))
+    return rows
 
 
 def kit_section(cell, corners, area, kit):
