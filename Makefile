@@ -25,7 +25,7 @@ VERILOG := build/verilog/hiward.v
 DATASHEETS := $(CELLS:%=doc/datasheets/%.md)
 VIEWS := $(NETLISTS) $(LAYOUTS) $(EXTRACTED) $(LIBERTY) $(LEF) $(VERILOG)
 
-.PHONY: all views commit-views datasheets summary test pytest signoff venvs clean
+.PHONY: all views commit-views datasheets summary block block-report sim test pytest signoff venvs clean
 
 all: views commit-views datasheets summary
 
@@ -89,14 +89,59 @@ summary: datasheets
 	@echo "pending (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
 
-# tests and sign-off
-test: pytest signoff
+# register bank, placed and routed with the committed views
+BLOCK := build/block
+BLOCK_WORK := $(CURDIR)/$(BLOCK)/flow
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/hiward_bank/base
+BLOCK_SOURCES := block/hiward_bank.v block/hiward_bank.sdc block/config.mk block/pre_floorplan.tcl
+BLOCK_VIEWS := lef/hiward.lef $(CORNERS:%=lib/hiward_%.lib) $(LAYOUTS)
 
-pytest: views
+block: $(BLOCK)/block.md
+
+$(BLOCK)/6_final.odb: $(BLOCK_SOURCES) $(BLOCK_VIEWS)
+	rm -rf $(BLOCK_WORK) $(BLOCK)/6_final.gds
+	mkdir -p $(BLOCK_WORK)
+	@echo "block: ORFS on $(JOBS) cores, log in $(BLOCK)/flow.txt"
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(JOBS) HIWARD_CELLS="$(CELLS)" 2>&1 \
+		| tee $(BLOCK)/flow.txt | awk '/^Running /{print "block: " $$0; fflush()}'; \
+	printf 'seconds %d\ncores %d\n' $$(( $$(date +%s) - start )) $$(nproc) > $(BLOCK)/flow_time.txt
+	cp $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
+	cp $(BLOCK_RESULTS)/6_final.odb $@
+
+$(BLOCK)/block.md: $(BLOCK)/6_final.odb hiward/block_report.py block/measure.py block/timing.tcl | $(VENV)/.installed
+	$(PYTHON) -m hiward.block_report --flow $(BLOCK_WORK) --flow-time $(BLOCK)/flow_time.txt --out $@
+
+# Refresh the committed report from the last run
+block-report: $(BLOCK)/block.md
+	cp $< reports/block.md
+
+# register bank testbench on the Verilog models
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+BENCH := build/bench
+KIT_TIMING_NOTES := Timing checks are not supported\|sorry: ifnone with an edge-sensitive path
+
+$(BENCH)/hiward_bank_tb.vvp: tests/block/hiward_bank_tb.v block/hiward_bank.v verilog/hiward.v
+	mkdir -p $(@D)
+	iverilog -g2012 -gspecify -o $@ $^ $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v \
+		> $(@D)/iverilog.txt 2>&1 || { cat $(@D)/iverilog.txt; exit 1; }
+	@echo "iverilog: $$(grep -c -e "$(KIT_TIMING_NOTES)" $(@D)/iverilog.txt) lines on the kit's specify blocks, which Icarus does not model, in $(@D)/iverilog.txt"
+	@grep -v -e "$(KIT_TIMING_NOTES)" $(@D)/iverilog.txt || true
+
+sim: $(BENCH)/hiward_bank_tb.vvp
+	vvp -n $< | tee $(BENCH)/hiward_bank_tb.txt
+	grep -q '^bench: PASS' $(BENCH)/hiward_bank_tb.txt
+
+# tests and sign-off
+test: pytest sim signoff
+
+pytest: views block
 	$(PYTHON) -m pytest -q tests
 
-signoff: views pytest
+signoff: views block pytest sim
 	signoff run $(CONFIG) | tee build/signoff.txt
 
 clean:
-	rm -rf build/gds build/netlists build/extracted build/lib build/lef build/verilog build/char build/signoff
+	rm -rf build/gds build/netlists build/extracted build/lib build/lef build/verilog build/char build/signoff \
+		build/block build/bench

@@ -16,7 +16,7 @@ The plan of the first release was reviewed before design work began and was read
      - A rail widened to 0.60 um right up to the side edge leaves a Metal1 notch narrower than M1.b against the rail strap of sg13g2_decap_4 and 12 other kit cells.
      - high
      - The rails keep the kit's 0.44 um within 0.18 um of each side edge, and HW.RAIL is measured over the device's span.
-     - signoff's abutment check, with sg13g2_decap_4, sg13g2_decap_8, sg13g2_tiehi, sg13g2_buf_2 and sg13g2_and2_1 named in ``abuts`` of signoff/hiward.toml. The routed block with decap fill is not built yet (hiward:routed, plan:block:register_bank).
+     - signoff's abutment check, with sg13g2_decap_4, sg13g2_decap_8, sg13g2_tiehi, sg13g2_buf_2 and sg13g2_and2_1 named in ``abuts`` of signoff/hiward.toml. The register bank of block/ is routed with the platform's fill cells, sg13g2_decap_4 and sg13g2_decap_8 among them, and signoff's routed check runs the kit's DRC on its GDS. reports/block.md counts the decap cells that touch a hiward cell in its run.
    * - D2
      - In hiward_tmredfrq_1 a trace from a voter input runs through the voted feedback into every copy, and clocked feedback hides the storage loop of a flip-flop, so copies and sensitive nodes are found wrong.
      - high

@@ -1,0 +1,56 @@
+// hiward register bank
+
+// One lane per hiward row cell. A new cell gets a lane module of its own and
+// one instance in hiward_bank.
+module hiward_bank (
+    input  wire       clk,
+    input  wire       rst_n,
+    input  wire       en,
+    input  wire [7:0] d,
+    output wire [7:0] q
+);
+
+    hiward_bank_voted #(.WIDTH(8)) voted (
+        .clk(clk), .rst_n(rst_n), .en(en), .d(d[7:0]), .q(q[7:0])
+    );
+
+endmodule
+
+// TMR lane of kit flip-flops voted by hiward_maj3_1
+module hiward_bank_voted #(
+    parameter WIDTH = 8
+) (
+    input  wire             clk,
+    input  wire             rst_n,
+    input  wire             en,
+    input  wire [WIDTH-1:0] d,
+    output wire [WIDTH-1:0] q
+);
+
+    genvar i, k;
+    generate
+        for (i = 0; i < WIDTH; i = i + 1) begin : bits
+            wire [2:0] copy_q;
+            wire [2:0] copy_d;
+            wire [2:0] voted;
+
+            // Give each copy a feedback voter of its own, so a strike on one
+            // voter's output near a clock edge corrupts one copy only.
+            for (k = 0; k < 3; k = k + 1) begin : copies
+                sg13g2_mux2_1 hold_mux (
+                    .A0(voted[k]), .A1(d[i]), .S(en), .X(copy_d[k])
+                );
+                sg13g2_dfrbp_1 ff (
+                    .CLK(clk), .D(copy_d[k]), .RESET_B(rst_n),
+                    .Q(copy_q[k]), .Q_N()
+                );
+                hiward_maj3_1 vote (
+                    .A(copy_q[0]), .B(copy_q[1]), .C(copy_q[2]), .X(voted[k])
+                );
+            end
+
+            assign q[i] = voted[0];
+        end
+    endgenerate
+
+endmodule

@@ -1,0 +1,157 @@
+// hiward register bank testbench
+
+`timescale 1ns/1ps
+
+module hiward_bank_tb;
+
+    localparam WIDTH = 8;
+    localparam PERIOD = 10.0;
+
+    reg clk = 1'b0;
+    reg rst_n = 1'b0;
+    reg en = 1'b0;
+    reg [WIDTH-1:0] d = {WIDTH{1'b0}};
+    wire [WIDTH-1:0] q;
+
+    reg [WIDTH-1:0] expected = {WIDTH{1'b0}};
+    integer seed = 1;
+    integer checks = 0;
+    integer i;
+    integer k;
+    integer cycle;
+
+    hiward_bank dut (.clk(clk), .rst_n(rst_n), .en(en), .d(d), .q(q));
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // Compare q with the model away from the clock edge
+    task check(input [8*40-1:0] what);
+        begin
+            checks = checks + 1;
+            if (q !== expected) begin
+                $display("bench: FAIL %0s at %0t ns: q %b, expected %b", what, $time, q, expected);
+                $fatal(1, "bench: mismatch");
+            end
+        end
+    endtask
+
+    // Step one clock cycle and update the model
+    task step(input load, input [WIDTH-1:0] data);
+        begin
+            @(negedge clk);
+            en = load;
+            d = data;
+            @(posedge clk);
+            if (load)
+                expected = data;
+            #(PERIOD / 4);
+        end
+    endtask
+
+    // Force a copy of a bit to the wrong value, by instance path
+    `define COPY_Q(bit, copy) dut.voted.bits[bit].copies[copy].ff.Q
+
+    task force_copy(input integer bit_index, input integer copy, input value);
+        begin
+            case ({bit_index[2:0], copy[1:0]})
+`define FORCE_CASE(b, c) {3'd``b, 2'd``c}: force `COPY_Q(b, c) = value;
+                `FORCE_CASE(0, 0) `FORCE_CASE(0, 1) `FORCE_CASE(0, 2)
+                `FORCE_CASE(1, 0) `FORCE_CASE(1, 1) `FORCE_CASE(1, 2)
+                `FORCE_CASE(2, 0) `FORCE_CASE(2, 1) `FORCE_CASE(2, 2)
+                `FORCE_CASE(3, 0) `FORCE_CASE(3, 1) `FORCE_CASE(3, 2)
+                `FORCE_CASE(4, 0) `FORCE_CASE(4, 1) `FORCE_CASE(4, 2)
+                `FORCE_CASE(5, 0) `FORCE_CASE(5, 1) `FORCE_CASE(5, 2)
+                `FORCE_CASE(6, 0) `FORCE_CASE(6, 1) `FORCE_CASE(6, 2)
+                `FORCE_CASE(7, 0) `FORCE_CASE(7, 1) `FORCE_CASE(7, 2)
+                default: $fatal(1, "bench: no copy %0d of bit %0d", copy, bit_index);
+            endcase
+        end
+    endtask
+
+    task release_copy(input integer bit_index, input integer copy);
+        begin
+            case ({bit_index[2:0], copy[1:0]})
+`define RELEASE_CASE(b, c) {3'd``b, 2'd``c}: release `COPY_Q(b, c);
+                `RELEASE_CASE(0, 0) `RELEASE_CASE(0, 1) `RELEASE_CASE(0, 2)
+                `RELEASE_CASE(1, 0) `RELEASE_CASE(1, 1) `RELEASE_CASE(1, 2)
+                `RELEASE_CASE(2, 0) `RELEASE_CASE(2, 1) `RELEASE_CASE(2, 2)
+                `RELEASE_CASE(3, 0) `RELEASE_CASE(3, 1) `RELEASE_CASE(3, 2)
+                `RELEASE_CASE(4, 0) `RELEASE_CASE(4, 1) `RELEASE_CASE(4, 2)
+                `RELEASE_CASE(5, 0) `RELEASE_CASE(5, 1) `RELEASE_CASE(5, 2)
+                `RELEASE_CASE(6, 0) `RELEASE_CASE(6, 1) `RELEASE_CASE(6, 2)
+                `RELEASE_CASE(7, 0) `RELEASE_CASE(7, 1) `RELEASE_CASE(7, 2)
+                default: $fatal(1, "bench: no copy %0d of bit %0d", copy, bit_index);
+            endcase
+        end
+    endtask
+
+    initial begin
+        $display("bench: hiward_bank, %0d bits, three copies each", WIDTH);
+
+        // Clear on reset
+        #(PERIOD * 1.5);
+        check("reset");
+        rst_n = 1'b1;
+        step(1'b0, 8'hff);
+        check("hold after reset");
+        $display("bench: reset clears every bit");
+
+        // Load when enabled, hold otherwise
+        for (cycle = 0; cycle < 64; cycle = cycle + 1) begin
+            step($random(seed) & 1, $random(seed));
+            check("load or hold");
+        end
+        $display("bench: 64 cycles of random load and hold pass");
+
+        // A single wrong copy never reaches q, with or without a load
+        for (i = 0; i < WIDTH; i = i + 1) begin
+            for (k = 0; k < 3; k = k + 1) begin
+                force_copy(i, k, ~expected[i]);
+                #1;
+                check("single copy forced");
+                step(1'b0, $random(seed));
+                check("single copy forced, hold");
+                step(1'b1, $random(seed));
+                check("single copy forced, load");
+                force_copy(i, k, ~expected[i]);
+                step(1'b0, $random(seed));
+                check("single copy forced, hold after load");
+                release_copy(i, k);
+                #1;
+                check("single copy released");
+            end
+        end
+        $display("bench: a single forced copy of each of the %0d bits never reaches q", WIDTH);
+
+        // Two wrong copies do reach q
+        for (i = 0; i < WIDTH; i = i + 1) begin
+            for (k = 0; k < 3; k = k + 1) begin
+                // Stay between clock edges, where the feedback voters would
+                // load the wrong value into every copy
+                @(negedge clk);
+                force_copy(i, k, ~expected[i]);
+                force_copy(i, (k + 1) % 3, ~expected[i]);
+                #1;
+                checks = checks + 1;
+                if (q[i] !== ~expected[i]) begin
+                    $display("bench: FAIL two forced copies of bit %0d not seen on q at %0t ns", i, $time);
+                    $fatal(1, "bench: mismatch");
+                end
+                release_copy(i, k);
+                release_copy(i, (k + 1) % 3);
+                #1;
+                check("two copies released");
+            end
+        end
+        $display("bench: two forced copies of each bit reach q");
+
+        // Clear again on reset
+        rst_n = 1'b0;
+        expected = {WIDTH{1'b0}};
+        #1;
+        check("second reset");
+        $display("bench: PASS, %0d checks", checks);
+        $finish;
+    end
+
+endmodule

@@ -2,28 +2,45 @@
 
 hiward is a library of radiation-hardened standard cells for the IHP SG13G2 process. Every cell is double height and abuts the kit's sg13g2_stdcell cells in a pair of rows. The cells are built from Python source: the netlists are written with Hdl21 and ihp-hdl21, the layouts are expanded from stick diagrams with klayout.db, and the Liberty comes from the project's own ngspice runs on the extracted netlists.
 
-The first cell, the majority voter hiward_maj3_1, is built and passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt checks. The KLayout decks that prove the hardening of a cell GDS, the netlist QA, the TMR flip-flops, the filters and the routed register bank are not written yet. Each of them has a row in signoff/pending, and `make` prints that list. Until the decks exist, the layout generator prints the designed value of each hardening rule for every cell it draws.
+The first cell, the majority voter hiward_maj3_1, is built and passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt checks. It is placed and routed among kit cells in the register bank of block/, whose GDS passes signoff's routed check (the kit's DRC and LVS). The KLayout decks that prove the hardening of a cell GDS, the netlist QA, the TMR flip-flops and the filters are not written yet. Each of them has a row in signoff/pending, and `make` prints that list. Until the decks exist, the layout generator prints the designed value of each hardening rule for every cell it draws.
 
 ## Building and testing
 
 | Command | What it does |
 |---|---|
 | `make` | builds the library from source and prints each cell's area, delays and the pending list |
-| `make test` | builds the library, runs pytest and then `signoff run signoff/hiward.toml`, whose output is kept in build/signoff.txt |
+| `make block` | places and routes the register bank with ORFS into build/block/ and writes build/block/block.md |
+| `make block-report` | copies build/block/block.md of the last run to reports/block.md |
+| `make test` | builds the library and the register bank, runs pytest and the register bank testbench, and then `signoff run signoff/hiward.toml`, whose output is kept in build/signoff.txt |
 
 On a fresh machine these two commands do all the set-up. They create the Python environments build/venv and build/venv-hdl21 and install the packages listed in requirements.txt and requirements-hdl21.txt. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
+## Register bank
+
+block/hiward_bank.v is a bank of eight bits. Each bit is held in three sg13g2_dfrbp_1, each behind a sg13g2_mux2_1 for the enable, and each copy has its own hiward_maj3_1 that votes all three copies and feeds that copy's multiplexer, so a wrong copy is scrubbed at the next clock edge. The output of the first voter is the bit's output. block/config.mk runs it through ORFS on the ihp-sg13g2 platform with the library's LEF, Liberty and GDS and the double-height site hiward_dh. block/pre_floorplan.tcl marks the voters dont_touch after connecting their supplies. Flip-flops are left unmarked, because clock-tree synthesis must reconnect their clock pins.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | clock, rising edge |
+| rst_n | input | asynchronous reset, active low |
+| en | input | load d when asserted, hold otherwise |
+| d[7:0] | input | data |
+| q[7:0] | output | voted data |
+
+The testbench tests/block/hiward_bank_tb.v runs on the kit's Verilog models and verilog/hiward.v. It checks reset, load and hold, forces each copy of each bit to the wrong value and expects q to stay right, and forces two copies together and expects q to follow them. reports/block.md holds the figures of a run.
+
 ## Tools
 
-The following tools must be on PATH, and PDK_ROOT must name the folder that holds ihp-sg13g2.
+The following tools must be on PATH. PDK_ROOT must name the folder that holds ihp-sg13g2, and FLOW_HOME the flow folder of OpenROAD-flow-scripts.
 
 | Tool | Used for |
 |---|---|
 | signoff | the sign-off checks |
+| OpenROAD-flow-scripts with openroad, sta and yosys | the register bank |
 | ngspice | characterisation and the study benches |
 | KLayout | layout, abstracts and the hardening decks |
 | Magic | extraction, which signoff runs |
-| Icarus Verilog | simulation of the Verilog models |
+| Icarus Verilog | the register bank testbench and the Verilog models |
 | Python 3.11 | the generators, the tests and both environments |
 
 ## Sign-off
@@ -38,3 +55,4 @@ The library is signed off only when the last line that signoff prints is `SIGNOF
 | doc/design_review.rst | the faults found in the design review and the test or run that covers each |
 | doc/datasheets/ | one datasheet for each cell, written by `python -m hiward.datasheet` |
 | reports/ci_time.md | wall time of CI and run counts of the characteriser, with the run that measured them |
+| reports/block.md | instances, area, wire length, slack and flow time of the register bank, from a named run |
