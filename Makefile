@@ -105,7 +105,8 @@ $(BLOCK)/6_final.odb: $(BLOCK_SOURCES) $(BLOCK_VIEWS)
 	start=$$(date +%s); \
 	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 		WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(JOBS) HIWARD_CELLS="$(CELLS)" 2>&1 \
-		| tee $(BLOCK)/flow.txt | awk '/^Running /{print "block: " $$0; fflush()}'; \
+		| tee $(BLOCK)/flow.txt | awk '/^Running /{print "block: " $$0; fflush()}' \
+		|| { tail -n 40 $(BLOCK)/flow.txt; exit 1; }; \
 	printf 'seconds %d\ncores %d\n' $$(( $$(date +%s) - start )) $$(nproc) > $(BLOCK)/flow_time.txt
 	cp $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
 	cp $(BLOCK_RESULTS)/6_final.odb $@
@@ -126,7 +127,7 @@ $(BENCH)/hiward_bank_tb.vvp: tests/block/hiward_bank_tb.v block/hiward_bank.v ve
 	mkdir -p $(@D)
 	iverilog -g2012 -gspecify -o $@ $^ $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v \
 		> $(@D)/iverilog.txt 2>&1 || { cat $(@D)/iverilog.txt; exit 1; }
-	@echo "iverilog: $$(grep -c -e "$(KIT_TIMING_NOTES)" $(@D)/iverilog.txt) lines on the kit's specify blocks, which Icarus does not model, in $(@D)/iverilog.txt"
+	@echo "iverilog: $$(grep -c -e "$(KIT_TIMING_NOTES)" $(@D)/iverilog.txt) lines on the kit's timing checks and ifnone paths, which Icarus does not support, in $(@D)/iverilog.txt"
 	@grep -v -e "$(KIT_TIMING_NOTES)" $(@D)/iverilog.txt || true
 
 sim: $(BENCH)/hiward_bank_tb.vvp

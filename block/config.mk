@@ -19,8 +19,8 @@ export ADDITIONAL_SITES = hiward_dh
 export CORNERS = typ slow
 
 # Floorplan with room for the platform's power ring
-export DIE_AREA = 0 0 140 140
-export CORE_AREA = 20 20 120 120
+export DIE_AREA = 0 0 145 145
+export CORE_AREA = 20 20 125 125
 export PLACE_DENSITY = 0.55
 
 # Mark the combinational hiward cells after the supplies are connected

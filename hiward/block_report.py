@@ -28,10 +28,9 @@ class BlockReportError(Exception):
 
 
 def flow_paths(work_home):
-    """Return the flow's results, logs and reports folders of the bank."""
+    """Return the flow's results and logs folders of the bank."""
     tail = Path(PLATFORM) / DESIGN / "base"
-    work = Path(work_home)
-    return work / "results" / tail, work / "logs" / tail, work / "reports" / tail
+    return Path(work_home) / "results" / tail, Path(work_home) / "logs" / tail
 
 
 def read_json(path):
@@ -228,7 +227,8 @@ def render(flow, own, slacks, utilisation, period, seconds, cores, run_name):
         f"| Cores available to the flow | {cores} |",
         f"| Flow time, synthesis to GDS | {seconds // 60} min {seconds % 60:02d} s |",
         "",
-        "The flow time is a benchmark figure of this run, not a timed test.",
+        "The flow time is a benchmark figure of this run, not a timed test. The plan's budget for the "
+        "block's place and route is 10 minutes on two cores.",
         "",
         "## Instances",
         "",
@@ -310,7 +310,7 @@ def main(argv=None):
         flow_home = os.environ.get("FLOW_HOME")
         if not flow_home:
             raise BlockReportError("FLOW_HOME is not set")
-        results, logs, _ = flow_paths(args.flow)
+        results, logs = flow_paths(args.flow)
         flow = flow_figures(logs)
         route_log = logs / "5_2_route.log"
         try:

@@ -1,7 +1,5 @@
 # Register bank report
 
-import json
-import shutil
 from pathlib import Path
 
 import pytest
@@ -53,10 +51,9 @@ def test_empty_timing_fails():
 
 # flow metrics and logs
 def test_metrics_read():
-    logs = CASES
     figures = {
-        "final": block_report.read_json(logs / "block_6_report.json"),
-        "route": block_report.read_json(logs / "block_5_2_route.json"),
+        "final": block_report.read_json(CASES / "block_6_report.json"),
+        "route": block_report.read_json(CASES / "block_5_2_route.json"),
     }
     assert block_report.metric(figures["final"], "finish__timing__setup__ws", "x") == 6.75036
     assert block_report.metric(figures["route"], "detailedroute__route__drc_errors", "x") == 0
@@ -170,6 +167,13 @@ def test_instance_and_violation_counts_must_agree():
         block_report.cross_check(flow_case(), own_case(), slacks_case(), 1)
 
 
+def test_hiward_neighbours_come_in_fours():
+    own = own_case()
+    own["neighbours"]["hiward_maj3_1"] = 34
+    with pytest.raises(BlockReportError, match="not a multiple of four"):
+        block_report.cross_check(flow_case(), own, slacks_case(), 0)
+
+
 # the bank as built by make block
 def test_built_bank_against_hand_counts():
     own = block_report.measure(BUILT / "results/ihp-sg13g2/hiward_bank/base/6_final.odb")
@@ -178,9 +182,9 @@ def test_built_bank_against_hand_counts():
     assert own["cells"]["sg13g2_dfrbp_1"] == bits * copies
     assert own["cells"]["sg13g2_mux2_1"] == bits * copies
 
-    # Core of block/config.mk snapped to 0.48 um sites and 3.78 um rows
-    assert own["core_um"] == pytest.approx([208 * 0.48, 25 * 3.78])
-    assert own["core_area_um2"] == pytest.approx(208 * 0.48 * 25 * 3.78)
+    # Core of block/config.mk, from 20.16 um and 22.68 um, snapped to 0.48 um sites and 3.78 um rows
+    assert own["core_um"] == pytest.approx([218 * 0.48, 27 * 3.78])
+    assert own["core_area_um2"] == pytest.approx(218 * 0.48 * 27 * 3.78)
 
 
 def test_measure_of_a_missing_database_fails(tmp_path):
@@ -193,10 +197,3 @@ def test_report_of_a_missing_run_fails(tmp_path, capsys):
                               "--out", str(tmp_path / "block.md")]) == 2
     assert "error" in capsys.readouterr().err
     assert not (tmp_path / "block.md").exists()
-
-
-def test_hiward_neighbours_come_in_fours():
-    own = own_case()
-    own["neighbours"]["hiward_maj3_1"] = 34
-    with pytest.raises(BlockReportError, match="not a multiple of four"):
-        block_report.cross_check(flow_case(), own, slacks_case(), 0)

@@ -29,7 +29,7 @@ module hiward_bank_tb;
         begin
             checks = checks + 1;
             if (q !== expected) begin
-                $display("bench: FAIL %0s at %0t ns: q %b, expected %b", what, $time, q, expected);
+                $display("bench: FAIL %0s at %0.3f ns: q %b, expected %b", what, $realtime, q, expected);
                 $fatal(1, "bench: mismatch");
             end
         end
@@ -48,41 +48,33 @@ module hiward_bank_tb;
         end
     endtask
 
-    // Force a copy of a bit to the wrong value, by instance path
-    `define COPY_Q(bit, copy) dut.voted.bits[bit].copies[copy].ff.Q
+    // Force or release the Q of each copy, one flag per copy
+    reg [3*WIDTH-1:0] forced = {3*WIDTH{1'b0}};
+    reg [3*WIDTH-1:0] forced_value = {3*WIDTH{1'b0}};
+
+    genvar gb, gc;
+    generate
+        for (gb = 0; gb < WIDTH; gb = gb + 1) begin : fault_bit
+            for (gc = 0; gc < 3; gc = gc + 1) begin : fault_copy
+                always @(forced[3 * gb + gc] or forced_value[3 * gb + gc]) begin
+                    if (forced[3 * gb + gc])
+                        force dut.voted.bits[gb].copies[gc].ff.Q = forced_value[3 * gb + gc];
+                    else
+                        release dut.voted.bits[gb].copies[gc].ff.Q;
+                end
+            end
+        end
+    endgenerate
 
     task force_copy(input integer bit_index, input integer copy, input value);
         begin
-            case ({bit_index[2:0], copy[1:0]})
-`define FORCE_CASE(b, c) {3'd``b, 2'd``c}: force `COPY_Q(b, c) = value;
-                `FORCE_CASE(0, 0) `FORCE_CASE(0, 1) `FORCE_CASE(0, 2)
-                `FORCE_CASE(1, 0) `FORCE_CASE(1, 1) `FORCE_CASE(1, 2)
-                `FORCE_CASE(2, 0) `FORCE_CASE(2, 1) `FORCE_CASE(2, 2)
-                `FORCE_CASE(3, 0) `FORCE_CASE(3, 1) `FORCE_CASE(3, 2)
-                `FORCE_CASE(4, 0) `FORCE_CASE(4, 1) `FORCE_CASE(4, 2)
-                `FORCE_CASE(5, 0) `FORCE_CASE(5, 1) `FORCE_CASE(5, 2)
-                `FORCE_CASE(6, 0) `FORCE_CASE(6, 1) `FORCE_CASE(6, 2)
-                `FORCE_CASE(7, 0) `FORCE_CASE(7, 1) `FORCE_CASE(7, 2)
-                default: $fatal(1, "bench: no copy %0d of bit %0d", copy, bit_index);
-            endcase
+            forced_value[3 * bit_index + copy] = value;
+            forced[3 * bit_index + copy] = 1'b1;
         end
     endtask
 
     task release_copy(input integer bit_index, input integer copy);
-        begin
-            case ({bit_index[2:0], copy[1:0]})
-`define RELEASE_CASE(b, c) {3'd``b, 2'd``c}: release `COPY_Q(b, c);
-                `RELEASE_CASE(0, 0) `RELEASE_CASE(0, 1) `RELEASE_CASE(0, 2)
-                `RELEASE_CASE(1, 0) `RELEASE_CASE(1, 1) `RELEASE_CASE(1, 2)
-                `RELEASE_CASE(2, 0) `RELEASE_CASE(2, 1) `RELEASE_CASE(2, 2)
-                `RELEASE_CASE(3, 0) `RELEASE_CASE(3, 1) `RELEASE_CASE(3, 2)
-                `RELEASE_CASE(4, 0) `RELEASE_CASE(4, 1) `RELEASE_CASE(4, 2)
-                `RELEASE_CASE(5, 0) `RELEASE_CASE(5, 1) `RELEASE_CASE(5, 2)
-                `RELEASE_CASE(6, 0) `RELEASE_CASE(6, 1) `RELEASE_CASE(6, 2)
-                `RELEASE_CASE(7, 0) `RELEASE_CASE(7, 1) `RELEASE_CASE(7, 2)
-                default: $fatal(1, "bench: no copy %0d of bit %0d", copy, bit_index);
-            endcase
-        end
+        forced[3 * bit_index + copy] = 1'b0;
     endtask
 
     initial begin
@@ -134,7 +126,7 @@ module hiward_bank_tb;
                 #1;
                 checks = checks + 1;
                 if (q[i] !== ~expected[i]) begin
-                    $display("bench: FAIL two forced copies of bit %0d not seen on q at %0t ns", i, $time);
+                    $display("bench: FAIL two forced copies of bit %0d not seen on q at %0.3f ns", i, $realtime);
                     $fatal(1, "bench: mismatch");
                 end
                 release_copy(i, k);
