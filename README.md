@@ -17,7 +17,7 @@ On a fresh machine these two commands do all the set-up. They create the Python 
 
 ## Register bank
 
-block/hiward_bank.v is a bank of eight bits. Each bit is held in three sg13g2_dfrbp_1, each behind a sg13g2_mux2_1 for the enable, and each copy has its own hiward_maj3_1 that votes all three copies and feeds that copy's multiplexer, so a wrong copy is scrubbed at the next clock edge. The output of the first voter is the bit's output. block/config.mk runs it through ORFS on the ihp-sg13g2 platform with the library's LEF, Liberty and GDS and the double-height site hiward_dh. block/pre_floorplan.tcl marks the voters dont_touch after connecting their supplies. Flip-flops are left unmarked, because clock-tree synthesis must reconnect their clock pins.
+block/hiward_bank.v is a bank of eight bits. Each bit is held in three sg13g2_dfrbp_1, each behind a sg13g2_mux2_1 for the enable, and each copy has its own hiward_maj3_1 that votes all three copies and feeds that copy's multiplexer, so a wrong copy is scrubbed at the next clock edge. The output of the first voter is the bit's output. block/config.mk runs it through ORFS on the ihp-sg13g2 platform with the library's LEF, Liberty and GDS and the double-height site hiward_dh. block/pre_floorplan.tcl marks every hiward cell without a clock pin (today the voters) dont_touch after connecting their supplies. Flip-flops are left unmarked, because clock-tree synthesis must reconnect their clock pins.
 
 | Port | Direction | Function |
 |---|---|---|
