@@ -33,12 +33,16 @@ def flow_paths(work_home):
     return Path(work_home) / "results" / tail, Path(work_home) / "logs" / tail
 
 
-def read_json(path):
+def read_text(path):
     try:
-        with open(path) as stream:
-            data = json.load(stream)
+        return Path(path).read_text()
     except OSError as error:
         raise BlockReportError(f"{path}: cannot read: {error.strerror}")
+
+
+def read_json(path):
+    try:
+        data = json.loads(read_text(path))
     except json.JSONDecodeError as error:
         raise BlockReportError(f"{path}: not JSON: {error}")
     if not isinstance(data, dict):
@@ -184,10 +188,7 @@ def flow_figures(logs):
 
 def read_clock_period(path):
     """Return the clock period that the flow's final constraints give."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BlockReportError(f"{path}: cannot read: {error.strerror}")
+    text = read_text(path)
     periods = re.findall(r"^create_clock .*-period (\d+(?:\.\d+)?)", text, re.MULTILINE)
     if len(periods) != 1:
         raise BlockReportError(f"{path}: {len(periods)} clocks, expected one")
@@ -195,10 +196,7 @@ def read_clock_period(path):
 
 
 def read_flow_time(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BlockReportError(f"{path}: cannot read: {error.strerror}")
+    text = read_text(path)
     match = re.fullmatch(r"seconds (\d+)\ncores (\d+)\n", text)
     if not match:
         raise BlockReportError(f"{path}: expected 'seconds N' and 'cores N'")
@@ -313,10 +311,7 @@ def main(argv=None):
         results, logs = flow_paths(args.flow)
         flow = flow_figures(logs)
         route_log = logs / "5_2_route.log"
-        try:
-            route_count = parse_route_log(route_log.read_text(), route_log)
-        except OSError as error:
-            raise BlockReportError(f"{route_log}: cannot read: {error.strerror}")
+        route_count = parse_route_log(read_text(route_log), route_log)
         own = measure(results / "6_final.odb")
         slacks = timing(results, flow_home)
         utilisation = cross_check(flow, own, slacks, route_count)
