@@ -25,9 +25,9 @@ VERILOG := build/verilog/hiward.v
 DATASHEETS := $(CELLS:%=doc/datasheets/%.md)
 VIEWS := $(NETLISTS) $(LAYOUTS) $(EXTRACTED) $(LIBERTY) $(LEF) $(VERILOG)
 
-.PHONY: all views commit-views datasheets summary block block-report sim test pytest signoff venvs clean
+.PHONY: all views commit-views datasheets summary harden kit-report harden-report block block-report sim test pytest signoff venvs clean
 
-all: views commit-views datasheets summary
+all: views commit-views datasheets harden summary
 
 views: $(VIEWS)
 
@@ -89,6 +89,35 @@ summary: datasheets
 	@echo "pending (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
 
+# hardening deck on every library cell; any finding stops the build
+HARDEN := build/harden
+HARDEN_SOURCES := decks/hardening.lvs hiward/harden.py hiward/rules.py rules/hardening.toml
+
+harden: $(CELLS:%=$(HARDEN)/%.json)
+
+$(HARDEN)/%.json: build/gds/%.gds $(HARDEN_SOURCES)
+	bin/hiward harden $< --top $* --out-dir $(HARDEN)
+
+# hardening deck on every cell of the kit's library, whose findings are reported, not failed
+KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+
+$(HARDEN)/sg13g2_stdcell.md: $(HARDEN_SOURCES) hiward/harden_report.py $(HARDEN)/hiward_maj3_1.json | $(VENV)/.installed
+	bin/hiward harden $(KIT_GDS) --out-dir $(HARDEN) --quiet > $(HARDEN)/sg13g2_stdcell.txt; \
+		status=$$?; tail -n 2 $(HARDEN)/sg13g2_stdcell.txt; test $$status -le 1
+	$(PYTHON) -m hiward.harden_report --library sg13g2_stdcell --report $(HARDEN)/sg13g2_stdcell.json \
+		--run $(HARDEN)/sg13g2_stdcell.run.json --cell-run hiward_maj3_1=$(HARDEN)/hiward_maj3_1.run.json --out $@
+
+kit-report: $(HARDEN)/sg13g2_stdcell.md
+	cp $< reports/harden_sg13g2_stdcell.md
+
+# hardening report of the library's own cells
+$(HARDEN)/hiward.md: $(CELLS:%=$(HARDEN)/%.json) hiward/harden_report.py | $(VENV)/.installed
+	$(PYTHON) -m hiward.harden_report --library hiward --own --per-cell $(CELLS:%=--report $(HARDEN)/%.json) \
+		$(foreach cell,$(CELLS),--cell-run $(cell)=$(HARDEN)/$(cell).run.json) --out $@
+
+harden-report: $(HARDEN)/hiward.md
+	cp $< reports/harden_hiward.md
+
 # register bank, placed and routed with the committed views
 BLOCK := build/block
 BLOCK_WORK := $(CURDIR)/$(BLOCK)/flow
@@ -137,7 +166,7 @@ sim: $(BENCH)/hiward_bank_tb.vvp
 # tests and sign-off
 test: pytest sim signoff
 
-pytest: views block
+pytest: views block harden
 	$(PYTHON) -m pytest -q tests
 
 signoff: views block pytest sim
@@ -145,4 +174,4 @@ signoff: views block pytest sim
 
 clean:
 	rm -rf build/gds build/netlists build/extracted build/lib build/lef build/verilog build/char build/signoff \
-		build/block build/bench
+		build/block build/bench build/harden

@@ -41,7 +41,7 @@ The plan of the first release was reviewed before design work began and was read
      - A HW.TAP fault that moves a tie far enough to miss the limit also opens the guard ring, so HW.RING fires as well and the fault is not caught by its own rule alone.
      - medium
      - HW.TAP is measured to the nearest tie contact, the fault removes only the nearby tie contacts and leaves the ring closed and contacted elsewhere, and HW.RING asks for two contacts on each ring.
-     - The HW.TAP fault, which must fire HW.TAP alone. Not built yet: plan:fault:hw_tap, plan:deck:hardening_lvs.
+     - The HW.TAP fault tests/faults/hw_tap_contacts.patch, run by signoff's faults check (entry hw_tap, which must print 'rules: HW.TAP.') and by tests/test_harden_faults.py, which also checks that the ring stays closed with four contacts and that no tie contact is left within 2.02 um of the device.
    * - D7
      - The Verilog path delay of hiward_filter1_1 is longer than pulses that the circuit passes, so gate-level simulation swallows them.
      - medium
@@ -61,7 +61,7 @@ The plan of the first release was reviewed before design work began and was read
      - HW.SEP measured only nets on storage loops. Copy 1's slave node 1.2 um from copy 2's reset buffer lets one particle flip copy 1 and reset copy 2, so two copies outvote the third and HW.SEP reports nothing.
      - high
      - A sensitive node is any net of a copy whose disturbance can change what it stores: its storage loops, its own clock, reset and enable buffers, its multiplexer and the output of a feedback voter that feeds it alone. The HW.SEP row of rules/hardening.toml says so, and tests/test_rules.py holds it to these words.
-     - A case in tests/cases with a reset-buffer junction 1.2 um from another copy's storage node, which HW.SEP must flag, and HW.SEP on both TMR cells. Not built yet: plan:deck:hw_sep_buffer_nets, plan:deck:hardening_lvs.
+     - A case in tests/cases with a reset-buffer junction 1.2 um from another copy's storage node, which HW.SEP must flag, and HW.SEP on both TMR cells. Not built yet: plan:deck:hw_sep_buffer_nets.
    * - D11
      - hiward_tmrdfrq_1 has no enable, so the next clock edge reloads D into every copy. A quiet strike that upsets two copies leaves Q wrong for the rest of the cycle, yet a flip counted only after that edge is never seen.
      - high
@@ -76,7 +76,7 @@ The plan of the first release was reviewed before design work began and was read
      - Two TMR copies at the same x in different halves share one NWell band and one ring side, and their PMOS drains lie 0.96 um apart.
      - high
      - Each copy is a vertical slice over both halves in its own NWell island, and slices keep 0.62 um between islands and 2.5 um between junctions.
-     - HW.NWELL, HW.BAND and HW.SEP on hiward_tmrdfrq_1 and the NWell-merge fault. Not built yet: plan:cell:hiward_tmrdfrq_1, plan:fault:hw_nwell, plan:deck:hardening_lvs.
+     - HW.NWELL, HW.BAND and HW.SEP on hiward_tmrdfrq_1 and the NWell-merge fault. Not built yet: plan:cell:hiward_tmrdfrq_1, plan:fault:hw_nwell.
    * - D14
      - A poly channel between a PMOS ring and the rail band does not fit in a half row built from the kit's minimum values.
      - medium

@@ -100,6 +100,19 @@ def test_project_plan_rows_match_the_library():
     assert check(CONFIG, PENDING) == []
 
 
+# faults of the plan: Decks and Netlist QA
+PLAN_FAULTS = ["hw_tap", "hw_cnt", "hw_ring", "hw_nwell", "qa_vote"]
+
+
+def test_every_plan_fault_is_an_entry_or_a_plan_row():
+    entries = {fault["name"] for fault in tomllib.loads(CONFIG.read_text()).get("fault", [])}
+    rows = {key.split(":", 2)[2] for key, _, _ in read_pending(PENDING) if key.startswith("plan:fault:")}
+    print(f"[[fault]] entries {sorted(entries)}, plan:fault rows {sorted(rows)}")
+    for fault in PLAN_FAULTS:
+        assert (fault in entries) != (fault in rows), fault
+    assert rows <= set(PLAN_FAULTS)
+
+
 def test_project_reasons_have_three_words():
     for key, reason, _ in read_pending(PENDING):
         assert len(reason.split()) >= MIN_REASON_WORDS, key

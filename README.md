@@ -2,13 +2,15 @@
 
 hiward is a library of radiation-hardened standard cells for the IHP SG13G2 process. Every cell is double height and abuts the kit's sg13g2_stdcell cells in a pair of rows. The cells are built from Python source: the netlists are written with Hdl21 and ihp-hdl21, the layouts are expanded from stick diagrams with klayout.db, and the Liberty comes from the project's own ngspice runs on the extracted netlists.
 
-The first cell, the majority voter hiward_maj3_1, is built and passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt checks. It is placed and routed among kit cells in the register bank of block/, whose GDS passes signoff's routed check (the kit's DRC and LVS). The KLayout decks that prove the hardening of a cell GDS, the netlist QA, the TMR flip-flops and the filters are not written yet. Each of them has a row in signoff/pending, and `make` prints that list. Until the decks exist, the layout generator prints the designed value of each hardening rule for every cell it draws.
+The first cell, the majority voter hiward_maj3_1, is built and passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt checks. It is placed and routed among kit cells in the register bank of block/, whose GDS passes signoff's routed check (the kit's DRC and LVS). The hardening deck measures the tap, contact, rail and ring rules on every MOS of a cell GDS and reports no finding on hiward_maj3_1. The netlist QA, the rules that need redundant copies, the TMR flip-flops and the filters are not written yet. Each of them has a row in signoff/pending, and `make` prints that list.
 
 ## Building and testing
 
 | Command | What it does |
 |---|---|
-| `make` | builds the library from source and prints each cell's area, delays and the pending list |
+| `make` | builds the library from source, runs the hardening deck on every cell and prints each cell's area, delays and the pending list |
+| `make kit-report` | runs the hardening deck on every cell of the kit's sg13g2_stdcell GDS and writes reports/harden_sg13g2_stdcell.md |
+| `make harden-report` | writes reports/harden_hiward.md from the deck's last run on the library's cells |
 | `make block` | places and routes the register bank with ORFS into build/block/ and writes build/block/block.md |
 | `make block-report` | copies build/block/block.md of the last run to reports/block.md |
 | `make test` | builds the library and the register bank, runs pytest and the register bank testbench, and then `signoff run signoff/hiward.toml`, whose output is kept in build/signoff.txt |
@@ -28,6 +30,23 @@ block/hiward_bank.v is a bank of eight bits. Each bit is held in three sg13g2_df
 | q[7:0] | output | voted data |
 
 The testbench tests/block/hiward_bank_tb.v runs on the kit's Verilog models and verilog/hiward.v. It checks reset, load and hold, forces each copy of each bit to the wrong value and expects q to stay right, and forces two copies together and expects q to follow them. reports/block.md holds the figures of a run.
+
+## Hardening deck
+
+`bin/hiward harden CELL.gds [--top NAME]` runs decks/hardening.lvs in KLayout on a cell GDS drawn with the SG13G2 layer numbers, from this library or any other. The deck extracts the sg13_lv and sg13_hv MOS with their nets and measures the rules below on each of them. The limits come from rules/hardening.toml, which the driver passes to the deck, and the driver applies the same table again to the measured values. Without --top, every top cell of the GDS is checked in one run.
+
+| Rule | Measured on each MOS | Limit |
+|---|---|---|
+| HW.TAP | largest distance from any point of its source or drain to the nearest contact on a tie of its own well (the substrate for NMOS, its own NWell island for PMOS) | at most 2.0 um |
+| HW.CNT | contacts on each contacted source or drain; an uncontacted diffusion shared by two gates is an internal stack node and is no finding | at least 2 |
+| HW.RAIL | height of the Metal1 over the tie contact nearest to the device, at its narrowest over the device's span | at least 0.60 um |
+| HW.RING | the device lies inside a closed P+ substrate-tie ring (NMOS) or N+ NWell-tie ring (PMOS), and that ring holds contacts | closed, at least 2 contacts |
+
+The command prints one row per MOS and one line per finding with the rule, the device, the measured value and the limit, and ends with a line that lists the rules that fired. It exits 0 when there is no finding, 1 on any finding, and 2 when the GDS, the top cell or the rule table is missing or cannot be read, when KLayout or the deck fails, when a report section is missing, or when the deck finds no MOS at all. It writes build/harden/NAME.json and NAME.csv with every measured value, NAME.lyrdb for KLayout's marker browser (each finding marks the device, and an HW.TAP finding also draws the line from the farthest diffusion point to its nearest tie contact) and NAME.spice with the extracted netlist.
+
+HW.BAND, HW.NWELL and HW.SEP need redundant copies, which the deck does not identify yet, so they are reported as not applicable. HW.STACK is a netlist rule for `hiward qa`, which is not written yet. The deck does not compare the layout with the schematic, because signoff's lvs check does that. Each contact counts as its bounding box. Ties in isolated P-wells over nBuLay are not told apart from the substrate.
+
+Three planted faults in tests/faults damage the layout generator so that it leaves out tie contacts near one device, one contact of a two-contact node, or 0.3 um of a guard ring. They are [[fault]] entries of signoff/hiward.toml, and each must make `hiward harden` report its own rule and no other. reports/harden_hiward.md holds the deck's figures for the library's cells and reports/harden_sg13g2_stdcell.md the findings on the kit's cells, each from a named run.
 
 ## Tools
 
@@ -56,3 +75,5 @@ The library is signed off only when the last line that signoff prints is `SIGNOF
 | doc/datasheets/ | one datasheet for each cell, written by `python -m hiward.datasheet` |
 | reports/ci_time.md | wall time of CI and run counts of the characteriser, with the run that measured them |
 | reports/block.md | instances, area, wire length, slack and flow time of the register bank, from a named run |
+| reports/harden_hiward.md | hardening figures of the library's cells and the deck's run time, from a named run |
+| reports/harden_sg13g2_stdcell.md | hardening findings on the kit's sg13g2_stdcell cells and the deck's run time, from a named run |
