@@ -184,7 +184,7 @@ def harden(gds, tops=(), rules_path=ROOT / "rules" / "hardening.toml", out_dir=P
 
     # record the run for the reports
     run = {"gds": str(gds), "cells": len(report["cells"]), "devices": len(report["devices"]),
-           "seconds": round(seconds, 2), "cores": os.cpu_count()}
+           "seconds": round(seconds, 2), "cores": len(os.sched_getaffinity(0))}
     (out_dir / f"{stem}.run.json").write_text(json.dumps(run, indent=1) + "\n")
 
     # one row per MOS, one line per finding

@@ -150,7 +150,7 @@ def render(library, report, rules, run, cell_runs, run_name, kit=True, per_cell=
     if run is not None:
         lines += [
             f"| Cells and MOS | {run['cells']} cells, {run['devices']} MOS |",
-            f"| Cores available | {run['cores']} |",
+            f"| Cores available to the run | {run['cores']} |",
             f"| Deck time on all of {library} | {run['seconds']:.1f} s |",
         ]
     for name, cell_run in cell_runs:
