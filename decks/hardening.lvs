@@ -85,6 +85,7 @@ psd = polygons(14, 0)
 nsd_block = polygons(7, 21)
 nwell = polygons(31, 0)
 thickgateox = polygons(44, 0)
+boundary = polygons(189, 4)
 
 # diffusions, gates and ties
 nactiv = activ - psd - nsd_block
@@ -207,11 +208,37 @@ def rail_height(rail, x0, x1, y)
   xs.each_cons(2).map { |a, b| extent_at(rail, (a + b) / 2, y) }.min || 0
 end
 
+# Supply rails: labelled Metal1 that carries tie contacts and crosses the cell from side
+# to side. A band is a y range over which the polygon spans the whole frame; contacts
+# that reach a rail only through the well, such as those of a floating ring, are not tied.
+def rails_of(metal1, labels, contacts, frame)
+  slab = RBA::Box.new(frame.left, frame.bottom - 10**7, frame.right, frame.top + 10**7)
+  rails = []
+  metal1.interacting(contacts).interacting(labels).each do |polygon|
+    region = RBA::Region.new(polygon)
+    core = (region & RBA::Region.new(slab)).sized(-(frame.width / 2 - 1), 0, 2)
+    core.each do |sliver|
+      band = sliver.bbox
+      carried = contacts.overlapping(region).each.count { |c| c.bbox.center.y.between?(band.bottom, band.top) }
+      rails << { "region" => region, "y0" => band.bottom, "y1" => band.top } if carried > 0
+    end
+  end
+  rails
+end
+
+def tied(contacts, rails)
+  return [] if rails.empty?
+  supply = rails.map { |r| r["region"] }.reduce(:+)
+  boxes_of(contacts.overlapping(supply))
+end
+
 layers = {
   "ngate" => flat(ngate), "pgate" => flat(pgate), "nsd" => flat(nsd), "psd" => flat(psd_fet),
   "ptap" => flat(ptap), "ntap" => flat(ntap), "cont" => flat(cont), "metal1" => flat(metal1),
-  "nwell" => flat(nwell)
+  "nwell" => flat(nwell), "tgate" => flat(tgate), "boundary" => flat(boundary)
 }
+labelled = metal1_text.data.dup
+labelled.flatten
 tolerance = 0.001 / dbu / 2
 
 rows = []
@@ -223,8 +250,23 @@ names.each do |name|
   back = trans.inverted
   local = {}
   layers.each { |key, region| local[key] = (region & RBA::Region.new(box)).transformed(back).merged }
+  labels = labelled.interacting(RBA::Region.new(box)).transformed(back)
   contacts = local["cont"]
   gates = local["ngate"] + local["pgate"]
+  frame = local["boundary"].is_empty? ? local["metal1"].bbox : local["boundary"].bbox
+
+  # every gate must be a MOS the deck measures
+  unclaimed = local["tgate"] - gates
+  unless unclaimed.is_empty?
+    first = unclaimed.bbox.center
+    raise "harden-deck: error: #{input}: #{name} has #{unclaimed.count} gate(s) of GatPoly over Activ that are " \
+          "no NMOS or PMOS by NWell and pSD, the first near (#{um(first.x, dbu)}, #{um(first.y, dbu)})"
+  end
+
+  # rails and tied contacts of the substrate, and of each NWell island when asked
+  substrate_ties = contacts.overlapping(local["ptap"])
+  substrate_rails = rails_of(local["metal1"], labels, substrate_ties, frame)
+  wells = {}
   circuit = extracted.circuit_by_name(name)
   devices = circuit ? circuit.each_device.to_a : []
   cell_rows = []
@@ -244,13 +286,18 @@ names.each do |name|
     device_region = gate_region + RBA::Region.new(diffusions)
     span = device_region.bbox
 
-    # tie contacts of the device's own well
+    # tie contacts of the device's own well, tied to a rail
     if kind == "nmos"
-      ties = boxes_of(contacts.overlapping(local["ptap"]))
+      rails = substrate_rails
+      tie_contacts = substrate_ties
     else
       well = local["nwell"].interacting(gate_region)
-      ties = boxes_of(contacts.overlapping(local["ntap"] & well))
+      rails, tie_contacts = (wells[well.to_s] ||= begin
+        found = contacts.overlapping(local["ntap"] & well)
+        [rails_of(local["metal1"], labels, found, frame), found]
+      end)
     end
+    ties = tied(tie_contacts, rails)
 
     # HW.CNT: contacts on each source and drain
     nodes = diffusions.map do |d|
@@ -265,35 +312,38 @@ names.each do |name|
 
     # HW.TAP: farthest point of source and drain from its nearest tie contact
     if ties.empty? || diffusions.empty?
-      row["tap"] = { "value" => nil, "reason" => ties.empty? ? "no tie contact in its own well" : "no source or drain" }
+      row["tap"] = { "value" => nil, "reason" => ties.empty? ? "no tie contact of its own well on a rail" : "no source or drain" }
     else
       areas = diffusions.flat_map { |d| RBA::Region.new(d).decompose_trapezoids_to_region.each.map(&:bbox) }
-      distance, far, contact = worst_point(areas, ties, tolerance)
+      bound = ties.map { |c| farthest_from(span, c) }.min
+      near = ties.select { |c| boxes_apart(span, c) <= bound }
+      distance, far, contact = worst_point(areas, near, tolerance)
       row["tap"] = { "value" => um(distance, dbu), "point" => [um(far[0], dbu), um(far[1], dbu)],
                      "contact" => [um(contact.center.x, dbu), um(contact.center.y, dbu)] }
     end
 
-    # HW.RAIL: the Metal1 over the nearest tie contact, measured over the device's span
-    if ties.empty?
-      row["rail"] = { "value" => nil, "reason" => "no tie contact in its own well" }
+    # HW.RAIL: the nearest rail of its own well, measured over the device's span
+    if rails.empty?
+      row["rail"] = { "value" => nil, "reason" => "no rail over a tie contact of its own well" }
     else
-      tie = ties.min_by { |c| boxes_apart(c, span) }
-      rail = local["metal1"].interacting(RBA::Region.new(tie))
-      height = rail.is_empty? ? 0 : rail_height(rail, span.left, span.right, tie.center.y)
-      row["rail"] = { "value" => um(height, dbu), "y" => um(tie.center.y, dbu),
+      middle = (span.bottom + span.top) / 2.0
+      rail = rails.min_by { |r| [((r["y0"] + r["y1"]) / 2.0 - middle).abs, r["y0"]] }
+      centre = (rail["y0"] + rail["y1"]) / 2
+      height = rail_height(rail["region"], span.left, span.right, centre)
+      row["rail"] = { "value" => um(height, dbu), "y" => um(centre, dbu),
                       "x0" => um(span.left, dbu), "x1" => um(span.right, dbu) }
     end
 
     # HW.RING: a tie polygon of the right type with the device in one of its holes
     ring_layer = local[kind == "nmos" ? "ptap" : "ntap"]
     enclosing = ring_layer.each.find do |ring|
-      ring.holes > 0 && (0...ring.holes).any? do |h|
+      ring.holes > 0 && ring.bbox.contains?(span.p1) && ring.bbox.contains?(span.p2) && (0...ring.holes).any? do |h|
         hole = RBA::Region.new(RBA::Polygon.new(ring.each_point_hole(h).to_a))
         (device_region - hole).is_empty?
       end
     end
     row["ring"] = if enclosing
-                    { "closed" => true, "contacts" => contacts.overlapping(RBA::Region.new(enclosing)).count,
+                    { "closed" => true, "contacts" => ties.count { |t| enclosing.touches?(t) },
                       "box" => [um(enclosing.bbox.left, dbu), um(enclosing.bbox.bottom, dbu),
                                 um(enclosing.bbox.right, dbu), um(enclosing.bbox.top, dbu)] }
                   else

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the first release was reviewed before design work began and was read a second time against the specification. A third round followed the change to both half rows. Every fault that these rounds found is listed below with the case that fails, the fix now in the plan and the test or run that covers it. Rows D1 to D9 come from the first round, D10 and D11 from the second, D12 from the layout of the first cell and D13 and D14 from the review of the half-row change. Where the part that a row covers is not built yet, the row names its entry in signoff/pending, which stays there until the part is built and passes.
+The plan of the first release was reviewed before design work began and was read a second time against the specification. A third round followed the change to both half rows. Every fault that these rounds found is listed below with the case that fails, the fix now in the plan and the test or run that covers it. Rows D1 to D9 come from the first round, D10 and D11 from the second, D12 from the layout of the first cell and D13 and D14 from the review of the half-row change. Rows D15 to D21 come from a round on the hardening deck, which read its issue and the plan and ran probe layouts through the built deck. Where the part that a row covers is not built yet, the row names its entry in signoff/pending, which stays there until the part is built and passes.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,38 @@ The plan of the first release was reviewed before design work began and was read
      - medium
      - Crossings run only in columns outside the PMOS rings of both halves.
      - The generator's refusal of a crossing that cuts a ring, and the folded hiward_maj3_1 in signoff. Not built yet: plan:layout:hiward_maj3_1_folded.
+   * - D15
+     - HW.RAIL took the Metal1 over the tie contact nearest to the device. Two contacts on the side of the P+ ring of hiward_maj3_1, strapped to the rail, made that metal a vertical strap and HW.RAIL read 0 um on a clean cell.
+     - high
+     - The rail is a labelled Metal1 polygon over tie contacts that crosses the cell from side to side, and the band of it nearest to the device is measured over the device's span. Supply Metal1 that widens the rail over the whole span of a device, or a second full-width band of supply Metal1 over tie contacts nearer to the device, counts as its rail, as the rule measures the rail over the device's span.
+     - The case side_strap of tests/cases/harden_draw.py in tests/test_harden.py.
+   * - D16
+     - A closed, contacted P+ ring joined to nothing but the substrate counted as a tie: HW.TAP read 1.115 um and HW.RING closed with four contacts, where the nearest tie on the rail was 2.084 um away.
+     - medium
+     - A tie contact counts for HW.TAP and HW.RING only when its Metal1 is a rail or is joined to one in Metal1.
+     - The cases floating_ring and unlabelled_rail in tests/test_harden.py.
+   * - D17
+     - A GDS whose PMOS lost their NWell or pSD lost those devices from the table unseen, and the deck passed on the NMOS left.
+     - medium
+     - Every region of GatPoly over Activ must be an NMOS or a PMOS, or the deck fails and `hiward harden` exits 2.
+     - The case pmos_without_well in tests/test_harden.py.
+   * - D18
+     - An output folder that could not be made raised an exception, and `hiward harden` exited 1, the status of a finding.
+     - low
+     - Every error and crash exits 2.
+     - test_out_dir_that_is_a_file_exits_2 in tests/test_harden.py.
+   * - D19
+     - HW.BAND, HW.NWELL and HW.SEP are reported as not applicable on every GDS, so a TMR cell from another library passes without them.
+     - medium
+     - None yet, because copies are found by the netlist QA. The driver says that a cell with copies is not checked for them, and the README says so too.
+     - HW.BAND, HW.NWELL and HW.SEP on the TMR cells. Not built yet: plan:qa:qa_iso, plan:deck:hw_sep_buffer_nets, plan:deck:hardening_drc, plan:fault:hw_nwell.
+   * - D20
+     - The deck measures only the MOS of the cell it is given, so nothing proves that hiward_tap_1 taps the kit cells beside it.
+     - low
+     - A case with a kit cell abutting hiward_tap_1, measured as one top cell, comes with the tap cell.
+     - Not built yet: plan:cell:hiward_tap_1.
+   * - D21
+     - The deck time grows with the cell's width: hiward_maj3_1 tiled into one cell of 280 MOS took 8.5 s, close to the 10 s budget for one cell.
+     - low
+     - Tie contacts that cannot be nearest to a device are dropped before the HW.TAP search, which brought that cell to 7.4 s. The times of the library's cells are recorded in reports/harden_hiward.md.
+     - reports/harden_hiward.md, from each run of `make harden-report`.

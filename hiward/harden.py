@@ -195,7 +195,8 @@ def harden(gds, tops=(), rules_path=ROOT / "rules" / "hardening.toml", out_dir=P
     empty = [c["name"] for c in report["cells"] if c["devices"] == 0]
     if empty:
         print(f"harden: no MOS in {', '.join(empty)}")
-    print(f"harden: {', '.join(COPY_RULES)} not applicable: no redundant copies are identified on this GDS")
+    print(f"harden: {', '.join(COPY_RULES)} not applicable: the deck does not identify redundant copies yet, "
+          "so a cell with copies is not checked for them")
     print("harden: HW.STACK is a netlist rule, checked by hiward qa")
     for finding in findings:
         rule = rules[finding["rule"]]
@@ -222,4 +223,11 @@ def main(argv=None):
         return harden(args.gds, tuple(args.top), args.rules, args.out_dir, quiet=args.quiet)
     except (HardenError, RuleError) as error:
         print(f"harden: error: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"harden: error: {error.filename or ''}: {error.strerror or error}", file=sys.stderr)
+        return 2
+    except Exception as error:
+        # Exit 1 means findings, so a crash must not fall through to it.
+        print(f"harden: error: {error.__class__.__name__}: {error}", file=sys.stderr)
         return 2

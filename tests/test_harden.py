@@ -326,6 +326,54 @@ def test_garbled_rule_table_exits_2(drawn, tmp_path):
     assert str(GARBLED) in run.stderr
 
 
+def test_out_dir_that_is_a_file_exits_2(tmp_path):
+    blocker = tmp_path / "taken"
+    blocker.write_text("")
+    run = harden(PROJECT_GDS, blocker)
+    assert run.status == 2
+    assert str(blocker) in run.stderr
+
+
+# ties and rails that the deck must not take for the supply's
+def test_side_strap_keeps_the_rail(runs):
+    device = runs["clean"].only_device("side_strap")
+    print(f"side_strap: RAIL {device['rail']['value']}, ring contacts {device['ring']['contacts']}")
+    assert close(device["rail"]["value"], draw.RAIL_TOP - draw.RAIL_BOTTOM)
+    assert device["ring"]["contacts"] == len(draw.TIES) + len(draw.SIDE_CONTACTS)
+
+
+def test_floating_ring_is_no_tie(runs):
+    run = runs["floating"]
+    device = run.only_device("floating_ring")
+    right = strip_right(draw.LEFT)
+    top = draw.FLOAT_BOTTOM + draw.WIDTH
+
+    # farthest corner to the nearest contact of the tie strip under the rail
+    hand = max(math.hypot(max(draw.TIES[0] - HALF - draw.LEFT, 0), top - TIE_TOP),
+               math.hypot(max(right - (draw.TIES[-1] + HALF), 0), top - TIE_TOP))
+    print(f"floating_ring: HW.TAP {device['tap']['value']} (hand {hand:.4f}), ring {device['ring']}")
+    assert run.status == 1
+    assert run.summary.endswith("rules: HW.RING, HW.TAP.")
+    assert close(device["tap"]["value"], hand)
+    assert device["ring"]["closed"] and device["ring"]["contacts"] == 0
+    assert close(device["rail"]["value"], draw.RAIL_TOP - draw.RAIL_BOTTOM)
+
+
+def test_unlabelled_rail_is_no_rail(runs):
+    run = runs["unlabelled"]
+    device = run.only_device("unlabelled_rail")
+    print(f"unlabelled_rail: {run.summary}")
+    assert run.status == 1
+    assert run.summary.endswith("rules: HW.RAIL, HW.RING, HW.TAP.")
+    assert device["rail"]["value"] is None and device["tap"]["value"] is None
+
+
+def test_gate_of_no_known_mos_exits_2(runs):
+    run = runs["unclaimed"]
+    assert run.status == 2
+    assert "harden_unclaimed.gds" in run.stderr and "pmos_without_well" in run.stderr
+
+
 # the project's cell
 @pytest.fixture(scope="module")
 def project(tmp_path_factory):

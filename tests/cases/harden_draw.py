@@ -5,7 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0), "NWell": (31, 0)}
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.text": (8, 25),
+          "pSD": (14, 0), "NWell": (31, 0)}
 DBU = 0.001
 GRID = 0.005
 
@@ -64,6 +65,15 @@ STACK_RING_RIGHT = 3.85
 RAIL_TOP_NARROW = 0.375
 RAIL_STEP_X = 1.95
 GAP = 0.30
+
+# ring side contacts and their strap
+SIDE_CONTACTS = (0.70, 1.06)
+SIDE_STRAP = 0.20
+
+# a ring of its own above the tie strip
+FLOAT_RIGHT = 2.89
+FLOAT_RING = (0.60, 3.20)
+FLOAT_BOTTOM = 1.70
 
 
 def grown(box, by):
@@ -139,8 +149,14 @@ class Sketch:
         for x in xs:
             self.contact(x, y)
 
-    def rail(self, right, top, step=None):
+    def label(self, text, x, y):
+        index = self.layout.layer(*LAYERS["Metal1.text"])
+        self.cell.shapes(index).insert(db.Text(text, db.Trans(dbu(x), dbu(y))))
+
+    def rail(self, right, top, step=None, net="VSS"):
         self.box("Metal1", 0, RAIL_BOTTOM, right, RAIL_SIDE_TOP)
+        if net:
+            self.label(net, right / 2, TIE_Y)
         if step is None:
             self.box("Metal1", RAIL_SIDE_MARGIN, RAIL_BOTTOM, right - RAIL_SIDE_MARGIN, top)
             return
@@ -157,10 +173,13 @@ class Sketch:
 
 
 def ringed(layout, name, kind="nmos", lefts=(LEFT,), bottom=BOTTOM, gates=1, contacts=(2, 2), ties=TIES,
-           ring_right=RING_RIGHT, ring_top=RING_TOP, gap=0.0, rail_top=RAIL_TOP, rail_step=None, mirror=False):
-    """Draw MOS inside a tie ring under a supply rail, shapes in the order given; return the sketch."""
+           ring_right=RING_RIGHT, ring_top=RING_TOP, gap=0.0, rail_top=RAIL_TOP, rail_step=None, mirror=False,
+           rail_net=None):
+    """Draw MOS inside a tie ring under a labelled supply rail, shapes in the order given; return the sketch."""
     sketch = Sketch(layout, name)
-    sketch.rail(ring_right, rail_top, rail_step)
+    if rail_net is None:
+        rail_net = "VDD" if kind == "pmos" else "VSS"
+    sketch.rail(ring_right, rail_top, rail_step, rail_net)
     sketch.ring(kind, ring_right, ring_top, gap)
     for x in ties:
         sketch.contact(x, TIE_Y)
@@ -260,14 +279,56 @@ def ring_gap(layout):
     ringed(layout, "ring_gap", gap=GAP)
 
 
+# HW.RAIL and HW.TAP: contacts on the ring's side strapped to the rail beside the device
+def side_strap(layout):
+    sketch = ringed(layout, "side_strap")
+    for y in SIDE_CONTACTS:
+        sketch.contact(BAR / 2, y)
+    sketch.box("Metal1", BAR / 2 - SIDE_STRAP / 2, TIE_Y, BAR / 2 + SIDE_STRAP / 2, SIDE_CONTACTS[-1] + CONTACT)
+
+
+# HW.TAP and HW.RING: a contacted ring with Metal1 of its own, tied to nothing but the substrate
+def floating_ring(layout):
+    sketch = Sketch(layout, "floating_ring")
+    sketch.rail(FLOAT_RIGHT, RAIL_TOP)
+    sketch.tie("sub", TIE_Y, FLOAT_RIGHT, TIES)
+    y0, y1 = FLOAT_RING
+    for bar in ((0, y0, FLOAT_RIGHT, y0 + BAR), (0, y1 - BAR, FLOAT_RIGHT, y1),
+                (0, y0, BAR, y1), (FLOAT_RIGHT - BAR, y0, FLOAT_RIGHT, y1)):
+        sketch.box("Activ", *bar)
+        sketch.box("pSD", *grown(bar, RING_IMPLANT))
+    for x in TIES:
+        sketch.contact(x, y0 + BAR / 2)
+        sketch.contact(x, y1 - BAR / 2)
+    sketch.box("Metal1", 0, y0 - 0.03, FLOAT_RIGHT, y0 + BAR + 0.03)
+    sketch.box("Metal1", 0, y1 - BAR - 0.03, FLOAT_RIGHT, y1 + 0.03)
+    sketch.mos("nmos", LEFT, FLOAT_BOTTOM)
+
+
+# every rule that needs a rail: the clean cell with its rail unlabelled
+def unlabelled_rail(layout):
+    ringed(layout, "unlabelled_rail", rail_net="")
+
+
+# a PMOS drawn without its NWell, which the deck cannot classify
+def pmos_without_well(layout):
+    sketch = Sketch(layout, "pmos_without_well")
+    sketch.rail(RING_RIGHT, RAIL_TOP)
+    sketch.tie("sub", TIE_Y, RING_RIGHT, TIES)
+    sketch.mos("pmos", LEFT, BOTTOM)
+
+
 # one file per rule fired, so each deck run prints one rule list
 GROUPS = {
     "clean": (tap_inside, pmos_tap_inside, pmos_substrate_tie, pmos_other_well, tap_near_first, tap_far_first,
-              cnt_two, cnt_stack, rail_wide, ring_closed),
+              cnt_two, cnt_stack, rail_wide, ring_closed, side_strap),
     "tap": (tap_past, pmos_tap_past, worst_last, worst_first),
     "cnt": (cnt_one, cnt_none),
     "rail": (rail_narrow, rail_step),
     "ring": (ring_one_contact, ring_gap),
+    "floating": (floating_ring,),
+    "unlabelled": (unlabelled_rail,),
+    "unclaimed": (pmos_without_well,),
 }
 
 

@@ -39,12 +39,14 @@ The testbench tests/block/hiward_bank_tb.v runs on the kit's Verilog models and 
 |---|---|---|
 | HW.TAP | largest distance from any point of its source or drain to the nearest contact on a tie of its own well (the substrate for NMOS, its own NWell island for PMOS) | at most 2.0 um |
 | HW.CNT | contacts on each contacted source or drain; an uncontacted diffusion shared by two gates is an internal stack node and is no finding | at least 2 |
-| HW.RAIL | height of the Metal1 over the tie contact nearest to the device, at its narrowest over the device's span | at least 0.60 um |
+| HW.RAIL | height of the nearest rail of its own well, at its narrowest over the device's span | at least 0.60 um |
 | HW.RING | the device lies inside a closed P+ substrate-tie ring (NMOS) or N+ NWell-tie ring (PMOS), and that ring holds contacts | closed, at least 2 contacts |
 
-The command prints one row per MOS and one line per finding with the rule, the device, the measured value and the limit, and ends with a line that lists the rules that fired. It exits 0 when there is no finding, 1 on any finding, and 2 when the GDS, the top cell or the rule table is missing or cannot be read, when KLayout or the deck fails, when a report section is missing, or when the deck finds no MOS at all. It writes build/harden/NAME.json and NAME.csv with every measured value, NAME.lyrdb for KLayout's marker browser (each finding marks the device, and an HW.TAP finding also draws the line from the farthest diffusion point to its nearest tie contact) and NAME.spice with the extracted netlist.
+The command prints one row per MOS and one line per finding with the rule, the device, the measured value and the limit, and ends with a line that lists the rules that fired. It exits 0 when there is no finding, 1 on any finding, and 2 when the GDS, the top cell or the rule table is missing or cannot be read, when KLayout or the deck fails, when a report section is missing, when a gate is no MOS that the deck knows, or when the deck finds no MOS at all. It writes build/harden/NAME.json and NAME.csv with every measured value, NAME.lyrdb for KLayout's marker browser (each finding marks the device, and an HW.TAP finding also draws the line from the farthest diffusion point to its nearest tie contact) and NAME.spice with the extracted netlist.
 
-HW.BAND, HW.NWELL and HW.SEP need redundant copies, which the deck does not identify yet, so they are reported as not applicable. HW.STACK is a netlist rule for `hiward qa`, which is not written yet. The deck does not compare the layout with the schematic, because signoff's lvs check does that. Each contact counts as its bounding box. Ties in isolated P-wells over nBuLay are not told apart from the substrate.
+A rail is a labelled Metal1 polygon that carries tie contacts and crosses the cell from one side of its prBoundary to the other (of its Metal1 where there is no prBoundary). A tie contact counts for HW.TAP and HW.RING only when its Metal1 is such a rail or is joined to one in Metal1, so a ring that reaches the supply only through the well is no tie. A cell whose rails carry no label therefore has findings on every MOS. Every region of GatPoly over Activ must be an NMOS or a PMOS by its NWell and pSD, and any other gate makes the deck fail, so that no device is left out of the table unseen.
+
+HW.BAND, HW.NWELL and HW.SEP need redundant copies, which the deck does not identify yet, so they are reported as not applicable, and a cell that has copies is not checked for them. HW.STACK is a netlist rule for `hiward qa`, which is not written yet. The deck does not compare the layout with the schematic, because signoff's lvs check does that. Each contact counts as its bounding box, and a tie joined to a rail through Metal2 only is not counted. Ties in isolated P-wells over nBuLay are not told apart from the substrate.
 
 Three planted faults in tests/faults damage the layout generator so that it leaves out tie contacts near one device, one contact of a two-contact node, or 0.3 um of a guard ring. They are [[fault]] entries of signoff/hiward.toml, and each must make `hiward harden` report its own rule and no other. reports/harden_hiward.md holds the deck's figures for the library's cells and reports/harden_sg13g2_stdcell.md the findings on the kit's cells, each from a named run.
 
