@@ -139,7 +139,7 @@ class Sketch:
         if kind == "pmos":
             self.box("NWell", *grown((0, TIE_Y - BAR / 2, right, top + BAR), RING_WELL))
 
-    def tie(self, well, y, right, xs):
+    def tie(self, well, y, right, xs, rail=None):
         bar = (0, y - BAR / 2, right, y + BAR / 2)
         self.box("Activ", *bar)
         if well == "sub":
@@ -148,6 +148,11 @@ class Sketch:
             self.box("NWell", *grown(bar, RING_WELL))
         for x in xs:
             self.contact(x, y)
+
+        # a labelled rail of the tie's height over the row
+        if rail:
+            self.box("Metal1", *bar)
+            self.label(rail, right / 2, y)
 
     def label(self, text, x, y):
         index = self.layout.layer(*LAYERS["Metal1.text"])
@@ -207,15 +212,15 @@ def pmos_tap_past(layout):
     ringed(layout, "pmos_tap_past", kind="pmos", bottom=TAP_BOTTOM_PAST, ring_top=TAP_RING_TOP)
 
 
-# HW.TAP own well only; the foreign ties carry no rail
+# HW.TAP and HW.RAIL own well only; the foreign ties lie nearer, under a narrower rail of their own
 def pmos_substrate_tie(layout):
     sketch = ringed(layout, "pmos_substrate_tie", kind="pmos", bottom=TAP_BOTTOM_INSIDE, ring_top=OWN_WELL_RING_TOP)
-    sketch.tie("sub", SUBSTRATE_TIE_Y, RING_RIGHT, TIES)
+    sketch.tie("sub", SUBSTRATE_TIE_Y, RING_RIGHT, TIES, rail="VSS")
 
 
 def pmos_other_well(layout):
     sketch = ringed(layout, "pmos_other_well", kind="pmos", bottom=TAP_BOTTOM_INSIDE, ring_top=OWN_WELL_RING_TOP)
-    sketch.tie("nwell", OTHER_WELL_TIE_Y, RING_RIGHT, TIES)
+    sketch.tie("nwell", OTHER_WELL_TIE_Y, RING_RIGHT, TIES, rail="VDD")
 
 
 # HW.TAP nearest contact
