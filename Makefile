@@ -101,17 +101,18 @@ $(HARDEN)/%.json: build/gds/%.gds $(HARDEN_SOURCES)
 # hardening deck on every cell of the kit's library, whose findings are reported, not failed
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
-$(HARDEN)/sg13g2_stdcell.md: $(HARDEN_SOURCES) hiward/harden_report.py $(HARDEN)/hiward_maj3_1.json | $(VENV)/.installed
+$(HARDEN)/sg13g2_stdcell.md: $(HARDEN_SOURCES) hiward/harden_report.py hiward/runs.py $(CELLS:%=$(HARDEN)/%.json) | $(VENV)/.installed
 	bin/hiward harden $(KIT_GDS) --out-dir $(HARDEN) --quiet > $(HARDEN)/sg13g2_stdcell.txt; \
 		status=$$?; tail -n 2 $(HARDEN)/sg13g2_stdcell.txt; test $$status -le 1
 	$(PYTHON) -m hiward.harden_report --library sg13g2_stdcell --report $(HARDEN)/sg13g2_stdcell.json \
-		--run $(HARDEN)/sg13g2_stdcell.run.json --cell-run hiward_maj3_1=$(HARDEN)/hiward_maj3_1.run.json --out $@
+		--run $(HARDEN)/sg13g2_stdcell.run.json $(foreach cell,$(CELLS),--cell-run $(cell)=$(HARDEN)/$(cell).run.json) \
+		--out $@
 
 kit-report: $(HARDEN)/sg13g2_stdcell.md
 	cp $< reports/harden_sg13g2_stdcell.md
 
 # hardening report of the library's own cells
-$(HARDEN)/hiward.md: $(CELLS:%=$(HARDEN)/%.json) hiward/harden_report.py | $(VENV)/.installed
+$(HARDEN)/hiward.md: $(CELLS:%=$(HARDEN)/%.json) hiward/harden_report.py hiward/runs.py | $(VENV)/.installed
 	$(PYTHON) -m hiward.harden_report --library hiward --own --per-cell $(CELLS:%=--report $(HARDEN)/%.json) \
 		$(foreach cell,$(CELLS),--cell-run $(cell)=$(HARDEN)/$(cell).run.json) --out $@
 
@@ -140,7 +141,7 @@ $(BLOCK)/6_final.odb: $(BLOCK_SOURCES) $(BLOCK_VIEWS)
 	cp $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
 	cp $(BLOCK_RESULTS)/6_final.odb $@
 
-$(BLOCK)/block.md: $(BLOCK)/6_final.odb hiward/block_report.py block/measure.py block/timing.tcl | $(VENV)/.installed
+$(BLOCK)/block.md: $(BLOCK)/6_final.odb hiward/block_report.py hiward/runs.py block/measure.py block/timing.tcl | $(VENV)/.installed
 	$(PYTHON) -m hiward.block_report --flow $(BLOCK_WORK) --flow-time $(BLOCK)/flow_time.txt --out $@
 
 # Refresh the committed report from the last run

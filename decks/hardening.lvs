@@ -264,8 +264,11 @@ names.each do |name|
   end
 
   # rails and tied contacts of the substrate, and of each NWell island when asked
-  substrate_ties = contacts.overlapping(local["ptap"])
-  substrate_rails = rails_of(local["metal1"], labels, substrate_ties, frame)
+  supply = lambda do |found|
+    rails = rails_of(local["metal1"], labels, found, frame)
+    [rails, tied(found, rails)]
+  end
+  substrate = supply.call(contacts.overlapping(local["ptap"]))
   wells = {}
   circuit = extracted.circuit_by_name(name)
   devices = circuit ? circuit.each_device.to_a : []
@@ -288,16 +291,11 @@ names.each do |name|
 
     # tie contacts of the device's own well, tied to a rail
     if kind == "nmos"
-      rails = substrate_rails
-      tie_contacts = substrate_ties
+      rails, ties = substrate
     else
       well = local["nwell"].interacting(gate_region)
-      rails, tie_contacts = (wells[well.to_s] ||= begin
-        found = contacts.overlapping(local["ntap"] & well)
-        [rails_of(local["metal1"], labels, found, frame), found]
-      end)
+      rails, ties = (wells[well.to_s] ||= supply.call(contacts.overlapping(local["ntap"] & well)))
     end
-    ties = tied(tie_contacts, rails)
 
     # HW.CNT: contacts on each source and drain
     nodes = diffusions.map do |d|

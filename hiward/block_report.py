@@ -1,13 +1,14 @@
 # Register bank report
 
 import argparse
-import datetime
 import json
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from hiward.runs import RunError, run_name, write_report
 
 ROOT = Path(__file__).resolve().parent.parent
 PLATFORM = "ihp-sg13g2"
@@ -203,12 +204,6 @@ def read_flow_time(path):
     return int(match.group(1)), int(match.group(2))
 
 
-def commit_name():
-    head = run_tool(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], "git").strip()
-    changed = run_tool(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"], "git").strip()
-    return f"{head} with local changes" if changed else head
-
-
 def render(flow, own, slacks, utilisation, period, seconds, cores, run_name):
     lines = [
         "# hiward register bank",
@@ -317,14 +312,11 @@ def main(argv=None):
         utilisation = cross_check(flow, own, slacks, route_count)
         period = read_clock_period(results / "6_final.sdc")
         seconds, cores = read_flow_time(args.flow_time)
-        run_name = f"commit {commit_name()}, {datetime.date.today().isoformat()}"
-        text = render(flow, own, slacks, utilisation, period, seconds, cores, run_name)
-    except BlockReportError as error:
+        text = render(flow, own, slacks, utilisation, period, seconds, cores, run_name())
+    except (BlockReportError, RunError) as error:
         print(f"hiward.block_report: error: {error}", file=sys.stderr)
         return 2
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(text)
-    print(f"block_report: wrote {args.out}", flush=True)
+    write_report(args.out, text, "block_report")
     return 0
 
 

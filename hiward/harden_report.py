@@ -1,13 +1,13 @@
 # Hardening report of a library
 
 import argparse
-import datetime
 import sys
 from pathlib import Path
 
-from hiward.block_report import BlockReportError, commit_name
-from hiward.harden import COPY_RULES, DECK_RULES, HardenError, findings_of, limit_text, read_json, read_report
+from hiward.harden import (COPY_RULES, DECK_RULES, HardenError, findings_of, limit_text, read_json, read_report,
+                           shown)
 from hiward.rules import RuleError, load_rules
+from hiward.runs import RunError, run_name, write_report
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -56,7 +56,7 @@ def shown_value(rule, value, reason, unit):
         return "open"
     if rule == "HW.CNT" or rule == "HW.RING":
         return f"{int(value)} {unit if int(value) != 1 else unit.rstrip('s')}"
-    return f"{value:.3f} {unit}"
+    return f"{shown(value)} {unit}"
 
 
 def merged(reports):
@@ -187,15 +187,12 @@ def main(argv=None):
             if not path:
                 raise ReportError(f"--cell-run {item}: expected NAME=FILE")
             cell_runs.append((name, read_run(path)))
-        run_name = args.run_name or f"commit {commit_name()}, {datetime.date.today().isoformat()}"
-        text = render(args.library, report, rules, run, cell_runs, run_name, kit=not args.own,
+        text = render(args.library, report, rules, run, cell_runs, args.run_name or run_name(), kit=not args.own,
                       per_cell=args.per_cell)
-    except (ReportError, HardenError, RuleError, BlockReportError) as error:
+    except (ReportError, HardenError, RuleError, RunError) as error:
         print(f"hiward.harden_report: error: {error}", file=sys.stderr)
         return 2
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(text)
-    print(f"harden_report: wrote {args.out}", flush=True)
+    write_report(args.out, text, "harden_report")
     return 0
 
 
