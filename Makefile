@@ -11,7 +11,11 @@ PYTHON := $(VENV)/bin/python
 HDL_PYTHON := $(HDL_VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-CELLS := hiward_maj3_1
+# library cells, from [library] cells of the sign-off configuration
+CELLS := $(shell $(PYTHON_BASE) -m hiward.library)
+ifeq ($(strip $(CELLS)),)
+$(error hiward.library listed no cells; run $(PYTHON_BASE) -m hiward.library to see why)
+endif
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TABLE_CORNER := typ_1p20V_25C
 CONFIG := signoff/hiward.toml
@@ -60,14 +64,14 @@ build/extracted/%.spice: build/gds/%.gds netlists/%.spice $(CONFIG)
 	test -s $@
 
 # characterisation, one Liberty per corner
-build/lib/hiward_%.lib: $(EXTRACTED) $(LAYOUTS) hiward/characterise.py hiward/gds.py hiward/liberty.py signoff/hiward.limits.toml $(CELLS:%=cells/%/cell.toml) | $(VENV)/.installed
+build/lib/hiward_%.lib: $(EXTRACTED) $(LAYOUTS) hiward/characterise.py hiward/function.py hiward/gds.py hiward/liberty.py signoff/hiward.limits.toml $(CELLS:%=cells/%/cell.toml) | $(VENV)/.installed
 	$(PYTHON) -m hiward.characterise --corner $* --jobs $(JOBS) --out $@ $(CELLS)
 
 # abstract and model
 $(LEF): $(LAYOUTS) hiward/lef.py hiward/gds.py hiward/conventions.py $(CELLS:%=cells/%/cell.toml) | $(VENV)/.installed
 	$(PYTHON) -m hiward.lef $(CELLS) --out $@
 
-$(VERILOG): build/lib/hiward_$(TABLE_CORNER).lib hiward/verilog.py hiward/liberty_read.py | $(VENV)/.installed
+$(VERILOG): build/lib/hiward_$(TABLE_CORNER).lib hiward/verilog.py hiward/function.py hiward/liberty_read.py | $(VENV)/.installed
 	$(PYTHON) -m hiward.verilog $< $@
 
 # committed views, refreshed from the build
@@ -81,7 +85,7 @@ commit-views: views
 # datasheets from the committed Liberty and the layout
 datasheets: commit-views $(DATASHEETS)
 
-doc/datasheets/%.md: lib/hiward_typ_1p20V_25C.lib lib/hiward_slow_1p08V_125C.lib build/gds/%.gds hiward/datasheet.py hiward/gds.py | $(VENV)/.installed
+doc/datasheets/%.md: lib/hiward_typ_1p20V_25C.lib lib/hiward_slow_1p08V_125C.lib build/gds/%.gds hiward/datasheet.py hiward/function.py hiward/liberty_read.py hiward/gds.py | $(VENV)/.installed
 	$(PYTHON) -m hiward.datasheet $* --out $@
 
 summary: datasheets

@@ -1,7 +1,7 @@
 # hiward register bank on ihp-sg13g2
 
 HIWARD_ROOT := $(realpath $(dir $(lastword $(MAKEFILE_LIST)))..)
-HIWARD_CELLS ?= hiward_maj3_1
+HIWARD_CELLS ?= $(shell cd $(HIWARD_ROOT) && python3 -m hiward.library)
 
 export DESIGN_NAME = hiward_bank
 export DESIGN_NICKNAME = hiward_bank

@@ -93,22 +93,22 @@ pactiv = activ & psd
 tgate = gatpoly & activ
 ngate = (nactiv & tgate) - nwell
 pgate = pactiv & tgate & nwell
-nsd = (nactiv - nwell).interacting(ngate) - ngate
-psd_fet = (pactiv & nwell).interacting(pgate) - pgate
+ndiff = (nactiv - nwell).interacting(ngate) - ngate
+pdiff = (pactiv & nwell).interacting(pgate) - pgate
 ptap = pactiv - nwell - gatpoly
 ntap = (nactiv & nwell) - gatpoly
 substrate = polygons(scratch.layer, scratch.datatype) - nwell
 
 # devices and nets
-{ "sg13_lv_nmos" => [ngate - thickgateox, nsd, substrate], "sg13_hv_nmos" => [ngate & thickgateox, nsd, substrate],
-  "sg13_lv_pmos" => [pgate - thickgateox, psd_fet, nwell], "sg13_hv_pmos" => [pgate & thickgateox, psd_fet, nwell] }
+{ "sg13_lv_nmos" => [ngate - thickgateox, ndiff, substrate], "sg13_hv_nmos" => [ngate & thickgateox, ndiff, substrate],
+  "sg13_lv_pmos" => [pgate - thickgateox, pdiff, nwell], "sg13_hv_pmos" => [pgate & thickgateox, pdiff, nwell] }
   .each do |model, (gate, diffusion, well)|
   extract_devices(mos4(model), { "SD" => diffusion, "G" => gate, "P" => gatpoly, "W" => well,
                                  "tS" => diffusion, "tD" => diffusion, "tG" => gatpoly, "tW" => well })
 end
 connect(gatpoly, cont)
-connect(nsd, cont)
-connect(psd_fet, cont)
+connect(ndiff, cont)
+connect(pdiff, cont)
 connect(ptap, cont)
 connect(ntap, cont)
 connect(cont, metal1)
@@ -233,7 +233,7 @@ def tied(contacts, rails)
 end
 
 layers = {
-  "ngate" => flat(ngate), "pgate" => flat(pgate), "nsd" => flat(nsd), "psd" => flat(psd_fet),
+  "ngate" => flat(ngate), "pgate" => flat(pgate), "ndiff" => flat(ndiff), "pdiff" => flat(pdiff),
   "ptap" => flat(ptap), "ntap" => flat(ntap), "cont" => flat(cont), "metal1" => flat(metal1),
   "nwell" => flat(nwell), "tgate" => flat(tgate), "boundary" => flat(boundary)
 }
@@ -273,6 +273,7 @@ names.each do |name|
   circuit = extracted.circuit_by_name(name)
   devices = circuit ? circuit.each_device.to_a : []
   cell_rows = []
+  measured = []
 
   devices.each do |device|
     kind = device.device_class.name.end_with?("pmos") ? "pmos" : "nmos"
@@ -280,7 +281,7 @@ names.each do |name|
     point = RBA::Point.new((position.x / dbu).round, (position.y / dbu).round)
     gate = local[kind == "nmos" ? "ngate" : "pgate"].each.min_by { |p| p.inside?(point) ? 0 : p.bbox.center.distance(point) + 1 }
     gate_region = RBA::Region.new(gate)
-    diffusions = local[kind == "nmos" ? "nsd" : "psd"].interacting(gate_region).each.to_a
+    diffusions = local[kind == "nmos" ? "ndiff" : "pdiff"].interacting(gate_region).each.to_a
     row = { "cell" => name, "device" => "M#{device.expanded_name}", "model" => device.device_class.name, "kind" => kind,
             "x" => um(point.x, dbu), "y" => um(point.y, dbu),
             "w" => device.parameter("W").round(4), "l" => device.parameter("L").round(4),
@@ -332,23 +333,37 @@ names.each do |name|
                       "x0" => um(span.left, dbu), "x1" => um(span.right, dbu) }
     end
 
-    # HW.RING: a tie polygon of the right type with the device in one of its holes
+    # HW.RING: tie polygons of the right type with the device in one of their holes
     ring_layer = local[kind == "nmos" ? "ptap" : "ntap"]
-    enclosing = ring_layer.each.find do |ring|
+    around = ring_layer.each.select do |ring|
       ring.holes > 0 && ring.bbox.contains?(span.p1) && ring.bbox.contains?(span.p2) && (0...ring.holes).any? do |h|
         hole = RBA::Region.new(RBA::Polygon.new(ring.each_point_hole(h).to_a))
         (device_region - hole).is_empty?
       end
     end
+
+    # Of nested rings, take the one with the most tied contacts, then the innermost, so that
+    # an untied ring inside or outside a tied one does not hide it.
+    held, _, enclosing = around.map { |ring| [ties.count { |t| ring.touches?(t) }, -ring.bbox.area, ring] }
+                               .max_by { |count, area, _| [count, area] }
     row["ring"] = if enclosing
-                    { "closed" => true, "contacts" => ties.count { |t| enclosing.touches?(t) },
+                    { "closed" => true, "contacts" => held, "rings" => around.size,
                       "box" => [um(enclosing.bbox.left, dbu), um(enclosing.bbox.bottom, dbu),
                                 um(enclosing.bbox.right, dbu), um(enclosing.bbox.top, dbu)] }
                   else
-                    { "closed" => false, "contacts" => 0 }
+                    { "closed" => false, "contacts" => 0, "rings" => 0 }
                   end
     row["markers"] = { "device" => [span.left, span.bottom, span.right, span.top].map { |v| um(v, dbu) } }
     cell_rows << row
+    measured << gate
+  end
+
+  # every gate must have come out as a MOS
+  missed = gates.each.reject { |g| measured.include?(g) }
+  unless missed.empty?
+    first = missed.map(&:bbox).min_by { |b| [b.left, b.bottom] }.center
+    raise "harden-deck: error: #{input}: #{name}: no MOS was extracted for #{missed.size} of its #{gates.count} " \
+          "gate(s), the first near (#{um(first.x, dbu)}, #{um(first.y, dbu)}); a gate needs a source and a drain"
   end
   cell_rows.sort_by! { |r| [r["kind"] == "nmos" ? 0 : 1, r["x"], r["y"]] }
   cells << { "name" => name, "devices" => cell_rows.size }

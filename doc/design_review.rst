@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the first release was reviewed before design work began and was read a second time against the specification. A third round followed the change to both half rows. Every fault that these rounds found is listed below with the case that fails, the fix now in the plan and the test or run that covers it. Rows D1 to D9 come from the first round, D10 and D11 from the second, D12 from the layout of the first cell and D13 and D14 from the review of the half-row change. Rows D15 to D21 come from a round on the hardening deck, which read its issue and the plan and ran probe layouts through the built deck. Where the part that a row covers is not built yet, the row names its entry in signoff/pending, which stays there until the part is built and passes.
+The plan of the first release was reviewed before design work began and was read a second time against the specification. A third round followed the change to both half rows. Every fault that these rounds found is listed below with the case that fails, the fix now in the plan and the test or run that covers it. Rows D1 to D9 come from the first round, D10 and D11 from the second, D12 from the layout of the first cell and D13 and D14 from the review of the half-row change. Rows D15 to D21 come from a round on the hardening deck, which read its issue and the plan and ran probe layouts through the built deck. Rows D22 to D26 come from a review of the TMR flip-flop and the copy rules, which worked their budgets and geometric limits with numbers from the kit's LEF and CDL, the generator's constants and Magic's SG13G2 capacitances. Where the part that a row covers is not built yet, the row names its entry in signoff/pending, which stays there until the part is built and passes.
 
 .. list-table::
    :header-rows: 1
@@ -35,13 +35,13 @@ The plan of the first release was reviewed before design work began and was read
    * - D5
      - Characterisation at the kit's table sizes and a full critical-charge search on every node at both corners take many hours on two cores, far beyond the CI time.
      - high
-     - Smaller tables and bounded searches keep characterisation and the study benches within the run budgets of the plan, and the full critical-charge map moves to ``make study`` outside CI.
+     - Smaller tables and bounded searches keep characterisation and the study benches within their run budgets, and the full critical-charge map moves to ``make study`` outside CI.
      - The characteriser prints its run count, and reports/ci_time.md records the run counts and wall times of CI on eight and on two cores for hiward_maj3_1. The budgets of the cells still to come are measured as each is built.
    * - D6
      - A HW.TAP fault that moves a tie far enough to miss the limit also opens the guard ring, so HW.RING fires as well and the fault is not caught by its own rule alone.
      - medium
      - HW.TAP is measured to the nearest tie contact, the fault removes only the nearby tie contacts and leaves the ring closed and contacted elsewhere, and HW.RING asks for two contacts on each ring.
-     - The HW.TAP fault tests/faults/hw_tap_contacts.patch, run by signoff's faults check (entry hw_tap, which must print 'rules: HW.TAP.') and by tests/test_harden_faults.py, which also checks that the ring stays closed with four contacts and that no tie contact is left within 2.02 um of the device.
+     - The HW.TAP fault tests/faults/hw_tap_contacts.patch, run by signoff's faults check (entry hw_tap, which must print 'rules: HW.TAP.'). On the planted layout, tests/test_harden_faults.py checks that the device's ring stays closed with at least two contacts and that no tie contact is left within 2.02 um of the device.
    * - D7
      - The Verilog path delay of hiward_filter1_1 is longer than pulses that the circuit passes, so gate-level simulation swallows them.
      - medium
@@ -60,7 +60,7 @@ The plan of the first release was reviewed before design work began and was read
    * - D10
      - HW.SEP measured only nets on storage loops. Copy 1's slave node 1.2 um from copy 2's reset buffer lets one particle flip copy 1 and reset copy 2, so two copies outvote the third and HW.SEP reports nothing.
      - high
-     - A sensitive node is any net of a copy whose disturbance can change what it stores: its storage loops, its own clock, reset and enable buffers, its multiplexer and the output of a feedback voter that feeds it alone. The HW.SEP row of rules/hardening.toml says so, and tests/test_rules.py holds it to these words.
+     - A sensitive node is any net of a copy whose disturbance can change what it stores: its storage loops, its own clock, reset and enable buffers, its multiplexer and the output of a feedback voter that feeds it alone. The HW.SEP row of rules/hardening.toml states this definition.
      - A case in tests/cases with a reset-buffer junction 1.2 um from another copy's storage node, which HW.SEP must flag, and HW.SEP on both TMR cells. Not built yet: plan:deck:hw_sep_buffer_nets.
    * - D11
      - hiward_tmrdfrq_1 has no enable, so the next clock edge reloads D into every copy. A quiet strike that upsets two copies leaves Q wrong for the rest of the cycle, yet a flip counted only after that edge is never seen.
@@ -106,7 +106,7 @@ The plan of the first release was reviewed before design work began and was read
      - HW.BAND, HW.NWELL and HW.SEP are reported as not applicable on every GDS, so a TMR cell from another library passes without them.
      - medium
      - None yet, because copies are found by the netlist QA. The driver says that a cell with copies is not checked for them, and the README says so too.
-     - HW.BAND, HW.NWELL and HW.SEP on the TMR cells. Not built yet: plan:qa:qa_iso, plan:deck:hw_sep_buffer_nets, plan:deck:hardening_drc, plan:fault:hw_nwell.
+     - HW.BAND, HW.NWELL and HW.SEP on the TMR cells. Not built yet: plan:qa:qa_iso, plan:deck:hw_band, plan:deck:hw_nwell, plan:deck:hw_sep_buffer_nets, plan:deck:hardening_drc, plan:fault:hw_nwell.
    * - D20
      - The deck measures only the MOS of the cell it is given, so nothing proves that hiward_tap_1 taps the kit cells beside it.
      - low
@@ -117,3 +117,28 @@ The plan of the first release was reviewed before design work began and was read
      - low
      - Tie contacts that cannot be nearest to a device are dropped before the HW.TAP search, which brought that cell to 7.4 s. The times of the library's cells are recorded in reports/harden_hiward.md.
      - reports/harden_hiward.md, from each run of `make harden-report`.
+   * - D22
+     - A TMR area target of 3.5 times sg13g2_dfrbp_1 lies below an unhardened TMR register built from kit cells. Counted with the generator's rules, a lean copy needs about 16 sites and the cell about 66 sites.
+     - high
+     - The target is at most 4.5 times sg13g2_dfrbp_1, and wider NMOS that hold two stacked contacts are the first lever.
+     - The area row of the TMR datasheet with its ratio and run. Not built yet: plan:cell:hiward_tmrdfrq_1.
+   * - D23
+     - After channel-connected merging, the mirror voter is a minority gate and an inverter, a transmission gate on D joins the copies, and the Q buffer becomes a fourth part, so QA finds no voter or the wrong copies on a correct cell.
+     - high
+     - A voter is the majority or its complement with the inverters and buffers that only it drives, merging stops at the cell's inputs, and a loop-free part hanging only on voter outputs is an output stage.
+     - Netlist QA cases with both voter shapes, a transmission-gate input and a buffered Q. Not built yet: plan:qa:qa_iso, plan:qa:qa_vote.
+   * - D24
+     - A fold of hiward_maj3_1 into 12 sites with inputs within 0.1 fF cannot be drawn, because Y must cross and the wider half grows to 13 or 14 sites.
+     - medium
+     - The target is 13 sites with the stacks in one half and only Y crossing, with inputs within 0.3 fF.
+     - The folded voter's generator tests, its Liberty pin capacitances and its datasheet. Not built yet: plan:layout:hiward_maj3_1_folded.
+   * - D25
+     - Two by two constraint tables on the TMR cells take the library's characterisation past its time budget on two cores.
+     - medium
+     - TMR constraints are scalars at the table point, and tables stay two by two for cells without copies.
+     - The characteriser's printed run count and reports/ci_time.md. Not built yet: plan:cell:hiward_tmrdfrq_1, plan:cell:hiward_tmredfrq_1.
+   * - D26
+     - Strike benches with one strike per run on every node of both TMR cells at two corners take CI past 60 minutes once extracted.
+     - medium
+     - Each run holds four strikes, each after the cell has settled, and the full map stays in ``make study``.
+     - reports/ci_time.md with the study benches' run count and time on two cores. Not built yet: plan:study:strike_tmrdfrq, plan:study:strike_tmredfrq, plan:study:critical_charge_map.

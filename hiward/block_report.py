@@ -58,8 +58,8 @@ def metric(metrics, key, path):
     return value
 
 
-def parse_slacks(text, corners=CORNERS):
-    """Return the least slack of every path group, by corner and check."""
+def parse_slacks(text, corners=CORNERS, source="timing"):
+    """Return the least slack of every path group, by corner and check; source names the text in errors."""
     slacks = {}
     current = None
     for number, line in enumerate(text.splitlines(), 1):
@@ -68,21 +68,21 @@ def parse_slacks(text, corners=CORNERS):
         if heading:
             current = (heading.group(1), heading.group(2))
             if current in slacks:
-                raise BlockReportError(f"timing line {number}: {line} reported twice")
+                raise BlockReportError(f"{source} line {number}: {line} reported twice")
             slacks[current] = None
             continue
         if current is None or not line or line.startswith(("Group", "---")):
             continue
         row = re.fullmatch(r"(\S+)\s+(-?\d+(?:\.\d+)?)", line)
         if not row:
-            raise BlockReportError(f"timing line {number}: cannot read '{line}'")
+            raise BlockReportError(f"{source} line {number}: cannot read '{line}'")
         value = float(row.group(2))
         if slacks[current] is None or value < slacks[current]:
             slacks[current] = value
     for corner in corners:
         for check in ("setup", "hold"):
             if slacks.get((corner, check)) is None:
-                raise BlockReportError(f"timing: no {check} slack at corner {corner}")
+                raise BlockReportError(f"{source}: no {check} slack at corner {corner}")
     return slacks
 
 
@@ -136,7 +136,7 @@ def timing(results, flow_home):
                 raise BlockReportError(f"timing: no Liberty {lib}")
         env[f"BLOCK_LIBS_{corner}"] = " ".join(libs)
     text = run_tool(["sta", "-no_init", "-exit", str(ROOT / "block" / "timing.tcl")], "timing", env)
-    return parse_slacks(text)
+    return parse_slacks(text, source="timing of block/timing.tcl")
 
 
 def compare(name, first, second, tolerance, relative=False):
@@ -220,7 +220,7 @@ def render(flow, own, slacks, utilisation, period, seconds, cores, run_name):
         f"| Cores available to the flow | {cores} |",
         f"| Flow time, synthesis to GDS | {seconds // 60} min {seconds % 60:02d} s |",
         "",
-        "The flow time is a benchmark figure of this run, not a timed test. The plan's budget for the "
+        "The flow time is a benchmark figure of this run, not a timed test. The budget for the "
         "block's place and route is 10 minutes on two cores.",
         "",
         "## Instances",

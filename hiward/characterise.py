@@ -12,6 +12,7 @@ from itertools import product
 from pathlib import Path
 
 from hiward import liberty, spice
+from hiward.function import read_function
 from hiward.spice import SimulationError
 
 # table grid inside the kit's X1 range, 20-80 input slew in ns and load in pF
@@ -81,101 +82,22 @@ class Job:
 # logic functions
 
 class Function:
-    """Boolean function of cell.toml (! & | ^ and parentheses) with a Liberty form."""
+    """Function of cell.toml over the cell's inputs, in the syntax of Liberty."""
 
-    def __init__(self, text, inputs):
+    def __init__(self, text, inputs, where="function"):
         self.text = text
+        self.where = where
         self.inputs = tuple(inputs)
-        self.tokens = self._tokens(text)
-        self.position = 0
-        self.tree = self._or()
-        if self.position != len(self.tokens):
-            raise CharacteriseError(f"function '{text}': unexpected '{self.tokens[self.position]}'")
+        self.parsed = read_function(text, where, CharacteriseError)
+        unknown = sorted(self.parsed.variables() - set(self.inputs))
+        if unknown:
+            raise CharacteriseError(f"{where}: '{text}' reads {', '.join(unknown)}, which is not an input")
 
-    def _tokens(self, text):
-        tokens = []
-        index = 0
-        while index < len(text):
-            char = text[index]
-            if char.isspace():
-                index += 1
-            elif char in "!&|^()":
-                tokens.append(char)
-                index += 1
-            elif char.isalnum() or char == "_":
-                end = index
-                while end < len(text) and (text[end].isalnum() or text[end] == "_"):
-                    end += 1
-                tokens.append(text[index:end])
-                index = end
-            else:
-                raise CharacteriseError(f"function '{text}': unknown character '{char}'")
-        return tokens
+    def value(self, state):
+        return self.parsed.value(state)
 
-    def _peek(self):
-        return self.tokens[self.position] if self.position < len(self.tokens) else None
-
-    def _take(self):
-        token = self._peek()
-        if token is None:
-            raise CharacteriseError(f"function '{self.text}' ends early")
-        self.position += 1
-        return token
-
-    def _chain(self, operator, lower, kind):
-        terms = [lower()]
-        while self._peek() == operator:
-            self._take()
-            terms.append(lower())
-        return terms[0] if len(terms) == 1 else (kind, terms)
-
-    def _or(self):
-        return self._chain("|", self._xor, "or")
-
-    def _xor(self):
-        return self._chain("^", self._and, "xor")
-
-    def _and(self):
-        return self._chain("&", self._not, "and")
-
-    def _not(self):
-        if self._peek() == "!":
-            self._take()
-            return ("not", [self._not()])
-        return self._atom()
-
-    def _atom(self):
-        token = self._take()
-        if token == "(":
-            tree = self._or()
-            if self._take() != ")":
-                raise CharacteriseError(f"function '{self.text}': missing ')'")
-            return tree
-        if token in self.inputs:
-            return ("pin", token)
-        raise CharacteriseError(f"function '{self.text}': '{token}' is not an input")
-
-    def value(self, state, tree=None):
-        kind, body = tree or self.tree
-        if kind == "pin":
-            return bool(state[body])
-        values = [self.value(state, branch) for branch in body]
-        if kind == "not":
-            return not values[0]
-        if kind == "and":
-            return all(values)
-        if kind == "or":
-            return any(values)
-        return sum(values) % 2 == 1
-
-    def liberty(self, tree=None):
-        kind, body = tree or self.tree
-        if kind == "pin":
-            return body
-        if kind == "not":
-            return "!" + self.liberty(body[0])
-        operator = {"and": "*", "or": "+", "xor": "^"}[kind]
-        return "(" + operator.join(self.liberty(branch) for branch in body) + ")"
+    def liberty(self):
+        return self.parsed.liberty()
 
 
 def side_states(function, pin):
@@ -191,9 +113,9 @@ def side_states(function, pin):
             states.append(tuple(zip(others, values)))
             senses.add("positive_unate" if high else "negative_unate")
     if not states:
-        raise CharacteriseError(f"function '{function.text}' does not depend on {pin}")
+        raise CharacteriseError(f"{function.where}: '{function.text}' does not depend on {pin}")
     if len(senses) > 1:
-        raise CharacteriseError(f"function '{function.text}' is not unate in {pin}")
+        raise CharacteriseError(f"{function.where}: '{function.text}' is not unate in {pin}")
     return states, senses.pop()
 
 
@@ -273,7 +195,7 @@ def load_cell(name, cells, netlist_pattern, gds_pattern):
         raise CharacteriseError(f"{path}: one output is supported, found {len(outputs)}")
     if len(inputs) > MAX_LEAKAGE_INPUTS:
         raise CharacteriseError(f"{path}: {len(inputs)} inputs, at most {MAX_LEAKAGE_INPUTS}")
-    function = Function(data["function"], inputs)
+    function = Function(data["function"], inputs, f"{path}: function")
 
     netlist = Path(netlist_pattern.format(cell=name))
     if not netlist.is_file():

@@ -9,8 +9,9 @@ import tomllib
 from bisect import bisect_right
 from pathlib import Path
 
+from hiward.function import read_function
 from hiward.gds import open_cell
-from hiward.liberty_read import LibertyError, read_liberty
+from hiward.liberty_read import EVEN_AXIS, TABLE_POINT, LibertyError, middle_entry, read_liberty
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 BOUNDARY = (189, 4)
@@ -36,88 +37,9 @@ class DatasheetError(Exception):
 
 # Boolean expressions of Liberty and cell.toml
 
-EXPRESSION_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()])")
-
-
-def _expression_tokens(text, where):
-    tokens = []
-    position = 0
-    while text[position:].strip():
-        match = EXPRESSION_TOKEN.match(text, position)
-        if not match:
-            raise DatasheetError(f"{where}: cannot read '{text}' at '{text[position:].strip()}'")
-        tokens.append(match.group(1))
-        position = match.end()
-    if not tokens:
-        raise DatasheetError(f"{where}: empty expression")
-    return tokens
-
-
 def evaluate(text, values, where="expression"):
     """Evaluate a Liberty boolean expression for a dict of 0 and 1 values."""
-    tokens = _expression_tokens(text, where)
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def take():
-        nonlocal position
-        position += 1
-        return tokens[position - 1]
-
-    def any_or():
-        value = any_xor()
-        while peek() in ("|", "+"):
-            take()
-            value = any_xor() | value
-        return value
-
-    def any_xor():
-        value = all_and()
-        while peek() == "^":
-            take()
-            value = all_and() ^ value
-        return value
-
-    def all_and():
-        value = unary()
-        while peek() is not None and peek() not in ("|", "+", "^", ")"):
-            if peek() in ("&", "*"):
-                take()
-            value = unary() & value
-        return value
-
-    def unary():
-        if peek() == "!":
-            take()
-            return 1 - unary()
-        value = atom()
-        while peek() == "'":
-            take()
-            value = 1 - value
-        return value
-
-    def atom():
-        token = take() if peek() is not None else None
-        if token == "(":
-            value = any_or()
-            if peek() != ")":
-                raise DatasheetError(f"{where}: '{text}' has an unclosed bracket")
-            take()
-            return value
-        if token in ("0", "1"):
-            return int(token)
-        if token is None or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", token):
-            raise DatasheetError(f"{where}: cannot read '{text}' at '{token}'")
-        if token not in values:
-            raise DatasheetError(f"{where}: '{text}' names {token}, which has no value")
-        return values[token]
-
-    result = any_or()
-    if peek() is not None:
-        raise DatasheetError(f"{where}: cannot read '{text}' at '{peek()}'")
-    return result
+    return read_function(text, where, DatasheetError).value(values)
 
 
 def is_majority(function, inputs, where):
@@ -130,10 +52,6 @@ def is_majority(function, inputs, where):
 
 
 # Tables
-
-def middle(index):
-    return len(index) // 2
-
 
 def interpolate(table, slew, load, where):
     """Interpolate a 2-D table bilinearly inside its index range."""
@@ -203,8 +121,8 @@ def _unit(library, name, units):
 def _at_middle(table, scale, where):
     if not table.index_1 or not table.index_2:
         raise DatasheetError(f"{where}: table has no index_1 and index_2")
-    row, column = middle(table.index_1), middle(table.index_2)
-    return table.values[row][column] * scale, table.index_1[row], table.index_2[column]
+    value, slew, load = middle_entry(table)
+    return value * scale, slew, load
 
 
 def corner_figures(library, cell_name, inputs, outputs):
@@ -519,16 +437,15 @@ def page(cell_name, cell, corners, gds, width, height, kit, sources):
 
     # delays
     lines += ["", "## Delays", "",
-              "Each delay is cell_rise or cell_fall at the middle entry of its table, whose input slew "
-              "and load are given in each row. Where an arc has several timing groups, the slowest is "
-              "given.", ""]
+              f"Each delay is cell_rise or cell_fall read at {TABLE_POINT}, and each row gives that input "
+              f"slew and load. {EVEN_AXIS} Where an arc has several timing groups, the slowest is given.", ""]
     rows = arc_rows(corners, "delays", 1)
     lines += table(("Corner", "Arc", "Input slew (ns)", "Load (pF)", "Rise (ps)", "Fall (ps)"), rows)
 
     # energy
     lines += ["", "## Internal energy", "",
-              "Each energy is rise_power or fall_power of the output at the middle entry of its table. "
-              "Where an input has several internal_power groups, the largest is given.", ""]
+              f"Each energy is rise_power or fall_power of the output read at {TABLE_POINT}, as for the "
+              "delays. Where an input has several internal_power groups, the largest is given.", ""]
     rows = arc_rows(corners, "energy", 2)
     lines += table(("Corner", "Arc", "Input slew (ns)", "Load (pF)",
                     "Output rising (fJ)", "Output falling (fJ)"), rows)

@@ -101,19 +101,19 @@ def findings_of(device, rules):
     """Apply the rule table to one measured MOS."""
     found = []
     tap = device["tap"]["value"]
-    if tap is None or tap > rules["HW.TAP"].limit:
+    if tap is None or not rules["HW.TAP"].holds(tap):
         found.append(("HW.TAP", tap, device["tap"].get("reason")))
+
+    # an uncontacted stack node has no count
     count = device["cnt"]["value"]
-    if count is not None and count < rules["HW.CNT"].limit:
+    if count is not None and not rules["HW.CNT"].holds(count):
         found.append(("HW.CNT", count, None))
     rail = device["rail"]["value"]
-    if rail is None or rail < rules["HW.RAIL"].limit:
+    if rail is None or not rules["HW.RAIL"].holds(rail):
         found.append(("HW.RAIL", rail, device["rail"].get("reason")))
     ring = device["ring"]
-    if not ring["closed"]:
-        found.append(("HW.RING", "open", None))
-    elif ring["contacts"] < rules["HW.RING"].limit:
-        found.append(("HW.RING", ring["contacts"], None))
+    if not rules["HW.RING"].ring_holds(ring["closed"], ring["contacts"]):
+        found.append(("HW.RING", ring["contacts"] if ring["closed"] else "open", None))
     return found
 
 

@@ -158,7 +158,7 @@ def render(library, report, rules, run, cell_runs, run_name, kit=True, per_cell=
     lines += [
         "",
         "The deck times are wall times of single runs, each including KLayout's start, and are benchmark "
-        "figures, not timed tests. The plan's budgets are 10 s on one cell and 5 minutes on all of "
+        "figures, not timed tests. The budgets are 10 s on one cell and 5 minutes on all of "
         "sg13g2_stdcell.",
         "",
     ]

@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from hiward import conventions as cv
+from hiward.rules import RuleError, load_rules
 
 # kit layers, GDS layer and datatype
 LAYERS = {
@@ -39,15 +40,15 @@ RULE = {
     "NW.c": 0.31, "NW.e": 0.24, "NW.f": 0.24,
 }
 
-# guard-ring columns, from the cell's side edges; the P+ ring's pSD keeps pSD.b
-# to a neighbour's mirrored ring across the cell edge
-NRING_X = (0.185, 0.485)
+# guard-ring columns, from the cell's side edges; the P+ substrate-tie ring's pSD
+# keeps pSD.b to a neighbour's mirrored ring across the cell edge
+PTIE_RING_X = (0.185, 0.485)
 
 # PMOS implant at the side edges reaches past the P+ ring's pSD by pSD.a, so the
 # joint between the two implants is no pinch under pSD.a
-EDGE_PSD_X = NRING_X[0] - RULE["pSD.c1"] + RULE["pSD.a"] + 0.01
-# N+ ring column wide enough that the implants on both sides keep pSD.b
-PRING_X = (EDGE_PSD_X + RULE["pSD.d1"], EDGE_PSD_X + RULE["pSD.a"] - RULE["pSD.d1"])
+EDGE_PSD_X = PTIE_RING_X[0] - RULE["pSD.c1"] + RULE["pSD.a"] + 0.01
+# N+ NWell-tie ring column wide enough that the implants on both sides keep pSD.b
+NTIE_RING_X = (EDGE_PSD_X + RULE["pSD.d1"], EDGE_PSD_X + RULE["pSD.a"] - RULE["pSD.d1"])
 
 EPS = 1e-6
 
@@ -143,6 +144,7 @@ class Builder:
         self.diffusions = []
         self.tie_contacts = {"sub": [], "nwell": []}
         self.pad_top = {}
+        self.rings = []
 
     # shape helpers
     def add(self, layer, x0, y0, x1, y1):
@@ -324,7 +326,7 @@ class Builder:
             top0 = self.pad_top["nmos"] + RULE["Gat.d"]
             top1 = top0 + band
             bottom = cv.TIES[0][2]
-            a, b = NRING_X
+            a, b = PTIE_RING_X
             for x0, x1 in ((a, b), (w - b, w - a)):
                 self.add("Activ", x0, bottom, x1, top1)
             self.add("Activ", a, top0, w - a, top1)
@@ -337,12 +339,12 @@ class Builder:
             self.add("pSD", a - grow, top0 - grow, w - a + grow, psd_top)
             for x0, x1 in ((a - grow, b + grow), (w - b - grow, w - a + grow)):
                 self.add("pSD", x0, bottom, x1, psd_top)
-            self.rings = getattr(self, "rings", []) + [("nmos", a, bottom, w - a, top1)]
+            self.rings.append(("nmos", a, bottom, w - a, top1))
         if "pmos" in kinds:
             bottom1 = self.pad_top["pmos"] - RULE["Gat.d"]
             bottom0 = bottom1 - band
             top = cv.TIES[1][2]
-            a, b = PRING_X
+            a, b = NTIE_RING_X
             if bottom0 - cv.NWELL_BOTTOM < RULE["NW.e"] - EPS:
                 raise LayoutError(f"{self.cell.name}: N+ ring at y = {bottom0:.3f} is closer than NW.e to the NWell edge")
             for x0, x1 in ((a, b), (w - b, w - a)):
@@ -350,7 +352,7 @@ class Builder:
             self.add("Activ", a, bottom0, w - a, bottom1)
             grow = RULE["pSD.d1"]
             self.add("pSD", b + grow, bottom1 + grow, w - b - grow, cv.PSD_EDGE[0][1])
-            self.rings = getattr(self, "rings", []) + [("pmos", a, bottom0, w - a, cv.TIES[1][3])]
+            self.rings.append(("pmos", a, bottom0, w - a, cv.TIES[1][3]))
 
     # wires, vias and pins
     def draw_wires(self):
@@ -454,16 +456,41 @@ def rail_width(builder, device):
     return s1 - s0
 
 
+def ring_value(builder):
+    """Return whether every device kind has its ring, and the least tie-contact count of a ring."""
+    kinds = {s.kind for s in builder.cell.strips}
+    closed = {r[0] for r in builder.rings} >= kinds
+    counts = []
+    for kind, x0, _, x1, _ in builder.rings:
+        well = "sub" if kind == "nmos" else "nwell"
+        counts.append(sum(x0 - EPS <= x <= x1 + EPS for x, _ in builder.tie_contacts[well]))
+    return closed, min(counts, default=0)
+
+
 def designed_values(builder):
     contacted = [d for d in builder.diffusions if d.contacts]
     values = {
         "HW.TAP": max(worst_tap(builder, d) for d in builder.diffusions),
         "HW.CNT": min(len(d.contacts) for d in contacted),
         "HW.RAIL": min(rail_width(builder, d) for d in builder.devices),
-        "HW.RING": "closed" if {r[0] for r in builder.rings} >= {s.kind for s in builder.cell.strips} else "open",
+        "HW.RING": ring_value(builder),
         "HW.STACK": max_stack(builder),
     }
     return values
+
+
+def misses(values, rules):
+    """Return the rules that the designed values miss, each compared through the rule table."""
+    failed = []
+    for name, value in values.items():
+        rule = rules[name]
+        if rule.sense == "closed":
+            held = rule.ring_holds(*value)
+        else:
+            held = rule.holds(value, EPS)
+        if not held:
+            failed.append(name)
+    return failed
 
 
 def max_stack(builder):
@@ -498,16 +525,20 @@ def load_stick(cell_name, root=Path(".")):
     return cell, path
 
 
+def shown(value):
+    if isinstance(value, tuple):
+        closed, contacts = value
+        return f"closed/{contacts}" if closed else "open"
+    return f"{value:.3f}" if isinstance(value, float) else str(value)
+
+
 def report(builder, rules):
     lines = [f"{builder.cell.name}: {builder.width:.2f} x {builder.height:.2f} um, "
              f"{len(builder.devices)} MOS, designed hardening values:"]
     values = designed_values(builder)
     for name, value in values.items():
-        rule = rules.get(name)
-        limit = f"{rule.sense} {rule.limit}" if rule is not None and rule.limit is not None else (
-            rule.sense if rule is not None else "no rule")
-        shown = f"{value:.3f}" if isinstance(value, float) else str(value)
-        lines.append(f"  {name:9s} {shown:>8s}   limit {limit}")
+        rule = rules[name]
+        lines.append(f"  {name:9s} {shown(value):>9s}   limit {rule.sense} {rule.limit:g}")
     return lines, values
 
 
@@ -518,31 +549,17 @@ def main(argv=None):
     parser.add_argument("--rules", default="rules/hardening.toml")
     args = parser.parse_args(argv)
     try:
-        from hiward.rules import load_rules
         rules = load_rules(args.rules)
         cell, path = load_stick(args.cell)
         print(f"hiward.layout: drawing {args.cell} from {path}")
         builder = Builder(cell).build()
         lines, values = report(builder, rules)
-    except LayoutError as error:
+        failed = misses(values, rules)
+    except (LayoutError, RuleError) as error:
         print(f"hiward.layout: error: {error}", file=sys.stderr)
         return 2
-    except Exception as error:
-        if error.__class__.__name__ == "RuleError":
-            print(f"hiward.layout: error: {error}", file=sys.stderr)
-            return 2
-        raise
     for line in lines:
         print(line)
-    failed = []
-    for name, value in values.items():
-        rule = rules.get(name)
-        if rule is None or rule.limit is None or isinstance(value, str):
-            if isinstance(value, str) and value != "closed":
-                failed.append(name)
-            continue
-        if (rule.sense == "max" and value > rule.limit + EPS) or (rule.sense == "min" and value < rule.limit - EPS):
-            failed.append(name)
     if failed:
         print(f"hiward.layout: error: {args.cell} misses {', '.join(failed)} by construction", file=sys.stderr)
         return 1

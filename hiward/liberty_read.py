@@ -10,6 +10,10 @@ TIME_UNITS_NS = {"1ps": 0.001, "10ps": 0.01, "100ps": 0.1, "1ns": 1.0}
 CAPACITANCE_UNITS_PF = {"ff": 0.001, "pf": 1.0}
 TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
+# Table point of the datasheet, the summary and the Verilog delays
+TABLE_POINT = "the middle entry of index_1 (input slew) and of index_2 (load)"
+EVEN_AXIS = "Of an even number of entries the upper of the two middle ones is taken."
+
 
 class LibertyError(Exception):
     pass
@@ -260,6 +264,19 @@ def parse(text, path="liberty"):
     parser = _Parser(_tokens(text, path), path)
     parser.statements(root)
     return root
+
+
+# Table point
+
+def middle(size):
+    """Return the index of the table point on an axis of size entries."""
+    return size // 2
+
+
+def middle_entry(table):
+    """Return the value, the index_1 entry and the index_2 entry at the table point."""
+    row, column = middle(len(table.index_1)), middle(len(table.index_2))
+    return table.values[row][column], table.index_1[row], table.index_2[column]
 
 
 # Library view

@@ -23,13 +23,23 @@ class Rule:
     sense: str
     source: str
 
-    def holds(self, value):
-        """Return whether a measured value meets a max or min rule."""
+    def holds(self, value, tolerance=0.0):
+        """Return whether a measured value meets a max or min rule, with room for rounding."""
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise RuleError(f"{self.name}: measured value {value!r} is not a number")
         if self.sense == "max":
-            return value <= self.limit
+            return value <= self.limit + tolerance
         if self.sense == "min":
-            return value >= self.limit
+            return value >= self.limit - tolerance
         raise RuleError(f"{self.name}: sense '{self.sense}' is not a bound on a value")
+
+    def ring_holds(self, closed, contacts):
+        """Return whether a ring is closed and holds the limit's count of contacts."""
+        if self.sense != "closed":
+            raise RuleError(f"{self.name}: sense '{self.sense}' is not a ring rule")
+        if isinstance(contacts, bool) or not isinstance(contacts, int):
+            raise RuleError(f"{self.name}: contact count {contacts!r} is not a whole number")
+        return bool(closed) and contacts >= self.limit
 
 
 def _text(entry, key, where, path):

@@ -3,17 +3,10 @@
 import argparse
 import sys
 
-from hiward.liberty_read import LibertyError, read_liberty
+from hiward.liberty_read import EVEN_AXIS, TABLE_POINT, LibertyError, middle_entry, read_liberty
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 KINDS = (("cell_rise", "rise"), ("cell_fall", "fall"))
-
-
-def middle(table):
-    """Return the value at the middle index of both table axes."""
-    row = (len(table.index_1) - 1) // 2
-    column = (len(table.index_2) - 1) // 2
-    return table.values[row][column], table.index_1[row], table.index_2[column]
 
 
 def cell_lines(cell_name, libraries):
@@ -34,7 +27,10 @@ def cell_lines(cell_name, libraries):
                     table = timing.tables.get(kind)
                     if table is None:
                         raise LibertyError(f"{library.path}: {cell_name} {pin.name} has no {kind}")
-                    value, slew, load = middle(table)
+                    if not table.index_1 or not table.index_2:
+                        raise LibertyError(f"{library.path}:{table.line}: {cell_name} {pin.name} {kind} "
+                                           f"has no index_1 or index_2")
+                    value, slew, load = middle_entry(table)
                     parts.append(f"{edge} {value * library.time_ns * 1000:.1f} ps")
                 related = " ".join(timing.related_pins)
                 lines.append(f"  {corner:16s} {related} -> {pin.name}: {', '.join(parts)} "
@@ -49,6 +45,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         libraries = [(corner, read_liberty(args.lib.format(corner=corner))) for corner in CORNERS]
+        print(f"delays at {TABLE_POINT} of each table. {EVEN_AXIS}")
         for cell in args.cells:
             for line in cell_lines(cell, libraries):
                 print(line)

@@ -1,164 +1,22 @@
 # Liberty to Verilog models
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
-from hiward.liberty_read import LibertyError, read_liberty
+from hiward.function import read_function
+from hiward.liberty_read import EVEN_AXIS, TABLE_POINT, LibertyError, middle_entry, read_liberty
 
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
 UNMODELLED_GROUPS = ("ff", "latch", "statetable", "bus", "bundle", "test_cell")
-EXPRESSION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])|([!'&*|+^()]))")
 
 
 class VerilogError(Exception):
     pass
 
 
-# Liberty function strings
-
-class _Expression:
-    def __init__(self, text, where):
-        self.text = text
-        self.where = where
-        self.tokens = self._split(text)
-        self.index = 0
-
-    def _split(self, text):
-        tokens = []
-        position = 0
-        while position < len(text):
-            if text[position:].strip() == "":
-                break
-            match = EXPRESSION_TOKEN.match(text, position)
-            if not match:
-                raise VerilogError(f"{self.where}: cannot read '{text}' at '{text[position:].strip()}'")
-            tokens.append(match.group(match.lastindex))
-            position = match.end()
-        return tokens
-
-    def peek(self):
-        return self.tokens[self.index] if self.index < len(self.tokens) else None
-
-    def take(self):
-        token = self.peek()
-        self.index += 1
-        return token
-
-    def parse(self):
-        if not self.tokens:
-            raise VerilogError(f"{self.where}: empty expression")
-        node = self.any_or()
-        if self.peek() is not None:
-            raise VerilogError(f"{self.where}: cannot read '{self.text}' at '{self.peek()}'")
-        return node
-
-    def any_or(self):
-        terms = [self.all_and()]
-        while self.peek() in ("|", "+"):
-            self.take()
-            terms.append(self.all_and())
-        return terms[0] if len(terms) == 1 else ("or", terms)
-
-    def all_and(self):
-        terms = [self.exclusive_or()]
-        while True:
-            token = self.peek()
-            if token in ("&", "*"):
-                self.take()
-            elif token is None or token in ("|", "+", ")", "^", "'"):
-                break
-            terms.append(self.exclusive_or())
-        return terms[0] if len(terms) == 1 else ("and", terms)
-
-    def exclusive_or(self):
-        terms = [self.unary()]
-        while self.peek() == "^":
-            self.take()
-            terms.append(self.unary())
-        return terms[0] if len(terms) == 1 else ("xor", terms)
-
-    def unary(self):
-        if self.peek() == "!":
-            self.take()
-            return ("not", [self.unary()])
-        node = self.primary()
-        while self.peek() == "'":
-            self.take()
-            node = ("not", [node])
-        return node
-
-    def primary(self):
-        token = self.take()
-        if token == "(":
-            node = self.any_or()
-            if self.take() != ")":
-                raise VerilogError(f"{self.where}: unbalanced parentheses in '{self.text}'")
-            return node
-        if token in ("0", "1"):
-            return ("const", token)
-        if token is not None and re.fullmatch(r"[A-Za-z_][A-Za-z0-9_\[\]]*", token):
-            return ("pin", token)
-        raise VerilogError(f"{self.where}: cannot read '{self.text}' at '{token}'")
-
-
-def parse_function(text, where="function"):
-    """Parse a Liberty boolean function into a tree of (operator, operands)."""
-    return _Expression(text, where).parse()
-
-
-def variables(node):
-    kind, value = node
-    if kind == "pin":
-        return {value}
-    if kind == "const":
-        return set()
-    return set().union(*(variables(operand) for operand in value))
-
-
-def condition(node):
-    """Write a function tree as a Verilog expression."""
-    kind, value = node
-    if kind == "pin":
-        return value
-    if kind == "const":
-        return f"1'b{value}"
-    if kind == "not":
-        return f"!{condition(value[0])}"
-    joiner = {"and": " & ", "or": " | ", "xor": " ^ "}[kind]
-    return "(" + joiner.join(condition(operand) for operand in value) + ")"
-
-
-def gates(node, output, wires):
-    """Return gate primitive lines that drive output from a function tree."""
-    kind, value = node
-    if kind == "pin":
-        return [f"buf ({output}, {value});"]
-    if kind == "const":
-        return [f"buf ({output}, 1'b{value});"]
-    lines = []
-    inputs = []
-    for operand in value:
-        if operand[0] == "pin":
-            inputs.append(operand[1])
-        elif operand[0] == "const":
-            inputs.append(f"1'b{operand[1]}")
-        else:
-            wire = f"{output}_{len(wires) + 1}"
-            wires.append(wire)
-            lines += gates(operand, wire, wires)
-            inputs.append(wire)
-    lines.append(f"{kind} ({output}, {', '.join(inputs)});")
-    return lines
-
-
-# Delays at the middle of each table
-
-def middle(index):
-    return len(index) // 2
-
+# Delays at the table point
 
 def table_point(table, library, where):
     template = library.templates.get(table.template)
@@ -167,14 +25,11 @@ def table_point(table, library, where):
                            f"{SLEW_VARIABLE}, then {LOAD_VARIABLE}")
     if not table.index_1 or not table.index_2:
         raise VerilogError(f"{where}: {table.name} has no index_1 or index_2")
-    row = middle(table.index_1)
-    column = middle(table.index_2)
-    delay = table.values[row][column] * library.time_ns
+    value, slew, load = middle_entry(table)
+    delay = value * library.time_ns
     if delay < 0:
         raise VerilogError(f"{where}: {table.name} is negative ({delay} ns) at the middle entry")
-    slew = table.index_1[row] * library.time_ns
-    load = table.index_2[column] * library.capacitance_pf
-    return delay, (slew, load)
+    return delay, (slew * library.time_ns, load * library.capacitance_pf)
 
 
 def number(value):
@@ -225,12 +80,12 @@ def cell_model(cell, library):
             if pin.direction == "inout":
                 continue
             raise VerilogError(f"{path}:{pin.line}: output {cell.name}/{name} has no function")
-        tree = parse_function(pin.function, f"{path}:{pin.line}: function of {cell.name}/{name}")
-        unknown = sorted(variables(tree) - drivers)
+        function = read_function(pin.function, f"{path}:{pin.line}: function of {cell.name}/{name}", VerilogError)
+        unknown = sorted(function.variables() - drivers)
         if unknown:
             raise VerilogError(f"{path}:{pin.line}: function of {cell.name}/{name} reads {', '.join(unknown)}, "
                                f"which are not inputs")
-        body += gates(tree, name, wires)
+        body += function.gates(name, wires)
         taken = sorted(set(wires) & set(cell.pins))
         if taken:
             raise VerilogError(f"{where}: inner wire {taken[0]} has the name of a pin")
@@ -244,13 +99,13 @@ def cell_model(cell, library):
             points |= arc_points
             when = None
             if timing.when is not None:
-                when = condition(parse_function(timing.when, f"{arc_where}: when"))
+                when = read_function(timing.when, f"{arc_where}: when", VerilogError).condition()
             for related in timing.related_pins:
                 if related not in drivers:
                     raise VerilogError(f"{arc_where}: {related} is not an input")
                 arcs.setdefault(related, []).append((when, rise, fall, arc_where))
 
-        for related in sorted(variables(tree)):
+        for related in sorted(function.variables()):
             if related not in arcs:
                 raise VerilogError(f"{path}:{pin.line}: cell {cell.name} has no arc from {related} to {name}")
         for related, entries in arcs.items():
@@ -302,8 +157,8 @@ def library_model(lib_path, label=None):
     label = label or Path(lib_path).as_posix()
     lines = [
         f"// Generated by hiward.verilog from {label}, with each specify delay read from cell_rise "
-        f"and cell_fall at the middle entry of index_1 (input slew) and of index_2 (load).",
-        "// Of an even number of entries the upper of the two middle ones is taken.",
+        f"and cell_fall at {TABLE_POINT}.",
+        f"// {EVEN_AXIS}",
         "",
         "`timescale 1ns/1ps",
         "",

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from hiward import block_report
+from hiward import block_report, library
 from hiward.block_report import BlockReportError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +25,12 @@ def slacks_case():
     return block_report.parse_slacks((CASES / "block_timing.txt").read_text())
 
 
+def parse_case(name):
+    path = CASES / name
+    print(f"reading {path.name}")
+    return block_report.parse_slacks(path.read_text(), source=str(path))
+
+
 # timing output
 def test_least_slack_of_groups_in_either_order():
     slacks = slacks_case()
@@ -35,13 +41,20 @@ def test_least_slack_of_groups_in_either_order():
 
 
 def test_missing_corner_check_fails():
-    with pytest.raises(BlockReportError, match="no hold slack at corner slow"):
-        block_report.parse_slacks((CASES / "block_timing_no_slow_hold.txt").read_text())
+    with pytest.raises(BlockReportError, match="block_timing_no_slow_hold.txt: no hold slack at corner slow"):
+        parse_case("block_timing_no_slow_hold.txt")
 
 
 def test_garbled_slack_fails():
-    with pytest.raises(BlockReportError, match="cannot read"):
-        block_report.parse_slacks((CASES / "block_timing_garbled.txt").read_text())
+    with pytest.raises(BlockReportError, match=r"block_timing_garbled.txt line \d+: cannot read"):
+        parse_case("block_timing_garbled.txt")
+
+
+def test_heading_given_twice_fails():
+    with pytest.raises(BlockReportError) as caught:
+        parse_case("block_timing_twice.txt")
+    print(caught.value)
+    assert "block_timing_twice.txt line 19: hiward: typ hold reported twice" in str(caught.value)
 
 
 def test_empty_timing_fails():
@@ -114,12 +127,15 @@ def test_cross_check_passes_on_the_cases():
     assert utilisation == pytest.approx(3251.4048 / 9434.88)
 
 
-@pytest.mark.parametrize("gap, fails", [(0.0009, False), (0.0011, True)])
-def test_setup_slack_limit(gap, fails):
+# 1 ps allowed, either side of the second measure
+@pytest.mark.parametrize("check, key, least", [("setup", "setup_ns", 6.7504), ("hold", "hold_ns", 0.5549)])
+@pytest.mark.parametrize("gap, fails", [(0.0009, False), (0.0011, True), (-0.0009, False), (-0.0011, True)])
+def test_slack_limit(check, key, least, gap, fails):
     flow = flow_case()
-    flow["setup_ns"] = 6.7504 + gap
+    flow[key] = least + gap
+    print(f"{check}: the flow {flow[key]:.4f} ns against {least} ns")
     if fails:
-        with pytest.raises(BlockReportError, match="worst setup slack"):
+        with pytest.raises(BlockReportError, match=f"worst {check} slack"):
             block_report.cross_check(flow, own_case(), slacks_case(), 0)
     else:
         block_report.cross_check(flow, own_case(), slacks_case(), 0)
@@ -175,10 +191,14 @@ def test_hiward_neighbours_come_in_fours():
 
 
 # the bank as built by make block
-def test_built_bank_against_hand_counts():
+def test_built_bank_uses_every_cell():
     own = block_report.measure(BUILT / "results/ihp-sg13g2/hiward_bank/base/6_final.odb")
+    for cell in library.cells():
+        print(f"{cell}: {own['cells'].get(cell, 0)} instances in the routed bank")
+        assert own["cells"].get(cell, 0) >= 1, f"the routed bank does not use {cell}"
+
+    # kit flip-flops and multiplexers of the eight-bit TMR lane
     bits, copies = 8, 3
-    assert own["cells"]["hiward_maj3_1"] == bits * copies
     assert own["cells"]["sg13g2_dfrbp_1"] == bits * copies
     assert own["cells"]["sg13g2_mux2_1"] == bits * copies
 

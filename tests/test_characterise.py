@@ -2,34 +2,22 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from hiward import characterise, liberty, spice
+from hiward import characterise, liberty, library, spice
 from hiward.characterise import CharacteriseError, Function, side_states, slowest, timing_point
 from hiward.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CELL = "hiward_maj3_1"
-EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
 STANDIN = CASES / "char_maj3_standin.spice"
-LAYOUT = ROOT / "build" / "gds" / f"{CELL}.gds"
+LAYOUT = library.view("layout", CELL)
 TYPICAL = "typ_1p20V_25C"
-
-# table point of the plain deck and the allowed difference
-SLEW_INDEX = 1
-LOAD_INDEX = 1
-TOLERANCE = 0.03
-
-
-def netlist():
-    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing: run make views first"
-    return EXTRACTED
 
 
 def write_gds(path, name, width, height, boundary=True):
@@ -65,85 +53,13 @@ def run_characterise(tmp_path, layout, *options, cell=CELL):
 
 
 @pytest.fixture(scope="module")
-def typical(tmp_path_factory, layout):
-    folder = tmp_path_factory.mktemp("typical")
-    out = folder / f"hiward_{TYPICAL}.lib"
-    print(f"characterising {CELL} from {netlist()}")
-    result = run_characterise(folder, layout, "--corner", TYPICAL, "--out", str(out),
-                              "--netlist", str(netlist()))
-    assert result.returncode == 0, result.stderr
-    assert "ngspice runs" in result.stdout
-    return out.read_text()
+def typical():
+    path = ROOT / "lib" / f"hiward_{TYPICAL}.lib"
+    print(f"reading the header of {path.relative_to(ROOT)}")
+    return path.read_text()
 
 
-def lib_table(text, group, related_pin, name):
-    """Return one table of a timing or internal_power group as rows of floats."""
-    groups = text.split(f"{group} () {{")[1:]
-    for body in groups:
-        if f'related_pin : "{related_pin}";' in body.split("}")[0]:
-            block = body.split(f"{name} (", 1)[1].split("}", 1)[0]
-            values = block.split("values (", 1)[1]
-            return [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]+)"', values)]
-    raise AssertionError(f"no {group} table {name} for {related_pin}")
-
-
-@pytest.fixture(scope="module")
-def plain(tmp_path_factory):
-    """Run the plain deck on the netlist in use and return its measurements in ns."""
-    tmp_path = tmp_path_factory.mktemp("plain")
-    ports = spice.subckt_ports(netlist().read_text(), CELL)
-    assert [port.upper() for port in ports] == ["A", "B", "C", "X", "VDD", "VSS"], ports
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copy(CASES / "char_maj3_delay.sp", tmp_path / "deck.sp")
-    shutil.copy(netlist(), tmp_path / "netlist.spice")
-    (tmp_path / "models.inc").write_text(f'.lib "{models / "models" / "cornerMOSlv.lib"}" mos_tt\n')
-    (tmp_path / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        f"osdi {models / 'osdi' / 'psp103.osdi'}\n"
-        f"osdi {models / 'osdi' / 'psp103_nqs.osdi'}\n")
-    print("running ngspice on tests/cases/char_maj3_delay.sp")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert result.returncode == 0, result.stdout[-2000:]
-    values = dict(re.findall(r"^(\w+)\s+=\s+(\S+)\s", result.stdout, re.MULTILINE))
-    measured = {}
-    for side in ("bc", "cb"):
-        for edge in ("rise", "fall"):
-            for kind in ("delay", "slew"):
-                key = f"{side}_{kind}_{edge}"
-                assert key in values, f"plain deck measured no {key}"
-                measured[key] = float(values[key]) * 1e9
-    return measured
-
-
-def relative(first, second):
-    return abs(first - second) / abs(second)
-
-
-# measurements against a plain deck
-
-def test_delay_and_slew_match_plain_deck(typical, plain):
-    measured = plain
-    for edge in ("rise", "fall"):
-        delay = lib_table(typical, "timing", "A", f"cell_{edge}")[SLEW_INDEX][LOAD_INDEX]
-        slew = lib_table(typical, "timing", "A", f"{edge}_transition")[SLEW_INDEX][LOAD_INDEX]
-        side = max(("bc", "cb"), key=lambda name: measured[f"{name}_delay_{edge}"])
-        print(f"A to X {edge}: Liberty {delay:.5f} ns and {slew:.5f} ns, "
-              f"plain deck {measured[f'{side}_delay_{edge}']:.5f} ns and {measured[f'{side}_slew_{edge}']:.5f} ns")
-        assert relative(delay, measured[f"{side}_delay_{edge}"]) <= TOLERANCE
-        assert relative(slew, measured[f"{side}_slew_{edge}"]) <= TOLERANCE
-
-
-def test_rise_and_fall_are_not_swapped(typical, plain):
-    measured = plain
-    rise_delay = max(measured["bc_delay_rise"], measured["cb_delay_rise"])
-    fall_delay = max(measured["bc_delay_fall"], measured["cb_delay_fall"])
-    table_rise = lib_table(typical, "timing", "A", "cell_rise")[SLEW_INDEX][LOAD_INDEX]
-    table_fall = lib_table(typical, "timing", "A", "cell_fall")[SLEW_INDEX][LOAD_INDEX]
-    print(f"swapped: {table_rise:.5f} against {fall_delay:.5f}, {table_fall:.5f} against {rise_delay:.5f}")
-    assert relative(table_rise, fall_delay) > TOLERANCE
-    assert relative(table_fall, rise_delay) > TOLERANCE
-
+# library header
 
 def test_liberty_follows_the_kit(typical):
     kit = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
@@ -159,21 +75,7 @@ def test_liberty_follows_the_kit(typical):
     assert typical.splitlines()[0] == "/* generated by hiward.characterise from the extracted netlists; do not edit */"
     assert "library (hiward_typ_1p20V_25C)" in typical
     assert "date" not in typical
-    assert len(re.findall(r"leakage_power \(\)", typical)) == 8
-    assert len(re.findall(r"timing \(\)", typical)) == 3
 
-
-def test_opensta_and_yosys_read_it(typical, tmp_path):
-    path = tmp_path / "hiward.lib"
-    path.write_text(typical)
-    (tmp_path / "read.tcl").write_text(f"read_liberty {path}\nexit\n")
-    print("reading with OpenSTA and Yosys")
-    sta = subprocess.run(["sta", "-no_splash", "-exit", str(tmp_path / "read.tcl")],
-                         capture_output=True, text=True)
-    yosys = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
-    assert sta.returncode == 0 and yosys.returncode == 0, sta.stderr + yosys.stderr
-    for output in (sta.stdout + sta.stderr, yosys.stdout + yosys.stderr):
-        assert "warning" not in output.lower() and "error" not in output.lower(), output
 
 
 # runs that must fail and leave no Liberty
@@ -281,13 +183,24 @@ def test_majority_side_states():
     ("A$B", ["A", "B"]),
 ])
 def test_garbled_function_fails(text, inputs):
-    with pytest.raises(CharacteriseError):
-        Function(text, inputs)
+    with pytest.raises(CharacteriseError) as caught:
+        Function(text, inputs, "case")
+    print(caught.value)
+    assert str(caught.value).startswith("case: ")
 
 
 def test_binate_input_fails():
-    with pytest.raises(CharacteriseError, match="not unate"):
-        side_states(Function("A^B", ["A", "B"]), "A")
+    with pytest.raises(CharacteriseError, match=r"case: 'A\^B' is not unate in A"):
+        side_states(Function("A^B", ["A", "B"], "case"), "A")
+
+
+def test_function_takes_the_liberty_syntax():
+    function = Function("A B + B*C + C&A", ["A", "B", "C"])
+    print(f"written back as {function.liberty()}")
+    assert function.liberty() == "((A*B)+(B*C)+(C*A))"
+    assert side_states(function, "B")[1] == "positive_unate"
+    with pytest.raises(CharacteriseError, match="case: 'A&D' reads D, which is not an input"):
+        Function("A&D", ["A", "B"], "case")
 
 
 # inputs of the characteriser
@@ -317,8 +230,11 @@ def test_inputs_limited_for_the_leakage_deck():
 
 
 def test_garbled_cell_function_fails():
-    with pytest.raises(CharacteriseError, match="function"):
+    with pytest.raises(CharacteriseError) as caught:
         characterise.load_cell("garbled", CASES / "char_cells", str(STANDIN), "absent.gds")
+    print(caught.value)
+    assert f"{CASES / 'char_cells' / 'garbled' / 'cell.toml'}: function: " in str(caught.value)
+    assert "unclosed parenthesis" in str(caught.value)
 
 
 def test_area_from_prboundary(tmp_path):

@@ -3,6 +3,8 @@
 import importlib.util
 import json
 import math
+import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -12,27 +14,32 @@ import klayout.db as db
 import pytest
 
 from hiward import conventions as cv
+from hiward import library
 from hiward.layout import RULE
+from hiward.rules import load_rules
 
 ROOT = Path(__file__).resolve().parent.parent
 HIWARD = ROOT / "bin" / "hiward"
 CASES = ROOT / "tests" / "cases"
+DECK = ROOT / "decks" / "hardening.lvs"
+TABLE = ROOT / "rules" / "hardening.toml"
 GARBLED = CASES / "rules_garbled.toml"
 PROJECT_CELL = "hiward_maj3_1"
-PROJECT_GDS = ROOT / "build" / "gds" / f"{PROJECT_CELL}.gds"
+PROJECT_GDS = library.view("layout", PROJECT_CELL)
+PROJECT_STICK = ROOT / "cells" / PROJECT_CELL / "stick.py"
 MISSING_PROJECT = f"{PROJECT_GDS.relative_to(ROOT)} is missing: run make {PROJECT_GDS.relative_to(ROOT)}"
 TOLERANCE = 0.002
 LIMITS = {"HW.TAP": 2.0, "HW.CNT": 2, "HW.RAIL": 0.60, "HW.RING": 2}
 
 
-def load_draw():
-    spec = importlib.util.spec_from_file_location("harden_draw", CASES / "harden_draw.py")
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-draw = load_draw()
+draw = load("harden_draw", CASES / "harden_draw.py")
 HALF = draw.CONTACT / 2
 TIE_TOP = draw.TIE_Y + HALF
 
@@ -71,8 +78,10 @@ def harden(gds, out_dir, *options):
     print("running hiward harden", " ".join(command[3:]))
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
     run = Run(result.returncode, result.stdout, result.stderr, None)
+    tops = [value for option, value in zip(options, options[1:]) if option == "--top"]
+    stem = tops[0] if len(tops) == 1 else Path(gds).stem
     if run.status in (0, 1):
-        run.report = json.loads((Path(out_dir) / f"{Path(gds).stem}.json").read_text())
+        run.report = json.loads((Path(out_dir) / f"{stem}.json").read_text())
         print(f"  exit {run.status}: {run.summary}")
     else:
         print(f"  exit {run.status}: {run.stderr.strip()}")
@@ -221,7 +230,7 @@ def test_worst_device_in_both_orders(runs, cell, mirrored):
 
 # HW.CNT
 @pytest.mark.parametrize("cell, group, contacts", [("cnt_two", "clean", [2, 2]), ("cnt_one", "cnt", [2, 1]),
-                                                   ("cnt_none", "cnt", [2, 0])])
+                                                   ("cnt_one_left", "cnt", [1, 2]), ("cnt_none", "cnt", [2, 0])])
 def test_cnt_on_source_and_drain(runs, cell, group, contacts):
     run = runs[group]
     device = run.only_device(cell)
@@ -259,14 +268,35 @@ def test_cnt_stack_inner_nodes_are_internal(runs):
 
 
 # HW.RAIL
-@pytest.mark.parametrize("cell, group, tops", [("rail_wide", "clean", [draw.RAIL_TOP]),
-                                              ("rail_narrow", "rail", [draw.RAIL_TOP_NARROW]),
-                                              ("rail_step", "rail", [draw.RAIL_TOP, draw.RAIL_TOP_NARROW])])
-def test_rail_over_the_device(runs, cell, group, tops):
+def metal1_tops(path, cell, xs):
+    """Top of the drawn Metal1 over the tie row at each x, read back from the GDS."""
+    layout = db.Layout()
+    layout.read(str(path))
+    metal1 = db.Region(layout.cell(cell).begin_shapes_rec(layout.layer(*draw.LAYERS["Metal1"]))).merged()
+    tops = []
+    for x in xs:
+        column = metal1 & db.Region(db.Box(round(x / draw.DBU) - 1, round(draw.RAIL_BOTTOM / draw.DBU),
+                                           round(x / draw.DBU) + 1, round(draw.BOTTOM / draw.DBU)))
+        tops.append(column.bbox().top * draw.DBU)
+    return tops
+
+
+@pytest.mark.parametrize("cell, group, tops, step", [
+    ("rail_wide", "clean", [draw.RAIL_TOP], None),
+    ("rail_narrow", "rail", [draw.RAIL_TOP_NARROW], None),
+    ("rail_step", "rail", [draw.RAIL_TOP, draw.RAIL_TOP_NARROW], draw.RAIL_STEP_X),
+    ("rail_step_narrow_first", "rail", [draw.RAIL_TOP_NARROW, draw.RAIL_TOP], draw.RING_RIGHT - draw.RAIL_STEP_X),
+])
+def test_rail_over_the_device(drawn, runs, cell, group, tops, step):
     run = runs[group]
     device = run.only_device(cell)
-    if len(tops) > 1:
-        assert draw.LEFT < draw.RAIL_STEP_X < strip_right(draw.LEFT)
+
+    # the drawn rail steps inside the device's span, in the order given from left to right
+    if step is not None:
+        assert draw.LEFT < step < strip_right(draw.LEFT)
+        drawn_tops = metal1_tops(drawn[1][group], cell, [(draw.LEFT + step) / 2, (step + strip_right(draw.LEFT)) / 2])
+        print(f"{cell}: Metal1 top {drawn_tops[0]:.3f} left and {drawn_tops[1]:.3f} right of x = {step:.3f}")
+        assert drawn_tops == pytest.approx(tops, abs=0.001)
     hand = min(tops) - draw.RAIL_BOTTOM
     rail = device["rail"]
     print(f"{cell}: HW.RAIL {rail['value']} over x {rail['x0']} to {rail['x1']} at y {rail['y']}, hand {hand:.3f}")
@@ -275,6 +305,37 @@ def test_rail_over_the_device(runs, cell, group, tops):
     assert (rail["x0"], rail["x1"]) == pytest.approx((draw.LEFT, strip_right(draw.LEFT)), abs=0.001)
     expected = [f"HW.RAIL {cell} {device['device']} {device['model']}: measured {hand:.3f}, limit at least 0.6 um"]
     assert run.findings(cell) == (expected if hand < LIMITS["HW.RAIL"] else [])
+
+
+@pytest.mark.parametrize("cell, group, near_top, far_height, above", [
+    ("near_rail_narrow_below", "rail", draw.RAIL_TOP_NARROW, 2 * draw.BAR, False),
+    ("near_rail_narrow_above", "rail", draw.RAIL_TOP_NARROW, 2 * draw.BAR, True),
+    ("near_rail_wide_below", "clean", draw.RAIL_TOP, draw.RAIL_TOP_NARROW - draw.RAIL_BOTTOM, False),
+    ("near_rail_wide_above", "clean", draw.RAIL_TOP, draw.RAIL_TOP_NARROW - draw.RAIL_BOTTOM, True),
+])
+def test_nearest_rail_of_two_in_both_orders(runs, cell, group, near_top, far_height, above):
+    run = runs[group]
+    device = run.only_device(cell)
+    middle = draw.BOTTOM + draw.WIDTH / 2
+
+    # rail centres in the cell's own coordinates, flipped about the device's middle when the near rail is above
+    def placed(y):
+        return 2 * draw.NEAR_FLIP_Y - y if above else y
+
+    near_y, far_y = placed(draw.TIE_Y), placed(draw.FAR_RAIL_Y - draw.BAR + far_height / 2)
+    near_height = near_top - draw.RAIL_BOTTOM
+    print(f"{cell}: HW.RAIL {device['rail']['value']} at y {device['rail']['y']}; hand {near_height:.3f} "
+          f"for the rail at y {near_y:.3f}, {abs(near_y - middle):.3f} from the device, "
+          f"not {far_height:.3f} at y {far_y:.3f}, {abs(far_y - middle):.3f} away")
+    assert device["y"] == pytest.approx(middle, abs=0.001)
+    assert (near_y > middle) == above
+    assert abs(near_y - middle) < abs(far_y - middle) - 0.3
+    assert min(near_height, far_height) < LIMITS["HW.RAIL"] <= max(near_height, far_height)
+    assert close(device["rail"]["value"], near_height)
+    assert device["rail"]["y"] == pytest.approx(near_y, abs=0.001)
+    expected = [f"HW.RAIL {cell} {device['device']} {device['model']}: measured {near_height:.3f}, "
+                f"limit at least 0.6 um"]
+    assert run.findings(cell) == (expected if near_height < LIMITS["HW.RAIL"] else [])
 
 
 # HW.RING
@@ -302,6 +363,61 @@ def test_ring_around_the_device(runs, cell, group, closed, contacts):
     expected = [f"HW.RING {cell} {device['device']} {device['model']}: measured {value}, "
                 f"limit closed, at least 2 contacts"]
     assert run.findings(cell) == (expected if group == "ring" else [])
+
+
+@pytest.mark.parametrize("cell, tied", [("nested_tied_outer", "outer"), ("nested_tied_inner", "inner")])
+def test_nested_rings_count_the_tied_one(runs, cell, tied):
+    run = runs["clean"]
+    device = run.only_device(cell)
+    ring = device["ring"]
+    x0, y0, x1, y1 = draw.NEST_INNER
+    boxes = {"outer": [0, draw.TIE_Y - draw.BAR / 2, draw.NEST_RIGHT, draw.NEST_TOP + draw.BAR],
+             "inner": [x0, y0, x1, y1]}
+
+    # The deck reports the ring with the most tied contacts of the two around the device, so an
+    # untied ring inside or outside the tied one changes nothing.
+    row_y = draw.TIE_Y if tied == "outer" else y0 + draw.BAR / 2
+    top = draw.NEST_BOTTOM + draw.WIDTH
+    right = strip_right(draw.NEST_LEFT)
+    hand = max(math.hypot(draw.NEST_TIES[0] - HALF - draw.NEST_LEFT, top - row_y - HALF),
+               math.hypot(right - draw.NEST_TIES[-1] - HALF, top - row_y - HALF))
+    print(f"{cell}: HW.RING closed {ring['closed']} in {ring['rings']} ring(s), {ring['contacts']} contact(s), "
+          f"box {ring['box']}; HW.TAP {device['tap']['value']}, hand {hand:.4f} to the {tied} ring's ties")
+    assert ring["closed"] and ring["rings"] == 2
+    assert ring["contacts"] == len(draw.NEST_TIES) == LIMITS["HW.RING"]
+    assert ring["box"] == pytest.approx(boxes[tied], abs=0.001)
+    assert close(device["tap"]["value"], hand)
+    assert run.findings(cell) == []
+
+
+# limits from the rule table
+def table_with_tap_limit(folder, limit):
+    text = TABLE.read_text()
+    changed, count = re.subn(r'(name = "HW\.TAP"\n(?:[^\[].*\n)*?limit = )[0-9.]+', rf"\g<1>{limit}", text)
+    assert count == 1, f"{TABLE}: no HW.TAP limit to change"
+    path = folder / "hardening.toml"
+    path.write_text(changed)
+    given, moved = load_rules(TABLE), load_rules(path)
+    assert moved["HW.TAP"].limit == limit
+    assert all(moved[name] == rule for name, rule in given.items() if name != "HW.TAP")
+    return path
+
+
+@pytest.mark.parametrize("cell, group, limit", [("tap_inside", "clean", 1.98), ("tap_past", "tap", 2.02)])
+def test_tap_limit_comes_from_the_table(drawn, runs, tmp_path, cell, group, limit):
+    table = table_with_tap_limit(tmp_path, limit)
+    moved = harden(drawn[1][group], tmp_path / "out", "--rules", str(table), "--top", cell)
+    device = moved.only_device(cell)
+    before = runs[group].only_device(cell)["tap"]["value"]
+    print(f"{cell}: HW.TAP {device['tap']['value']} (at limit 2.0: {before}); limit {limit}: {moved.summary}")
+    assert device["tap"]["value"] == before
+    assert moved.report["limits"]["HW.TAP"] == limit
+    fires = device["tap"]["value"] > limit
+    assert fires == (group == "clean")
+    assert moved.status == (1 if fires else 0)
+    expected = [f"HW.TAP {cell} {device['device']} {device['model']}: measured {before:.3f}, limit at most {limit:g} um"]
+    assert moved.findings(cell) == (expected if fires else [])
+    assert (runs[group].findings(cell) != []) == (not fires)
 
 
 # errors
@@ -372,6 +488,54 @@ def test_gate_of_no_known_mos_exits_2(runs):
     run = runs["unclaimed"]
     assert run.status == 2
     assert "harden_unclaimed.gds" in run.stderr and "pmos_without_well" in run.stderr
+
+
+@pytest.mark.parametrize("group, cell, missed, gates", [("undeviced", "gate_without_diffusion", 1, 1),
+                                                        ("one_sided", "gate_at_diffusion_end", 1, 2)])
+def test_gate_that_gives_no_mos_exits_2(drawn, runs, group, cell, missed, gates):
+    layout = db.Layout()
+    layout.read(str(drawn[1][group]))
+    names = sorted(c.name for c in layout.top_cells())
+    run = runs[group]
+    print(f"{group}: top cells {names}, exit {run.status}: {run.stderr.strip()}")
+    assert names == sorted(case.__name__ for case in draw.GROUPS[group])
+    assert run.status == 2
+    assert f"harden_{group}.gds" in run.stderr
+    assert f"{cell}: no MOS was extracted for {missed} of its {gates} gate(s)" in run.stderr
+
+
+def deck_command(gds, out_dir):
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    rules = load_rules(TABLE)
+    variables = {"input": gds, "report": out_dir / "deck.json", "table": out_dir / "deck.csv",
+                 "markers": out_dir / "deck.lyrdb", "netlist": out_dir / "deck.spice",
+                 "tap_limit": rules["HW.TAP"].limit, "cnt_limit": rules["HW.CNT"].limit,
+                 "rail_limit": rules["HW.RAIL"].limit, "ring_contacts": rules["HW.RING"].limit}
+    command = [klayout, "-b", "-r", str(DECK)]
+    for key, value in variables.items():
+        command += ["-rd", f"{key}={value}"]
+    return command, [variables[key] for key in ("report", "table", "markers", "netlist")]
+
+
+@pytest.mark.parametrize("kind", ["garbage", "truncated"])
+def test_deck_refuses_an_unreadable_gds(drawn, tmp_path, kind):
+    gds = tmp_path / f"nokit_{kind}.gds"
+    if kind == "garbage":
+        gds.write_bytes(bytes(range(256)) * 8)
+    else:
+        gds.write_bytes(drawn[1]["clean"].read_bytes()[:2000])
+    out_dir = tmp_path / "out"
+    out_dir.mkdir()
+    command, outputs = deck_command(gds, out_dir)
+    print(f"running klayout -b -r {DECK.relative_to(ROOT)} on {gds.name} ({gds.stat().st_size} bytes)")
+    done = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    said = (done.stdout + done.stderr).strip().splitlines()
+    print(f"  exit {done.returncode}: {said[0] if said else ''}")
+    assert done.returncode != 0
+    assert f"{gds}: cannot be read as a layout" in done.stdout + done.stderr
+    assert [path for path in outputs if path.exists()] == []
+    assert list(out_dir.iterdir()) == []
 
 
 # the project's cell
@@ -459,6 +623,55 @@ def test_project_tap_by_hand(project, project_layers):
           f"at {device['tap']['point']}, hand {hand:.4f} at ({where[0]:.3f}, {where[1]:.3f}) "
           f"from {count} tie contacts at y = {row}")
     assert close(device["tap"]["value"], hand)
+
+
+@pytest.mark.parametrize("index", range(len(load("stick", PROJECT_STICK).GATES)))
+def test_project_pmos_tap_by_hand(project, project_layers, index):
+    assert project is not None, MISSING_PROJECT
+    stick = load("stick", PROJECT_STICK).CELL
+    strip = next(s for s in stick.strips if s.kind == "pmos")
+    gates, half_gate = strip.gates, strip.length / 2
+
+    # the strip's source and drain boxes, from the stick and the PMOS row under the edge implant
+    top = cv.PSD_EDGE[0][1] - RULE["pSD.i"]
+    bottom = top - strip.width
+    edges = [gates[0] - half_gate - strip.end] + [x for g in gates for x in (g - half_gate, g + half_gate)] \
+        + [gates[-1] + half_gate + strip.end]
+    spans = list(zip(edges[::2], edges[1::2]))
+    boxes = spans[index:index + 2]
+    device = next(d for d in project.devices(PROJECT_CELL)
+                  if d["model"] == "sg13_lv_pmos" and abs(d["x"] - gates[index]) < 0.001)
+    dbu = project_layers["dbu"]
+    drawn_boxes = sorted((p.bbox().left * dbu, p.bbox().right * dbu, p.bbox().bottom * dbu, p.bbox().top * dbu)
+                         for p in device_diffusions(project_layers, device))
+    hand_boxes = [(x0, x1, bottom, top) for x0, x1 in boxes]
+    assert [v for box in drawn_boxes for v in box] == pytest.approx([v for box in hand_boxes for v in box], abs=0.001)
+
+    # the NWell tie row and its contacts, as the conventions place them
+    row = next((y0 + y1) / 2 for _, well, y0, y1 in cv.TIES if well == "nwell")
+    width = stick.sites * cv.SITE_WIDTH
+    assert width == pytest.approx(project_layers["width"], abs=0.001)
+    count = round((width - 2 * cv.TIE_CONTACT_OFFSET) / cv.TIE_CONTACT_PITCH) + 1
+    ties = [cv.TIE_CONTACT_OFFSET + k * cv.TIE_CONTACT_PITCH for k in range(count)]
+    half = RULE["Cnt.a"] / 2
+    placed = sorted(c.bbox().center().x * dbu for c in project_layers["contacts"]
+                    if abs(c.bbox().center().y * dbu - row) < 0.001)
+    assert placed == pytest.approx(ties, abs=0.001)
+
+    def distance(x, y):
+        return min(math.hypot(max(abs(x - t) - half, 0), max(abs(y - row) - half, 0)) for t in ties)
+
+    # farthest point: on the bottom edge, away from the row, at a corner or between two contacts
+    hand, where = 0.0, None
+    for x0, x1 in boxes:
+        for x in [x0, x1] + [(a + b) / 2 for a, b in zip(ties, ties[1:]) if x0 < (a + b) / 2 < x1]:
+            if distance(x, bottom) > hand:
+                hand, where = distance(x, bottom), (x, bottom)
+    print(f"{PROJECT_CELL} {device['device']} PMOS at x = {device['x']}: HW.TAP {device['tap']['value']} "
+          f"at {device['tap']['point']}, hand {hand:.4f} at ({where[0]:.3f}, {where[1]:.3f}) "
+          f"from {count} NWell tie contacts at y = {row:.3f}")
+    assert close(device["tap"]["value"], hand)
+    assert device["tap"]["point"][1] == pytest.approx(bottom, abs=0.001)
 
 
 def test_project_cnt_by_count(project, project_layers):

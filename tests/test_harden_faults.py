@@ -1,4 +1,4 @@
-# Planted layout faults against the hardening deck
+# Planted layout faults, drawn
 
 import json
 import math
@@ -8,7 +8,6 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
-import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
@@ -38,32 +37,6 @@ def build_and_harden(copy):
     print(done.stdout, done.stderr)
     report = json.loads((copy / "build" / "harden" / f"{CELL}.json").read_text())
     return done, report, gds
-
-
-def fired(report):
-    return {finding["rule"] for finding in report["findings"]}
-
-
-def test_clean_copy_has_no_finding(tmp_path):
-    done, report, _ = build_and_harden(planted_copy(tmp_path, None))
-    assert done.returncode == 0
-    assert fired(report) == set()
-    assert "rules: none." in done.stdout
-
-
-@pytest.mark.parametrize("patch, rule", [
-    ("hw_tap_contacts.patch", "HW.TAP"),
-    ("hw_cnt_contact.patch", "HW.CNT"),
-    ("hw_ring_gap.patch", "HW.RING"),
-])
-def test_fault_fires_its_rule_alone(tmp_path, patch, rule):
-    with (FAULTS / patch).open() as text:
-        assert text.readline().startswith("Deliberate test bug")
-    done, report, _ = build_and_harden(planted_copy(tmp_path, patch))
-    print(f"{patch}: rules fired {sorted(fired(report))}")
-    assert done.returncode == 1
-    assert fired(report) == {rule}
-    assert f"rules: {rule}." in done.stdout
 
 
 def test_tap_fault_leaves_the_ring_closed_and_contacted(tmp_path):

@@ -9,8 +9,9 @@ from pathlib import Path
 
 import pytest
 
+from hiward import library
 from hiward.harden import HardenError, check, findings_of, read_report
-from hiward.harden_report import render, worst_by_rule
+from hiward.harden_report import merged, render, worst_by_rule
 from hiward.rules import load_rules
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -89,6 +90,27 @@ def test_worst_device_in_both_orders(rules, reverse):
     assert summary["HW.CNT"]["devices"] == 2
 
 
+# Each pair: the worse MOS, then one just past the limit
+@pytest.mark.parametrize("rule, worse, other, shown", [
+    ("HW.RING", {"closed": False}, {"contacts": 1}, "open"),
+    ("HW.TAP", {"tap": None}, {"tap": 2.001}, "none"),
+    ("HW.RAIL", {"rail": None}, {"rail": 0.599}, "none"),
+])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_of_a_value_and_none_or_open_in_both_orders(rules, rule, worse, other, shown, reverse):
+    devices = [dict(device(**worse), device="M$1"), dict(device(**other), device="M$2")]
+    if reverse:
+        devices.reverse()
+    report = {"cells": [{"name": "case", "devices": 2}], "devices": devices, "findings": []}
+    entry = worst_by_rule(report, rules)[rule]
+    print(f"{rule}, order reversed {reverse}: worst {entry['worst'][1]!r} on {entry['worst'][4]}")
+    assert entry["worst"][4] == "M$1"
+    assert entry["devices"] == 2
+    row = next(line for line in render("case", report, rules, None, [], "this test").splitlines()
+               if line.startswith(f"| {rule} |"))
+    assert f"| {shown} | case M$1 |" in row
+
+
 def test_report_tool_fails_on_bad_inputs(tmp_path):
     base = [sys.executable, "-m", "hiward.harden_report", "--library", "case", "--run-name", "a test",
             "--out", str(tmp_path / "out.md")]
@@ -120,9 +142,12 @@ def test_committed_kit_report_matches_a_fresh_run(tmp_path, rules):
 
 
 def test_committed_library_report_matches_the_build(rules):
-    built = ROOT / "build" / "harden" / "hiward_maj3_1.json"
-    assert built.is_file(), f"{built} is missing; run make harden first"
-    report = read_report(built)
+    reports = []
+    for cell in library.cells():
+        built = ROOT / "build" / "harden" / f"{cell}.json"
+        assert built.is_file(), f"{built} is missing; run make harden first"
+        reports.append(read_report(built))
+    report = merged(reports)
     assert report["findings"] == []
     fresh = render("hiward", report, rules, None, [], "this test", kit=False, per_cell=True)
     committed = (ROOT / "reports" / "harden_hiward.md").read_text()

@@ -10,11 +10,12 @@ import klayout.db as db
 import pytest
 
 from hiward import conventions as cv
+from hiward import library
 from hiward.layout import Builder, LayoutError, load_stick
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-CELLS = sorted(path.parent.name for path in (ROOT / "cells").glob("*/stick.py"))
+CELLS = library.cells()
 DBU = 1000
 
 
@@ -116,14 +117,25 @@ def test_pins_on_grid_and_metal2_clear_of_rails(drawn):
 
 
 def test_designed_values_meet_the_rules(drawn):
-    from hiward.layout import designed_values
-    builder = drawn[0]
-    values = designed_values(builder)
-    assert values["HW.TAP"] <= 2.0
-    assert values["HW.CNT"] >= 2
-    assert values["HW.RAIL"] >= 0.60
-    assert values["HW.RING"] == "closed"
-    assert values["HW.STACK"] <= 3
+    from hiward.layout import designed_values, misses
+    from hiward.rules import load_rules
+    values = designed_values(drawn[0])
+    print(f"designed values: {values}")
+    closed, contacts = values["HW.RING"]
+    assert closed and contacts >= 2
+    assert misses(values, load_rules(ROOT / "rules" / "hardening.toml")) == []
+
+
+@pytest.mark.parametrize("name, inside, outside", [
+    ("HW.TAP", 2.0, 2.001), ("HW.CNT", 2, 1), ("HW.RAIL", 0.60, 0.599), ("HW.STACK", 3, 4),
+    ("HW.RING", (True, 2), (True, 1)), ("HW.RING", (True, 2), (False, 4)),
+])
+def test_designed_value_just_past_its_limit_misses(name, inside, outside):
+    from hiward.layout import misses
+    from hiward.rules import load_rules
+    rules = load_rules(ROOT / "rules" / "hardening.toml")
+    assert misses({name: inside}, rules) == []
+    assert misses({name: outside}, rules) == [name]
 
 
 # refused stick diagrams, each just past its limit

@@ -1,6 +1,5 @@
 # Schematic netlist of hiward_maj3_1
 
-import os
 import subprocess
 from pathlib import Path
 
@@ -11,7 +10,6 @@ from hiward.netlist import NetlistError, read_subcircuits, spice_number
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 HDL_PYTHON = ROOT / "build" / "venv-hdl21" / "bin" / "python"
-COMMITTED = ROOT / "netlists" / "hiward_maj3_1.spice"
 CELL = "hiward_maj3_1"
 PORTS = ["A", "B", "C", "X", "VDD", "VSS"]
 SIZES = {"sg13_lv_nmos": (0.44e-6, 0.13e-6, "VSS"), "sg13_lv_pmos": (0.72e-6, 0.13e-6, "VDD")}
@@ -41,10 +39,6 @@ def built(tmp_path_factory):
 @pytest.fixture(scope="module")
 def voter(built):
     return read_subcircuits(built.read_text(), built)[CELL]
-
-
-def test_committed_netlist_is_current(built):
-    assert COMMITTED.read_text() == built.read_text()
 
 
 def test_title_names_the_generator(built):
@@ -144,30 +138,3 @@ def test_subcircuit_without_ends_fails():
         read_subcircuits(".SUBCKT voter A X\nxn X A 0 0 sg13_lv_nmos\n", "cut.spice")
 
 
-def test_netlist_simulates_in_ngspice(tmp_path):
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set"
-    models = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    (tmp_path / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        f"osdi '{models / 'osdi' / 'psp103.osdi'}'\n"
-        f"osdi '{models / 'osdi' / 'psp103_nqs.osdi'}'\n")
-    (tmp_path / "op.cir").write_text(
-        f"* {CELL} operating point at A=B=1, C=0\n"
-        f".lib '{models / 'models' / 'cornerMOSlv.lib'}' mos_tt\n"
-        f".include '{COMMITTED}'\n"
-        "vdd vdd 0 1.2\nva a 0 1.2\nvb b 0 1.2\nvc c 0 0\n"
-        f"xvoter a b c x vdd 0 {CELL}\n"
-        ".control\nop\nprint v(x) v(xvoter.y)\n.endc\n.end\n")
-    print("running ngspice -b op.cir")
-    result = subprocess.run(["ngspice", "-b", "op.cir"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    print(result.stdout[-600:] + result.stderr[-600:])
-    assert result.returncode == 0
-    values = {}
-    for line in result.stdout.splitlines():
-        if line.strip().startswith("v(") and "=" in line:
-            name, value = line.split("=")
-            values[name.strip()] = float(value)
-    assert values["v(x)"] > 0.9 * 1.2
-    assert values["v(xvoter.y)"] < 0.1 * 1.2

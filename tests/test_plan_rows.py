@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from hiward import library
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "hiward.toml"
 PENDING = ROOT / "signoff" / "pending"
@@ -56,20 +58,6 @@ def read_pending(path):
     return rows
 
 
-def library_cells(path):
-    """Return the cells that a sign-off configuration lists, in [library] and [[cell]]."""
-    path = Path(path)
-    try:
-        config = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise PendingError(f"{path}: cannot be read ({error})") from error
-    cells = config.get("library", {}).get("cells")
-    if not isinstance(cells, list) or not cells:
-        raise PendingError(f"{path}: has no [library] cells")
-    extra = [entry.get("name") for entry in config.get("cell", [])]
-    return set(cells) | {name for name in extra if name}
-
-
 def plan_row_problems(plan_cells, cells, rows):
     """List every plan cell that is both built and pending or neither, and every short reason."""
     problems = []
@@ -90,7 +78,7 @@ def plan_row_problems(plan_cells, cells, rows):
 
 def check(config, pending):
     print(f"checking {Path(pending).name} against {Path(config).name}")
-    problems = plan_row_problems(PLAN_CELLS, library_cells(config), read_pending(pending))
+    problems = plan_row_problems(PLAN_CELLS, set(library.cells(config)), read_pending(pending))
     for problem in problems:
         print(problem)
     return problems
@@ -159,13 +147,6 @@ def test_empty_pending_fails(tmp_path):
     path.write_text("\n")
     with pytest.raises(PendingError, match="empty.pending: holds no rows"):
         read_pending(path)
-
-
-def test_configuration_without_cells_fails(tmp_path):
-    path = tmp_path / "bare.toml"
-    path.write_text('name = "bare"\n')
-    with pytest.raises(PendingError, match=r"bare.toml: has no \[library\] cells"):
-        library_cells(path)
 
 
 def test_every_miss_row_names_a_test_and_back():

@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "rules" / "hardening.toml"
 CASES = ROOT / "tests" / "cases"
 
-# limits of the plan's rule table
-PLAN = {
+# limits of the specification's rule table
+SPECIFIED = {
     "HW.TAP": (2.0, "um", "max"),
     "HW.CNT": (2.0, "contacts", "min"),
     "HW.RAIL": (0.60, "um", "min"),
@@ -29,9 +29,9 @@ def rules():
     return load_rules(TABLE)
 
 
-def test_every_rule_has_the_plan_limit(rules):
+def test_every_rule_has_the_specified_limit(rules):
     assert sorted(rules) == sorted(RULE_NAMES)
-    for name, (limit, unit, sense) in PLAN.items():
+    for name, (limit, unit, sense) in SPECIFIED.items():
         rule = rules[name]
         print(f"{name}: {rule.sense} {rule.limit} {rule.unit}")
         assert (rule.limit, rule.unit, rule.sense) == (limit, unit, sense)

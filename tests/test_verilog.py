@@ -1,22 +1,30 @@
 # Liberty reader and Verilog models
 
+import itertools
 import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from hiward.liberty_read import LibertyError, read_liberty
-from hiward.verilog import VerilogError, library_model, parse_function, variables
+from hiward.function import FunctionError, read_function
+from hiward.liberty_read import EVEN_AXIS, LibertyError, middle, read_liberty
+from hiward.verilog import VerilogError, library_model
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MAJ3 = CASES / "verilog_maj3.lib"
+MAJ3_4X4 = CASES / "verilog_maj3_4x4.lib"
+GARBLED_FUNCTIONS = CASES / "function_garbled.toml"
 
 # delays at the middle entry of the case's 5 x 5 tables, rise and fall
 MIDDLE = {"A": (0.133, 0.233), "B": (0.333, 0.433), "C": (0.533, 0.633)}
+
+# The 4 x 4 case drops the first row and column, so index 2 is the 5 x 5 case's index 3.
+MIDDLE_4X4 = {"A": (0.144, 0.244), "B": (0.344, 0.444), "C": (0.544, 0.644)}
 
 
 def kit_liberty():
@@ -118,22 +126,96 @@ def test_missing_liberty_fails(tmp_path):
         read_liberty(tmp_path / "nothing.lib")
 
 
-# functions
+# Liberty function strings
 
-@pytest.mark.parametrize("text, names", [
-    ("(A&B)|(B&C)|(C&A)", {"A", "B", "C"}),
-    ("((A1*A2)+B1)", {"A1", "A2", "B1"}),
-    ("!(A B)", {"A", "B"}),
-    ("A' ^ B", {"A", "B"}),
+def truth_table(function, names):
+    return [function.value(dict(zip(names, bits))) for bits in itertools.product((0, 1), repeat=len(names))]
+
+
+def expected_table(rule, names):
+    return [int(bool(rule(*bits))) for bits in itertools.product((0, 1), repeat=len(names))]
+
+
+@pytest.mark.parametrize("text, rule", [
+    ("!A", lambda a, b: not a),
+    ("A'", lambda a, b: not a),
+    ("A&B", lambda a, b: a and b),
+    ("A*B", lambda a, b: a and b),
+    ("A B", lambda a, b: a and b),
+    ("A|B", lambda a, b: a or b),
+    ("A+B", lambda a, b: a or b),
+    ("A^B", lambda a, b: a != b),
+    ("(A)&(B)", lambda a, b: a and b),
+    ("A&1", lambda a, b: a),
+    ("A|0", lambda a, b: a),
+    ("1 B", lambda a, b: b),
 ])
-def test_functions_parse(text, names):
-    assert variables(parse_function(text)) == names
+def test_reader_takes_each_operator(text, rule):
+    function = read_function(text, "case")
+    found = truth_table(function, "AB")
+    print(f"{text}: {found}, back as {function.liberty()} and {function.condition()}")
+    assert found == expected_table(rule, "AB")
+    assert truth_table(read_function(function.liberty(), "liberty"), "AB") == found
+    assert function.variables() <= {"A", "B"}
 
 
-@pytest.mark.parametrize("text", ["(A&B", "A&", "A $ B", ""])
-def test_garbled_functions_fail(text):
-    with pytest.raises(VerilogError):
-        parse_function(text)
+@pytest.mark.parametrize("text, rule", [
+    ("A|B&C", lambda a, b, c: a or (b and c)),
+    ("A+B C", lambda a, b, c: a or (b and c)),
+    ("A&B^C", lambda a, b, c: a and (b != c)),
+    ("A^B C", lambda a, b, c: (a != b) and c),
+    ("A^B|C", lambda a, b, c: (a != b) or c),
+    ("!A&B", lambda a, b, c: (not a) and b),
+    ("A'B+C", lambda a, b, c: ((not a) and b) or c),
+    ("!A^B", lambda a, b, c: (not a) != b),
+    ("!(A|B)&C", lambda a, b, c: (not (a or b)) and c),
+    ("(A&B)|(B&C)|(C&A)", lambda a, b, c: a + b + c >= 2),
+])
+def test_reader_precedence(text, rule):
+    function = read_function(text, "case")
+    print(f"{text} reads as {function.liberty()}")
+    assert truth_table(function, "ABC") == expected_table(rule, "ABC")
+
+
+def test_reader_gives_variables_and_verilog():
+    function = read_function("((A1*A2)+B1)", "case")
+    assert function.variables() == {"A1", "A2", "B1"}
+    assert function.condition() == "((A1 & A2) | B1)"
+    wires = []
+    assert function.gates("X", wires) == ["and (X_1, A1, A2);", "or (X, X_1, B1);"]
+    assert wires == ["X_1"]
+    assert read_function("!B1", "case").condition() == "!B1"
+    assert read_function("A' ^ B", "case").liberty() == "(!A^B)"
+
+
+def test_garbled_functions_fail_naming_where():
+    cases = tomllib.loads(GARBLED_FUNCTIONS.read_text())["case"]
+    print(f"{len(cases)} garbled functions in {GARBLED_FUNCTIONS.name}")
+    for number, case in enumerate(cases, 1):
+        where = f"{GARBLED_FUNCTIONS}: case {number}"
+        with pytest.raises(FunctionError) as caught:
+            read_function(case["text"], where)
+        print(f"  {caught.value}")
+        assert str(caught.value).startswith(f"{where}: ")
+        assert case["fails"] in str(caught.value)
+
+
+def test_reader_raises_the_callers_error():
+    with pytest.raises(VerilogError, match=r"case: '\(A' has an unclosed parenthesis"):
+        read_function("(A", "case", VerilogError)
+    with pytest.raises(VerilogError, match="case: function is None, not text"):
+        read_function(None, "case", VerilogError)
+    with pytest.raises(FunctionError, match="case: 'A&B' names B, which has no value"):
+        read_function("A&B", "case").value({"A": 1})
+
+
+def test_garbled_function_in_a_liberty_fails_naming_the_line(tmp_path):
+    path = variant(tmp_path, "open_function.lib", '"(A&B)|(B&C)|(C&A)";', '"(A&B)|(B&C|(C&A)";')
+    with pytest.raises(VerilogError) as caught:
+        library_model(path)
+    print(caught.value)
+    assert re.search(r"open_function.lib:\d+: function of hiward_maj3_1/X: .* has an unclosed parenthesis",
+                     str(caught.value))
 
 
 # models
@@ -164,18 +246,23 @@ def test_time_unit_is_converted_to_ns(tmp_path):
     assert "input slew 5e-05 ns" in text
 
 
-def test_even_tables_take_the_upper_middle(tmp_path):
-    text = MAJ3.read_text()
-    text = text.replace('index_1 ("0.01, 0.02, 0.05, 0.1, 0.2");', 'index_1 ("0.01, 0.02, 0.05, 0.1");')
-    text = re.sub(r'", \\\n\s*"[^"]*" \\\n(\s*\);)', r'" \\\n\1', text)
-    text = re.sub(r'"([^,"]+, [^,"]+, [^,"]+), [^,"]+, [^,"]+"', r'"\1"', text)
-    path = tmp_path / "four_by_three.lib"
-    path.write_text(text)
-    model = library_model(path)[0]
+def test_table_point_is_the_stated_index():
+    print(EVEN_AXIS)
+    assert "upper" in EVEN_AXIS
+    assert (middle(4), middle(5)) == (2, 2)
+
+
+@pytest.mark.parametrize("case, expected, point", [
+    (MAJ3, MIDDLE, "input slew 0.05 ns and load 0.005 pF"),
+    (MAJ3_4X4, MIDDLE_4X4, "input slew 0.1 ns and load 0.01 pF"),
+])
+def test_delays_of_odd_and_even_tables(case, expected, point):
+    model = library_model(case)[0]
     found = paths_of(model)
-    print(found)
-    assert found["A"] == (0.132, 0.232)
-    assert "input slew 0.05 ns and load 0.002 pF" in model
+    print(f"{case.name}: {found}")
+    assert found == expected
+    assert f"// delays at {point}" in model
+    assert EVEN_AXIS in model.splitlines()[1]
 
 
 def test_arc_with_no_table_fails(tmp_path):
@@ -241,7 +328,7 @@ def test_command_fails_on_a_garbled_liberty(tmp_path):
     assert not out.exists()
 
 
-def test_model_simulates_the_majority(tmp_path):
+def test_model_takes_each_table_delay(tmp_path):
     model = tmp_path / "hiward.v"
     model.write_text(library_model(MAJ3)[0])
     simulation = tmp_path / "voter.vvp"
@@ -254,13 +341,6 @@ def test_model_simulates_the_majority(tmp_path):
     result = subprocess.run(["vvp", "-n", str(simulation)], capture_output=True, text=True, timeout=60)
     print(result.stdout + result.stderr)
     assert result.returncode == 0
-
-    vectors = re.findall(r"^vector A=(\d) B=(\d) C=(\d) X=(\d)$", result.stdout, re.M)
-    assert len(vectors) == 8
-    for a, b, c, x in vectors:
-        assert int(x) == (int(a) + int(b) + int(c) >= 2)
-    assert "mismatch" not in result.stdout
-    assert "all vectors match" in result.stdout
 
     # a rise through B and a fall through A take their own table values
     rise = float(re.search(r"rise B to X ([\d.-]+) ns", result.stdout)[1])

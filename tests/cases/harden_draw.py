@@ -66,6 +66,19 @@ RAIL_TOP_NARROW = 0.375
 RAIL_STEP_X = 1.95
 GAP = 0.30
 
+# HW.RAIL: a second rail of the own well above the ring, farther from the device than the one below
+FAR_RAIL_Y = 1.85
+NEAR_RING_TOP = 1.70
+NEAR_FLIP_Y = BOTTOM + WIDTH / 2
+
+# HW.RING: a device inside two rings, the outer one tied under the rail or the inner one
+NEST_RIGHT = 3.90
+NEST_TOP = 2.45
+NEST_INNER = (0.60, 0.45, 3.30, 2.15)
+NEST_LEFT = 1.20
+NEST_BOTTOM = 1.10
+NEST_TIES = (1.60, 2.30)
+
 # ring side contacts and their strap
 SIDE_CONTACTS = (0.70, 1.06)
 SIDE_STRAP = 0.20
@@ -158,23 +171,28 @@ class Sketch:
         index = self.layout.layer(*LAYERS["Metal1.text"])
         self.cell.shapes(index).insert(db.Text(text, db.Trans(dbu(x), dbu(y))))
 
-    def rail(self, right, top, step=None, net="VSS"):
-        self.box("Metal1", 0, RAIL_BOTTOM, right, RAIL_SIDE_TOP)
+    def rail(self, right, top, step=None, net="VSS", y=TIE_Y):
+        self.box("Metal1", 0, y + RAIL_BOTTOM, right, y + RAIL_SIDE_TOP)
         if net:
-            self.label(net, right / 2, TIE_Y)
+            self.label(net, right / 2, y)
         if step is None:
-            self.box("Metal1", RAIL_SIDE_MARGIN, RAIL_BOTTOM, right - RAIL_SIDE_MARGIN, top)
+            self.box("Metal1", RAIL_SIDE_MARGIN, y + RAIL_BOTTOM, right - RAIL_SIDE_MARGIN, y + top)
             return
 
         # step down to a lower top from x on
         x, lower = step
-        self.box("Metal1", RAIL_SIDE_MARGIN, RAIL_BOTTOM, x, top)
-        self.box("Metal1", x, RAIL_BOTTOM, right - RAIL_SIDE_MARGIN, lower)
+        self.box("Metal1", RAIL_SIDE_MARGIN, y + RAIL_BOTTOM, x, y + top)
+        self.box("Metal1", x, y + RAIL_BOTTOM, right - RAIL_SIDE_MARGIN, y + lower)
 
     def mirror(self, axis):
         flip = db.Trans(db.Trans.M90, dbu(2 * axis), 0)
         for index in self.layout.layer_indexes():
             self.cell.shapes(index).transform(flip)
+
+    def flip(self, axis):
+        turn = db.Trans(db.Trans.M0, 0, dbu(2 * axis))
+        for index in self.layout.layer_indexes():
+            self.cell.shapes(index).transform(turn)
 
 
 def ringed(layout, name, kind="nmos", lefts=(LEFT,), bottom=BOTTOM, gates=1, contacts=(2, 2), ties=TIES,
@@ -250,6 +268,10 @@ def cnt_one(layout):
     ringed(layout, "cnt_one", contacts=(2, 1))
 
 
+def cnt_one_left(layout):
+    ringed(layout, "cnt_one_left", contacts=(1, 2))
+
+
 def cnt_none(layout):
     ringed(layout, "cnt_none", contacts=(2, 0))
 
@@ -271,6 +293,37 @@ def rail_step(layout):
     ringed(layout, "rail_step", rail_step=(RAIL_STEP_X, RAIL_TOP_NARROW))
 
 
+def rail_step_narrow_first(layout):
+    ringed(layout, "rail_step_narrow_first", rail_step=(RAIL_STEP_X, RAIL_TOP_NARROW), mirror=True)
+
+
+# HW.RAIL nearest rail: the ring's top bar is a tie row under a second rail, one of the two rails narrow
+def near_rail(layout, name, near_top, far_height, above):
+    sketch = ringed(layout, name, ring_top=NEAR_RING_TOP, rail_top=near_top)
+    for x in TIES:
+        sketch.contact(x, FAR_RAIL_Y)
+    sketch.box("Metal1", 0, FAR_RAIL_Y - BAR, RING_RIGHT, FAR_RAIL_Y - BAR + far_height)
+    sketch.label("VSS", RING_RIGHT / 2, FAR_RAIL_Y)
+    if above:
+        sketch.flip(NEAR_FLIP_Y)
+
+
+def near_rail_narrow_below(layout):
+    near_rail(layout, "near_rail_narrow_below", RAIL_TOP_NARROW, 2 * BAR, above=False)
+
+
+def near_rail_narrow_above(layout):
+    near_rail(layout, "near_rail_narrow_above", RAIL_TOP_NARROW, 2 * BAR, above=True)
+
+
+def near_rail_wide_below(layout):
+    near_rail(layout, "near_rail_wide_below", RAIL_TOP, RAIL_TOP_NARROW - RAIL_BOTTOM, above=False)
+
+
+def near_rail_wide_above(layout):
+    near_rail(layout, "near_rail_wide_above", RAIL_TOP, RAIL_TOP_NARROW - RAIL_BOTTOM, above=True)
+
+
 # HW.RING
 def ring_closed(layout):
     ringed(layout, "ring_closed")
@@ -282,6 +335,31 @@ def ring_one_contact(layout):
 
 def ring_gap(layout):
     ringed(layout, "ring_gap", gap=GAP)
+
+
+# HW.RING nested rings: only one of the two is tied to the rail
+def nested(layout, name, tied):
+    sketch = Sketch(layout, name)
+    x0, y0, x1, y1 = NEST_INNER
+    sketch.ring("nmos", NEST_RIGHT, NEST_TOP)
+    for bar in ((x0, y0, x1, y0 + BAR), (x0, y1 - BAR, x1, y1), (x0, y0, x0 + BAR, y1), (x1 - BAR, y0, x1, y1)):
+        sketch.box("Activ", *bar)
+        sketch.box("pSD", *grown(bar, RING_IMPLANT))
+
+    # rail and contacts on the tied ring's bottom bar
+    y = TIE_Y if tied == "outer" else y0 + BAR / 2
+    sketch.rail(NEST_RIGHT, RAIL_TOP, y=y)
+    for x in NEST_TIES:
+        sketch.contact(x, y)
+    sketch.mos("nmos", NEST_LEFT, NEST_BOTTOM)
+
+
+def nested_tied_outer(layout):
+    nested(layout, "nested_tied_outer", "outer")
+
+
+def nested_tied_inner(layout):
+    nested(layout, "nested_tied_inner", "inner")
 
 
 # HW.RAIL and HW.TAP: contacts on the ring's side strapped to the rail beside the device
@@ -323,17 +401,43 @@ def pmos_without_well(layout):
     sketch.mos("pmos", LEFT, BOTTOM)
 
 
+# a GatPoly island over the whole of its Activ, a gate with no source or drain, beside a measured MOS
+def measured_neighbour(layout):
+    ringed(layout, "measured_neighbour")
+
+
+def gate_without_diffusion(layout):
+    sketch = Sketch(layout, "gate_without_diffusion")
+    sketch.rail(RING_RIGHT, RAIL_TOP)
+    sketch.tie("sub", TIE_Y, RING_RIGHT, TIES)
+    sketch.box("Activ", LEFT, BOTTOM, LEFT + 2 * END, BOTTOM + WIDTH)
+    sketch.box("GatPoly", LEFT - GATE_EXTENSION, BOTTOM - GATE_EXTENSION,
+               LEFT + 2 * END + GATE_EXTENSION, BOTTOM + WIDTH + GATE_EXTENSION)
+
+
+# a gate over the end of its Activ, with a source and no drain, in a ring beside a measured MOS
+def gate_at_diffusion_end(layout):
+    sketch = ringed(layout, "gate_at_diffusion_end", ring_right=WORST_RING_RIGHT)
+    right = WORSE_LEFT + END + GATE_LENGTH
+    sketch.box("Activ", WORSE_LEFT, BOTTOM, right, BOTTOM + WIDTH)
+    sketch.box("GatPoly", right - GATE_LENGTH, BOTTOM - GATE_EXTENSION, right + GATE_EXTENSION,
+               BOTTOM + WIDTH + GATE_EXTENSION)
+
+
 # one file per rule fired, so each deck run prints one rule list
 GROUPS = {
     "clean": (tap_inside, pmos_tap_inside, pmos_substrate_tie, pmos_other_well, tap_near_first, tap_far_first,
-              cnt_two, cnt_stack, rail_wide, ring_closed, side_strap),
+              cnt_two, cnt_stack, rail_wide, near_rail_wide_below, near_rail_wide_above, ring_closed,
+              nested_tied_outer, nested_tied_inner, side_strap),
     "tap": (tap_past, pmos_tap_past, worst_last, worst_first),
-    "cnt": (cnt_one, cnt_none),
-    "rail": (rail_narrow, rail_step),
+    "cnt": (cnt_one, cnt_one_left, cnt_none),
+    "rail": (rail_narrow, rail_step, rail_step_narrow_first, near_rail_narrow_below, near_rail_narrow_above),
     "ring": (ring_one_contact, ring_gap),
     "floating": (floating_ring,),
     "unlabelled": (unlabelled_rail,),
     "unclaimed": (pmos_without_well,),
+    "undeviced": (measured_neighbour, gate_without_diffusion),
+    "one_sided": (gate_at_diffusion_end,),
 }
 
 

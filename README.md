@@ -17,6 +17,19 @@ The first cell, the majority voter hiward_maj3_1, is built and passes signoff's 
 
 On a fresh machine these two commands do all the set-up. They create the Python environments build/venv and build/venv-hdl21 and install the packages listed in requirements.txt and requirements-hdl21.txt. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
+## Adding a cell
+
+The library's cells are the list `cells` under [library] in signoff/hiward.toml. The Makefile, the register bank flow and the tests read that list through `python -m hiward.library`, so no other file names the cells. To add a cell, you change these places only:
+
+| Place | What you add |
+|---|---|
+| cells/CELL/ | the Hdl21 schematic (schematic.py), the stick diagram (stick.py) and cell.toml with its function and pins |
+| signoff/hiward.toml | the cell's name in [library] cells |
+| block/hiward_bank.v | a lane module that uses the cell and one instance line of it |
+| signoff/pending | the cell's plan:cell row removed, and a row for each of its figures that is not met yet |
+
+`make` then builds its netlist, layout, extraction, Liberty, LEF, Verilog and datasheet with the others.
+
 ## Register bank
 
 block/hiward_bank.v is a bank of eight bits. Each bit is held in three sg13g2_dfrbp_1, each behind a sg13g2_mux2_1 for the enable, and each copy has its own hiward_maj3_1 that votes all three copies and feeds that copy's multiplexer, so a wrong copy is scrubbed at the next clock edge. The output of the first voter is the bit's output. block/config.mk runs it through ORFS on the ihp-sg13g2 platform with the library's LEF, Liberty and GDS and the double-height site hiward_dh. block/pre_floorplan.tcl marks every hiward cell without a clock pin (today the voters) dont_touch after connecting their supplies. Flip-flops are left unmarked, because clock-tree synthesis must reconnect their clock pins.
@@ -40,11 +53,11 @@ The testbench tests/block/hiward_bank_tb.v runs on the kit's Verilog models and 
 | HW.TAP | largest distance from any point of its source or drain to the nearest contact on a tie of its own well (the substrate for NMOS, its own NWell island for PMOS) | at most 2.0 um |
 | HW.CNT | contacts on each contacted source or drain; an uncontacted diffusion shared by two gates is an internal stack node and is no finding | at least 2 |
 | HW.RAIL | height of the nearest rail of its own well, at its narrowest over the device's span | at least 0.60 um |
-| HW.RING | the device lies inside a closed P+ substrate-tie ring (NMOS) or N+ NWell-tie ring (PMOS), and that ring holds contacts | closed, at least 2 contacts |
+| HW.RING | the device lies inside a closed P+ substrate-tie ring (NMOS) or N+ NWell-tie ring (PMOS), and that ring holds contacts; of nested rings, the one with the most tied contacts counts | closed, at least 2 contacts |
 
-The command prints one row per MOS and one line per finding with the rule, the device, the measured value and the limit, and ends with a line that lists the rules that fired. It exits 0 when there is no finding, 1 on any finding, and 2 when the GDS, the top cell or the rule table is missing or cannot be read, when KLayout or the deck fails, when a report section is missing, when a gate is no MOS that the deck knows, or when the deck finds no MOS at all. It writes build/harden/NAME.json and NAME.csv with every measured value, NAME.lyrdb for KLayout's marker browser (each finding marks the device, and an HW.TAP finding also draws the line from the farthest diffusion point to its nearest tie contact) and NAME.spice with the extracted netlist.
+The command prints one row per MOS and one line per finding with the rule, the device, the measured value and the limit, and ends with a line that lists the rules that fired. It exits 0 when there is no finding, 1 on any finding, and 2 when the GDS, the top cell or the rule table is missing or cannot be read, when KLayout or the deck fails, when a report section is missing, when a gate is no MOS that the deck knows or gives no extracted MOS, or when the deck finds no MOS at all. It writes build/harden/NAME.json and NAME.csv with every measured value, NAME.lyrdb for KLayout's marker browser (each finding marks the device, and an HW.TAP finding also draws the line from the farthest diffusion point to its nearest tie contact) and NAME.spice with the extracted netlist.
 
-A rail is a labelled Metal1 polygon that carries tie contacts and crosses the cell from one side of its prBoundary to the other (of its Metal1 where there is no prBoundary). A tie contact counts for HW.TAP and HW.RING only when its Metal1 is such a rail or is joined to one in Metal1, so a ring that reaches the supply only through the well is no tie. A cell whose rails carry no label therefore has findings on every MOS. Every region of GatPoly over Activ must be an NMOS or a PMOS by its NWell and pSD, and any other gate makes the deck fail, so that no device is left out of the table unseen.
+A rail is a labelled Metal1 polygon that carries tie contacts and crosses the cell from one side of its prBoundary to the other (of its Metal1 where there is no prBoundary). A tie contact counts for HW.TAP and HW.RING only when its Metal1 is such a rail or is joined to one in Metal1, so a ring that reaches the supply only through the well is no tie. A cell whose rails carry no label therefore has findings on every MOS. Every region of GatPoly over Activ must be an NMOS or a PMOS by its NWell and pSD and must be extracted as a MOS with a source and a drain, and any other gate makes the deck fail, so that no device is left out of the table unseen.
 
 HW.BAND, HW.NWELL and HW.SEP need redundant copies, which the deck does not identify yet, so they are reported as not applicable, and a cell that has copies is not checked for them. HW.STACK is a netlist rule for `hiward qa`, which is not written yet. The deck does not compare the layout with the schematic, because signoff's lvs check does that. Each contact counts as its bounding box, and a tie joined to a rail through Metal2 only is not counted. Ties in isolated P-wells over nBuLay are not told apart from the substrate.
 

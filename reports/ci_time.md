@@ -1,6 +1,6 @@
 # CI time and characterisation runs
 
-These figures are benchmarks. No test times anything, and the plan's budgets are compared with them here only.
+These figures are benchmarks. No test times anything, and the budgets are compared with them here only.
 
 ## The runs
 
@@ -13,7 +13,7 @@ The first two runs started from a fresh clone of commit c448866 on 2026-12-22, t
 | 7da0b92, 2 cores | 5 min 28 s | 75 s | 105.0 s | routed, 35 s |
 | ec9663a, 2 cores | 6 min 16 s | 86 s | 110.7 s | abutment, 41 s |
 
-The check times are those that signoff prints for each check. The register bank flow is ORFS from synthesis to GDS, as `make block` records it in build/block/flow_time.txt. The plan allows 60 minutes for CI and 10 minutes for the block's place and route, both on two cores.
+The check times are those that signoff prints for each check. The register bank flow is ORFS from synthesis to GDS, as `make block` records it in build/block/flow_time.txt. The budgets are 60 minutes for CI and 10 minutes for the block's place and route, both on two cores.
 
 ## Characterisation
 
@@ -24,4 +24,4 @@ The characteriser runs one ngspice deck for each input, side state and input sle
 | typ_1p20V_25C | 31 | 7.4 s | 23.6 s on c448866, 26.9 s on 7da0b92, 34.7 s on ec9663a |
 | slow_1p08V_125C | 31 | 6.2 s | 25.0 s on c448866, 26.4 s on 7da0b92, 33.4 s on ec9663a |
 
-Both corners together take 62 runs and 48.6 s on two cores in the run of c448866, against the target of 2 minutes for this cell. The plan's budget for the whole library at both corners is 1,500 runs and 20 minutes on two cores.
+Both corners together take 62 runs and 48.6 s on two cores in the run of c448866, against the target of 2 minutes for this cell. The budget for the whole library at both corners is 1,500 runs and 20 minutes on two cores.

@@ -31,7 +31,7 @@ Every figure of a corner is read from that corner's Liberty, whose first line sa
 
 ## Delays
 
-Each delay is cell_rise or cell_fall at the middle entry of its table, whose input slew and load are given in each row. Where an arc has several timing groups, the slowest is given.
+Each delay is cell_rise or cell_fall read at the middle entry of index_1 (input slew) and of index_2 (load), and each row gives that input slew and load. Of an even number of entries the upper of the two middle ones is taken. Where an arc has several timing groups, the slowest is given.
 
 | Corner | Arc | Input slew (ns) | Load (pF) | Rise (ps) | Fall (ps) |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Each delay is cell_rise or cell_fall at the middle entry of its table, whose inp
 
 ## Internal energy
 
-Each energy is rise_power or fall_power of the output at the middle entry of its table. Where an input has several internal_power groups, the largest is given.
+Each energy is rise_power or fall_power of the output read at the middle entry of index_1 (input slew) and of index_2 (load), as for the delays. Where an input has several internal_power groups, the largest is given.
 
 | Corner | Arc | Input slew (ns) | Load (pF) | Output rising (fJ) | Output falling (fJ) |
 |---|---|---|---|---|---|
