@@ -19,10 +19,10 @@ HW.BAND, HW.NWELL, HW.SEP need redundant copies and are not applicable to these 
 
 | Item | Value |
 |---|---|
-| Run | `make kit-report` on commit f3a1c1b, 2026-12-22 |
+| Run | `make kit-report` on commit 89cfcc0, 2026-12-22 |
 | Cells and MOS | 84 cells, 1199 MOS |
 | Cores available to the run | 2 |
-| Deck time on all of sg13g2_stdcell | 24.6 s |
-| Deck time on hiward_maj3_1 | 3.6 s |
+| Deck time on all of sg13g2_stdcell | 47.7 s |
+| Deck time on hiward_maj3_1 | 4.0 s |
 
-The deck times are wall times of single runs, each including KLayout's start, and are benchmark figures, not timed tests. The plan's budgets are 10 s on one cell and 5 minutes on all of sg13g2_stdcell.
+The deck times are wall times of single runs, each including KLayout's start, and are benchmark figures, not timed tests. The budgets are 10 s on one cell and 5 minutes on all of sg13g2_stdcell.
