@@ -6,12 +6,11 @@ import os
 import shutil
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from hiward import liberty, spice
+from hiward import liberty, library, spice
 from hiward.function import read_function
 from hiward.spice import SimulationError
 
@@ -144,12 +143,7 @@ def when_text(names, values):
 # inputs of the characteriser
 
 def read_toml(path):
-    try:
-        return tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CharacteriseError(f"{path}: cannot read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{path}: not TOML: {error}") from None
+    return library.read_toml(path, CharacteriseError)
 
 
 def load_corner(limits, name):

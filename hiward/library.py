@@ -13,14 +13,19 @@ class LibraryError(Exception):
     pass
 
 
-def read_config(path=CONFIG):
+def read_toml(path, error=LibraryError):
+    """Read a TOML file; a missing or garbled file raises error, naming the file."""
     path = Path(path)
     try:
         return tomllib.loads(path.read_text())
-    except OSError as error:
-        raise LibraryError(f"{path}: cannot be read ({error.strerror or error})") from error
-    except tomllib.TOMLDecodeError as error:
-        raise LibraryError(f"{path}: not valid TOML ({error})") from error
+    except OSError as failure:
+        raise error(f"{path}: cannot be read ({failure.strerror or failure})") from None
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{path}: not valid TOML ({failure})") from None
+
+
+def read_config(path=CONFIG):
+    return read_toml(path)
 
 
 def cells(path=CONFIG):

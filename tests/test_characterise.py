@@ -211,9 +211,9 @@ def test_corners_of_the_locked_limits():
 
 
 @pytest.mark.parametrize("case, message", [
-    ("char_garbled_limits.toml", "not TOML"),
+    ("char_garbled_limits.toml", "not valid TOML"),
     ("char_no_vdd_limits.toml", "no vdd"),
-    ("char_absent_limits.toml", "cannot read"),
+    ("char_absent_limits.toml", "cannot be read"),
 ])
 def test_garbled_limits_fail(case, message):
     with pytest.raises(CharacteriseError, match=message) as error:
