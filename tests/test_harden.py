@@ -15,6 +15,7 @@ import pytest
 
 from hiward import conventions as cv
 from hiward import library
+from hiward.harden import deck_variables
 from hiward.layout import RULE
 from hiward.rules import load_rules
 
@@ -509,9 +510,7 @@ def deck_command(gds, out_dir):
     assert klayout, "klayout is not on PATH"
     rules = load_rules(TABLE)
     variables = {"input": gds, "report": out_dir / "deck.json", "table": out_dir / "deck.csv",
-                 "markers": out_dir / "deck.lyrdb", "netlist": out_dir / "deck.spice",
-                 "tap_limit": rules["HW.TAP"].limit, "cnt_limit": rules["HW.CNT"].limit,
-                 "rail_limit": rules["HW.RAIL"].limit, "ring_contacts": rules["HW.RING"].limit}
+                 "markers": out_dir / "deck.lyrdb", "netlist": out_dir / "deck.spice", **deck_variables(rules)}
     command = [klayout, "-b", "-r", str(DECK)]
     for key, value in variables.items():
         command += ["-rd", f"{key}={value}"]
@@ -520,7 +519,7 @@ def deck_command(gds, out_dir):
 
 @pytest.mark.parametrize("kind", ["garbage", "truncated"])
 def test_deck_refuses_an_unreadable_gds(drawn, tmp_path, kind):
-    gds = tmp_path / f"nokit_{kind}.gds"
+    gds = tmp_path / f"unreadable_{kind}.gds"
     if kind == "garbage":
         gds.write_bytes(bytes(range(256)) * 8)
     else:
