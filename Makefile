@@ -29,9 +29,9 @@ VERILOG := build/verilog/hiward.v
 DATASHEETS := $(CELLS:%=doc/datasheets/%.md)
 VIEWS := $(NETLISTS) $(LAYOUTS) $(EXTRACTED) $(LIBERTY) $(LEF) $(VERILOG)
 
-.PHONY: all views commit-views datasheets summary harden kit-report harden-report block block-report sim test pytest signoff venvs clean
+.PHONY: all views commit-views datasheets summary harden qa kit-report harden-report block block-report sim test pytest signoff venvs clean
 
-all: views commit-views datasheets harden summary
+all: views commit-views datasheets harden qa summary
 
 views: $(VIEWS)
 
@@ -112,8 +112,31 @@ $(HARDEN)/sg13g2_stdcell.md: $(HARDEN_SOURCES) hiward/harden_report.py hiward/ru
 		--run $(HARDEN)/sg13g2_stdcell.run.json $(foreach cell,$(CELLS),--cell-run $(cell)=$(HARDEN)/$(cell).run.json) \
 		--out $@
 
-kit-report: $(HARDEN)/sg13g2_stdcell.md
-	cp $< reports/harden_sg13g2_stdcell.md
+# netlist QA on the schematic and the extracted netlist of every library cell; any finding stops the build
+QA := build/qa
+QA_SOURCES := hiward/qa.py hiward/rules.py rules/hardening.toml
+
+qa: $(CELLS:%=$(QA)/%.schematic.json) $(CELLS:%=$(QA)/%.extracted.json)
+
+$(QA)/%.schematic.json: netlists/%.spice cells/%/cell.toml $(QA_SOURCES) | $(VENV)/.installed
+	$(PYTHON) bin/hiward qa $< --top $* --out $@
+
+$(QA)/%.extracted.json: build/extracted/%.spice cells/%/cell.toml $(QA_SOURCES) | $(VENV)/.installed
+	$(PYTHON) bin/hiward qa $< --top $* --out $@
+
+# netlist QA on every cell of the kit's CDL, whose findings are reported, not failed
+KIT_CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+$(QA)/sg13g2_stdcell.md: $(QA_SOURCES) hiward/qa_report.py hiward/runs.py | $(VENV)/.installed
+	mkdir -p $(QA)
+	$(PYTHON) bin/hiward qa $(KIT_CDL) --out $(QA)/sg13g2_stdcell.json --quiet > $(QA)/sg13g2_stdcell.txt; \
+		status=$$?; tail -n 1 $(QA)/sg13g2_stdcell.txt; test $$status -le 1
+	$(PYTHON) -m hiward.qa_report --report $(QA)/sg13g2_stdcell.json --liberty $(KIT_LIBERTY) --out $@
+
+kit-report: $(HARDEN)/sg13g2_stdcell.md $(QA)/sg13g2_stdcell.md
+	cp $(HARDEN)/sg13g2_stdcell.md reports/harden_sg13g2_stdcell.md
+	cp $(QA)/sg13g2_stdcell.md reports/qa_sg13g2_stdcell.md
 
 # hardening report of the library's own cells
 $(HARDEN)/hiward.md: $(CELLS:%=$(HARDEN)/%.json) hiward/harden_report.py hiward/runs.py | $(VENV)/.installed
@@ -171,7 +194,7 @@ sim: $(BENCH)/hiward_bank_tb.vvp
 # tests and sign-off
 test: pytest sim signoff
 
-pytest: views block harden
+pytest: views block harden qa
 	$(PYTHON) -m pytest -q tests
 
 signoff: views block pytest sim
@@ -179,4 +202,4 @@ signoff: views block pytest sim
 
 clean:
 	rm -rf build/gds build/netlists build/extracted build/lib build/lef build/verilog build/char build/signoff \
-		build/block build/bench build/harden
+		build/block build/bench build/harden build/qa

@@ -21,7 +21,7 @@ The plan of the first release was reviewed before design work began and was read
      - In hiward_tmredfrq_1 a trace from a voter input runs through the voted feedback into every copy, and clocked feedback hides the storage loop of a flip-flop, so copies and sensitive nodes are found wrong.
      - high
      - The netlist is reduced to gates by merging channel-connected devices, copies are what remains connected once supplies, cell inputs, voters and voter outputs are removed, and a voter input with no storage loop behind it makes QA exit 2.
-     - Netlist QA on both TMR flip-flops and the tied-input fault. Not built yet: plan:qa:qa_iso, plan:qa:qa_vote, plan:fault:qa_vote, plan:cell:hiward_tmrdfrq_1, plan:cell:hiward_tmredfrq_1.
+     - The gate reduction and the loop search: tests/test_qa.py, test_clocked_feedback_latch_loop_is_found (latches closed by a clocked inverter and by a transmission gate), test_merging_stops_at_cell_inputs and test_kit_flip_flop_loops_are_its_latches (sg13g2_dfrbp_1 against its CDL). Netlist QA on both TMR flip-flops and the tied-input fault are not built yet: plan:qa:qa_iso, plan:qa:qa_vote, plan:fault:qa_vote, plan:cell:hiward_tmrdfrq_1, plan:cell:hiward_tmredfrq_1.
    * - D3
      - A strike on one voted net that feeds all three multiplexers of hiward_tmredfrq_1 just before a clock edge loads the wrong value into every copy.
      - high

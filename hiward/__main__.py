@@ -4,6 +4,7 @@ import sys
 
 COMMANDS = {
     "harden": "hiward.harden",
+    "qa": "hiward.qa",
 }
 
 

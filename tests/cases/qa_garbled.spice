@@ -1,0 +1,8 @@
+* a NAND2 whose second NMOS has lost its source and bulk
+.SUBCKT nand2 Y A B VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN1 Y A n1 VSS sg13_lv_nmos w=0.64u l=0.13u
+MN2 n1 B sg13_lv_nmos w=0.64u l=0.13u
+MP1 Y A VDD VDD sg13_lv_pmos w=0.72u l=0.13u
+MP2 Y B VDD VDD sg13_lv_pmos w=0.72u l=0.13u
+.ENDS

@@ -2,14 +2,14 @@
 
 hiward is a library of radiation-hardened standard cells for the IHP SG13G2 process. Every cell is double height and abuts the kit's sg13g2_stdcell cells in a pair of rows. The cells are built from Python source: the netlists are written with Hdl21 and ihp-hdl21, the layouts are expanded from stick diagrams with klayout.db, and the Liberty comes from the project's own ngspice runs on the extracted netlists.
 
-The first cell, the majority voter hiward_maj3_1, is built and passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt checks. It is placed and routed among kit cells in the register bank of block/, whose GDS passes signoff's routed check (the kit's DRC and LVS). The hardening deck measures the tap, contact, rail and ring rules on every MOS of a cell GDS and reports no finding on hiward_maj3_1. The netlist QA, the rules that need redundant copies, the TMR flip-flops and the filters are not written yet. Each of them has a row in signoff/pending, and `make` prints that list.
+The first cell, the majority voter hiward_maj3_1, is built and passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt checks. It is placed and routed among kit cells in the register bank of block/, whose GDS passes signoff's routed check (the kit's DRC and LVS). The hardening deck measures the tap, contact, rail and ring rules on every MOS of a cell GDS and reports no finding on hiward_maj3_1. The netlist QA checks series stacks and finds storage loops, and reports no finding on the schematic or the extracted netlist of hiward_maj3_1. The rules that need redundant copies, the TMR flip-flops and the filters are not written yet. Each of them has a row in signoff/pending, and `make` prints that list.
 
 ## Building and testing
 
 | Command | What it does |
 |---|---|
-| `make` | builds the library from source, runs the hardening deck on every cell and prints each cell's area, delays and the pending list |
-| `make kit-report` | runs the hardening deck on every cell of the kit's sg13g2_stdcell GDS and writes reports/harden_sg13g2_stdcell.md |
+| `make` | builds the library from source, runs the hardening deck and the netlist QA on every cell and prints each cell's area, delays and the pending list |
+| `make kit-report` | runs the hardening deck on every cell of the kit's sg13g2_stdcell GDS and the netlist QA on every cell of its CDL, and writes reports/harden_sg13g2_stdcell.md and reports/qa_sg13g2_stdcell.md |
 | `make harden-report` | writes reports/harden_hiward.md from the deck's last run on the library's cells |
 | `make block` | places and routes the register bank with ORFS into build/block/ and writes build/block/block.md |
 | `make block-report` | copies build/block/block.md of the last run to reports/block.md |
@@ -59,9 +59,23 @@ The command prints one row per MOS and one line per finding with the rule, the d
 
 A rail is a labelled Metal1 polygon that carries tie contacts and crosses the cell from one side of its prBoundary to the other (of its Metal1 where there is no prBoundary). A tie contact counts for HW.TAP and HW.RING only when its Metal1 is such a rail or is joined to one in Metal1, so a ring that reaches the supply only through the well is no tie. A cell whose rails carry no label therefore has findings on every MOS. Every region of GatPoly over Activ must be an NMOS or a PMOS by its NWell and pSD and must be extracted as a MOS with a source and a drain, and any other gate makes the deck fail, so that no device is left out of the table unseen.
 
-HW.BAND, HW.NWELL and HW.SEP need redundant copies, which the deck does not identify yet, so they are reported as not applicable, and a cell that has copies is not checked for them. HW.STACK is a netlist rule for `hiward qa`, which is not written yet. The deck does not compare the layout with the schematic, because signoff's lvs check does that. Each contact counts as its bounding box, and a tie joined to a rail through Metal2 only is not counted. Ties in isolated P-wells over nBuLay are not told apart from the substrate.
+HW.BAND, HW.NWELL and HW.SEP need redundant copies, which the deck does not identify yet, so they are reported as not applicable, and a cell that has copies is not checked for them. HW.STACK is a netlist rule, checked by `hiward qa`. The deck does not compare the layout with the schematic, because signoff's lvs check does that. Each contact counts as its bounding box, and a tie joined to a rail through Metal2 only is not counted. Ties in isolated P-wells over nBuLay are not told apart from the substrate.
 
 Three planted faults in tests/faults damage the layout generator so that it leaves out tie contacts near one device, one contact of a two-contact node, or 0.3 um of a guard ring. They are [[fault]] entries of signoff/hiward.toml, and each must make `hiward harden` report its own rule and no other. reports/harden_hiward.md holds the deck's figures for the library's cells and reports/harden_sg13g2_stdcell.md the findings on the kit's cells, each from a named run.
+
+## Netlist QA
+
+`bin/hiward qa NETLIST [--top NAME]` reads a flat SPICE netlist into a networkx graph of MOS and nets and checks the circuit rules of rules/hardening.toml. It reads M lines, the X-line MOS form that ihp-hdl21 writes, the kit's CDL and the netlist that `signoff extract` writes to build/extracted/CELL.spice. Capacitors and the kit's antenna diodes are skipped, and an instance of any other subcircuit is an error, because the command does not flatten a hierarchy. Without --top, every subcircuit of the file is checked. The command imports networkx, so run it with build/venv/bin/python where the system's Python lacks it.
+
+The netlist is first reduced to gates. MOS that share a source or drain net are merged into one gate, so a transmission gate or a clocked inverter belongs to the gate that it drives, and merging stops at the supplies (every bulk net) and at the cell's inputs. The inputs come from the netlist's *.PININFO lines, from --inputs, or from cells/NAME/cell.toml for the library's own cells. A storage loop is an elementary cycle of the graph in which an edge runs from a gate to every gate whose MOS its nets control. A MOS whose gate joins its own source or drain is a diode or a load and closes no loop. The loops are listed with the nets that carry them and are not findings.
+
+| Rule | Measured on each gate | Limit |
+|---|---|---|
+| HW.STACK | MOS of one kind in series from a supply or a signal net to another signal net, through nets that connect only channels of that kind and are no port and control no gate | at most 3 |
+
+The command prints a line per cell with its gate count, its deepest NMOS and PMOS stack and its loops, and one line per finding that names the stack's devices from the supply, NMOS first. It exits 0 when there is no finding, 1 on any finding, and 2 when the netlist is missing or cannot be read, the top cell is absent, a cell has no port directions, the rule table cannot be read, no MOS is found at all, or a loop or path search passes its count limit. --out writes every figure as JSON. QA.ISO and QA.VOTE need redundant copies, which the command does not identify yet, so they are reported as not applicable.
+
+`make` runs the command on netlists/CELL.spice and build/extracted/CELL.spice of every library cell, and any finding stops the build. reports/qa_sg13g2_stdcell.md gives the stacks over the limit and the storage loops of the kit's cells, and compares the cells with loops with those that have a ff, latch or statetable group in the kit's Liberty.
 
 ## Tools
 
@@ -92,3 +106,4 @@ The library is signed off only when the last line that signoff prints is `SIGNOF
 | reports/block.md | instances, area, wire length, slack and flow time of the register bank, from a named run |
 | reports/harden_hiward.md | hardening figures of the library's cells and the deck's run time, from a named run |
 | reports/harden_sg13g2_stdcell.md | hardening findings on the kit's sg13g2_stdcell cells and the deck's run time, from a named run |
+| reports/qa_sg13g2_stdcell.md | series stacks over the limit and storage loops of the kit's sg13g2_stdcell cells, from a named run |
