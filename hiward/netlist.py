@@ -39,10 +39,14 @@ def spice_number(text):
     return float(value)
 
 
-def _logical_lines(text, path):
+def logical_lines(text, path, kept=()):
+    """Join continuation lines and drop comments, except those that start with a kept keyword after the *."""
     lines = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
+        if line.startswith("*") and line[1:].lower().startswith(kept):
+            lines.append([number, line[1:]])
+            continue
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
@@ -58,7 +62,7 @@ def read_subcircuits(text, path="netlist"):
     """Read every .SUBCKT of a SPICE netlist, with its X instances."""
     subcircuits = {}
     current = None
-    for number, line in _logical_lines(text, path):
+    for number, line in logical_lines(text, path):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

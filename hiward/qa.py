@@ -11,7 +11,7 @@ from pathlib import Path
 import networkx as nx
 
 from hiward.library import read_toml
-from hiward.netlist import spice_number
+from hiward.netlist import NetlistError, logical_lines, spice_number
 from hiward.rules import RuleError, load_rules
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,26 +50,6 @@ class Cell:
 
 
 # Netlist reader
-
-def logical_lines(text, path):
-    """Join continuation lines and drop comments, keeping CDL's *.PININFO lines."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line:
-            continue
-        if line.startswith("*"):
-            if line[1:].lower().startswith(".pininfo"):
-                lines.append([number, line[1:]])
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise QAError(f"{path}:{number}: continuation line with nothing to continue")
-            lines[-1][1] += " " + line[1:].strip()
-            continue
-        lines.append([number, line])
-    return lines
-
 
 def size(params, key, where, name):
     if key not in params:
@@ -136,9 +116,14 @@ def read_netlist(path):
     except UnicodeDecodeError:
         raise QAError(f"{path}: not a text netlist") from None
 
+    try:
+        lines = logical_lines(text, path, kept=(".pininfo",))
+    except NetlistError as error:
+        raise QAError(str(error)) from None
+
     cells = {}
     current = None
-    for number, line in logical_lines(text, path):
+    for number, line in lines:
         where = f"{path}:{number}"
         words = line.split()
         keyword = words[0].lower()
