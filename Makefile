@@ -71,7 +71,7 @@ build/lib/hiward_%.lib: $(EXTRACTED) $(LAYOUTS) hiward/characterise.py hiward/fu
 $(LEF): $(LAYOUTS) hiward/lef.py hiward/gds.py hiward/conventions.py $(CELLS:%=cells/%/cell.toml) | $(VENV)/.installed
 	$(PYTHON) -m hiward.lef $(CELLS) --out $@
 
-$(VERILOG): build/lib/hiward_$(TABLE_CORNER).lib hiward/verilog.py hiward/function.py hiward/liberty_read.py | $(VENV)/.installed
+$(VERILOG): build/lib/hiward_$(TABLE_CORNER).lib hiward/verilog.py hiward/function.py hiward/liberty.py | $(VENV)/.installed
 	$(PYTHON) -m hiward.verilog $< $@
 
 # committed views, refreshed from the build
@@ -85,7 +85,7 @@ commit-views: views
 # datasheets from the committed Liberty and the layout
 datasheets: commit-views $(DATASHEETS)
 
-doc/datasheets/%.md: lib/hiward_typ_1p20V_25C.lib lib/hiward_slow_1p08V_125C.lib build/gds/%.gds hiward/datasheet.py hiward/function.py hiward/liberty_read.py hiward/gds.py | $(VENV)/.installed
+doc/datasheets/%.md: lib/hiward_typ_1p20V_25C.lib lib/hiward_slow_1p08V_125C.lib build/gds/%.gds hiward/datasheet.py hiward/function.py hiward/liberty.py hiward/gds.py | $(VENV)/.installed
 	$(PYTHON) -m hiward.datasheet $* --out $@
 
 summary: datasheets
@@ -150,7 +150,7 @@ harden-report: $(HARDEN)/hiward.md
 BLOCK := build/block
 BLOCK_WORK := $(CURDIR)/$(BLOCK)/flow
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/hiward_bank/base
-BLOCK_SOURCES := block/hiward_bank.v block/hiward_bank.sdc block/config.mk block/pre_floorplan.tcl
+BLOCK_SOURCES := block/hiward_bank.v block/hiward_bank.sdc block/config.mk block/pre_floorplan.tcl block/place_under_stripe.tcl
 BLOCK_VIEWS := lef/hiward.lef $(CORNERS:%=lib/hiward_%.lib) $(LAYOUTS)
 
 block: $(BLOCK)/block.md

@@ -26,4 +26,7 @@ export PLACE_DENSITY = 0.55
 # Mark the combinational hiward cells after the supplies are connected
 export PRE_FLOORPLAN_TCL = $(HIWARD_ROOT)/block/pre_floorplan.tcl
 
+# Fix one voter under a TopMetal1 stripe once the power grid is drawn
+export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(HIWARD_ROOT)/block/place_under_stripe.tcl
+
 export OR_SEED = 1

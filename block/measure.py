@@ -44,6 +44,29 @@ for inst in block.getInsts():
             if other is not None:
                 neighbours[other.getMaster().getName()] += 1
 
+# Find the hiward_maj3_1 whose poly crossing, 0.24 um from its left edge, lies under a TopMetal1 stripe
+top_metal = database.getTech().findLayer("TopMetal1")
+stripes = []
+for net in block.getNets():
+    if net.getSigType() not in ("POWER", "GROUND"):
+        continue
+    for swire in net.getSWires():
+        for wire in swire.getWires():
+            if wire.getTechLayer() == top_metal and wire.getDY() > wire.getDX():
+                stripes.append((wire.xMin(), wire.xMax(), wire.yMin(), wire.yMax(), net.getName()))
+under_stripe = []
+for inst in block.getInsts():
+    if inst.getMaster().getName() != "hiward_maj3_1":
+        continue
+    box = inst.getBBox()
+    left = inst.getOrient() in ("R0", "MX")
+    crossing = box.xMin() + round(0.24 * units) if left else box.xMax() - round(0.24 * units)
+    for x0, x1, y0, y1, name in stripes:
+        if x0 < crossing < x1 and y0 <= box.yMin() and box.yMax() <= y1:
+            under_stripe.append({"instance": inst.getName(), "status": inst.getPlacementStatus(),
+                                 "crossing_um": crossing / units, "stripe_um": [x0 / units, x1 / units],
+                                 "net": name})
+
 # Measure the core and the routed wires
 core = block.getCoreArea()
 core_area = core.dx() * core.dy() / units**2
@@ -61,4 +84,5 @@ print("hiward: " + json.dumps({
     "core_area_um2": round(core_area, 4),
     "core_um": [core.dx() / units, core.dy() / units],
     "wire_length_um": round(wire_length, 3),
+    "under_stripe": under_stripe,
 }))

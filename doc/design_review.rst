@@ -71,7 +71,7 @@ The plan of the first release was reviewed before design work began and was read
      - hiward_maj3_1 drawn with all 14 devices in the lower half row needs 15 sites and 54.4 um2, 1.76 times a voter of kit cells, and a TMR flip-flop cannot be drawn that way at all.
      - high
      - Cells fold over both half rows, each half in its own rings, and signals cross under the middle rail in GatPoly through a gap in the NWell tie strip, outside every ring.
-     - The folded hiward_maj3_1 in signoff and in the routed block. Not built yet: plan:layout:hiward_maj3_1_folded.
+     - hiward_maj3_1 folded into 13 sites (47.17 um2), with signoff's drc, abutment, lvs and routed checks, and block/place_under_stripe.tcl, which fixes one voter of the register bank with its crossing under a VDD stripe of TopMetal1.
    * - D13
      - Two TMR copies at the same x in different halves share one NWell band and one ring side, and their PMOS drains lie 0.96 um apart.
      - high
@@ -81,7 +81,7 @@ The plan of the first release was reviewed before design work began and was read
      - A poly channel between a PMOS ring and the rail band does not fit in a half row built from the kit's minimum values.
      - medium
      - Crossings run only in columns outside the PMOS rings of both halves.
-     - The generator's refusal of a crossing that cuts a ring, and the folded hiward_maj3_1 in signoff. Not built yet: plan:layout:hiward_maj3_1_folded.
+     - tests/test_layout.py, test_crossing_just_within_gat_d_of_a_ring_is_refused and test_crossing_through_a_device_strip_is_refused, and the folded hiward_maj3_1 in signoff.
    * - D15
      - HW.RAIL took the Metal1 over the tie contact nearest to the device. Two contacts on the side of the P+ ring of hiward_maj3_1, strapped to the rail, made that metal a vertical strap and HW.RAIL read 0 um on a clean cell.
      - high
@@ -131,7 +131,7 @@ The plan of the first release was reviewed before design work began and was read
      - A fold of hiward_maj3_1 into 12 sites with inputs within 0.1 fF cannot be drawn, because Y must cross and the wider half grows to 13 or 14 sites.
      - medium
      - The target is 13 sites with the stacks in one half and only Y crossing, with inputs within 0.3 fF.
-     - The folded voter's generator tests, its Liberty pin capacitances and its datasheet. Not built yet: plan:layout:hiward_maj3_1_folded.
+     - tests/test_loads.py, which holds A, B and C of the committed Liberty within 0.3 fF, tests/test_layout.py and the datasheet of hiward_maj3_1.
    * - D25
      - Two by two constraint tables on the TMR cells take the library's characterisation past its time budget on two cores.
      - medium

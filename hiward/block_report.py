@@ -95,7 +95,8 @@ def parse_measure(text):
         figures = json.loads(lines[0][len("hiward: "):])
     except json.JSONDecodeError as error:
         raise BlockReportError(f"measure: not JSON: {error}")
-    for key in ("cells", "fill", "neighbours", "cell_area_um2", "core_area_um2", "core_um", "wire_length_um"):
+    for key in ("cells", "fill", "neighbours", "cell_area_um2", "core_area_um2", "core_um", "wire_length_um",
+                "under_stripe"):
         if key not in figures:
             raise BlockReportError(f"measure: no {key}")
     return figures
@@ -244,6 +245,20 @@ def render(flow, own, slacks, utilisation, period, seconds, cores, run_name):
     ]
     for cell, count in own["neighbours"].items():
         lines.append(f"| {cell} | {count} |")
+    lines += [
+        "",
+        "## Crossing under the power grid",
+        "",
+        "block/place_under_stripe.tcl fixes one hiward_maj3_1 so that its poly crossing of the middle rail lies "
+        "under a VDD stripe of TopMetal1, where the grid drops a Metal1-to-TopMetal1 via stack onto that rail. "
+        "The table lists every voter of the routed database whose crossing lies under a stripe of either net.",
+        "",
+        "| Instance | Placement | Crossing at x | Stripe |",
+        "|---|---|---|---|",
+    ]
+    for voter in own["under_stripe"]:
+        lines.append(f"| {voter['instance']} | {voter['status']} | {voter['crossing_um']:.2f} um "
+                     f"| {voter['net']}, {voter['stripe_um'][0]:.2f} to {voter['stripe_um'][1]:.2f} um |")
     lines += [
         "",
         "## Floorplan and routing",

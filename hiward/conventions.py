@@ -30,6 +30,9 @@ TIE_PSD_OVERHANG = 0.07
 PIN_PITCH_X = 0.48
 PIN_PITCH_Y = 0.42
 
+# poly crossings of the middle rail: pad centre in the lower half row, mirrored in the upper
+CROSSING_PAD_Y = 1.80
+
 # Metal2 stays inside these bands, clear of the rails and their via stacks
 METAL2_BANDS = [(0.59, 3.27), (4.29, 6.97)]
 

@@ -11,7 +11,8 @@ from pathlib import Path
 
 from hiward.function import read_function
 from hiward.gds import open_cell
-from hiward.liberty_read import EVEN_AXIS, TABLE_POINT, LibertyError, middle_entry, read_liberty
+from hiward.liberty import EVEN_AXIS, TABLE_POINT, LibertyError, middle_entry, read_liberty
+from hiward.runs import RunError, run_name
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 BOUNDARY = (189, 4)
@@ -248,6 +249,31 @@ def _kit_arc(library, cell_name, pin, state, where):
     return chosen
 
 
+def _kit_energy(library, cell_name, pin, state, edge, slew, load, where):
+    """Return the largest internal energy in fJ of a stage for one input whose when holds, or the default."""
+    output = next(group for group in library.cells[cell_name].group.children("pin") if "X" in group.args)
+    groups = [group for group in output.children("internal_power")
+              if pin in group.attributes.get("related_pin", "").split()]
+    conditional = [group for group in groups if group.attributes.get("when")
+                   and evaluate(group.attributes["when"], state, f"{where} {cell_name}")]
+    chosen = conditional or [group for group in groups if not group.attributes.get("when")]
+    if not chosen:
+        raise DatasheetError(f"{where}: {cell_name} has no internal_power from {pin} for state {state}")
+    templates = _power_templates(library)
+    volt = _unit(library, "voltage_unit", VOLTAGE_UNITS_V)
+    energy_fj = library.capacitance_pf * volt * volt * 1000
+    name = "rise_power" if edge == "rise" else "fall_power"
+    energies = []
+    for group in chosen:
+        tables = group.children(name)
+        if not tables:
+            raise DatasheetError(f"{where}:{group.line}: internal_power from {pin} of {cell_name} has no {name}")
+        table = PowerTable(tables[0], templates, f"{where}:{tables[0].line}")
+        energies.append(interpolate(table, slew / library.time_ns, load / library.capacitance_pf,
+                                    f"{where}:{tables[0].line}") * energy_fj)
+    return max(energies)
+
+
 def kit_input_capacitance(library):
     capacitance = {net: 0.0 for net in KIT_VOTER_INPUTS}
     for _, cell_name, pins, _ in KIT_VOTER:
@@ -259,6 +285,15 @@ def kit_input_capacitance(library):
 
 def kit_voter_delay(library, pin, edge, slew_ns, load_pf, side):
     """Return the delay in ns from a voter input to X through the kit cells, for one side state."""
+    walked = kit_voter_walk(library, pin, edge, slew_ns, load_pf, side)
+    return None if walked is None else walked[0]
+
+
+def kit_voter_walk(library, pin, edge, slew_ns, load_pf, side):
+    """Return the delay in ns and the internal energy in fJ of the switching kit cells, for one side state.
+
+    The energy is the sum over the switching stages, each at its own input slew and load.
+    """
     where = str(library.path)
     for _, cell_name, _, _ in KIT_VOTER:
         if cell_name not in library.cells:
@@ -276,6 +311,7 @@ def kit_voter_delay(library, pin, edge, slew_ns, load_pf, side):
 
     # follow the switching nets stage by stage
     arrival = {pin: (0.0, slew_ns)}
+    energy = 0.0
     names = ("cell_rise", "rise_transition") if edge == "rise" else ("cell_fall", "fall_transition")
     for _, cell_name, pins, output in KIT_VOTER:
         switching = [(cell_pin, net) for cell_pin, net in pins.items() if net in arrival]
@@ -296,7 +332,8 @@ def kit_voter_delay(library, pin, edge, slew_ns, load_pf, side):
             if worst is None or delay > worst[0]:
                 worst = (delay, out_slew)
         arrival[output] = (start + worst[0], worst[1])
-    return arrival[KIT_VOTER_OUTPUT][0]
+        energy += _kit_energy(library, cell_name, cell_pin, state, edge, slew, loads[output], where)
+    return arrival[KIT_VOTER_OUTPUT][0], energy
 
 
 def kit_voter_figures(library, slew_ns, load_pf):
@@ -306,16 +343,29 @@ def kit_voter_figures(library, slew_ns, load_pf):
         others = [name for name in KIT_VOTER_INPUTS if name != pin]
         figure = {}
         for edge in ("rise", "fall"):
-            delays = []
+            walks = []
             for bits in itertools.product((0, 1), repeat=len(others)):
-                delay = kit_voter_delay(library, pin, edge, slew_ns, load_pf, dict(zip(others, bits)))
-                if delay is not None:
-                    delays.append(delay)
-            if not delays:
+                walked = kit_voter_walk(library, pin, edge, slew_ns, load_pf, dict(zip(others, bits)))
+                if walked is not None:
+                    walks.append(walked)
+            if not walks:
                 raise DatasheetError(f"{library.path}: no side state makes {pin} reach X")
-            figure[edge] = max(delays) * 1000
+            figure[edge] = max(delay for delay, _ in walks) * 1000
+            figure[f"{edge}_energy"] = max(energy for _, energy in walks)
         figures[pin] = figure
     return figures
+
+
+def kit_voter_leakage(library):
+    """Return the sum of the kit cells' cell_leakage_power, in pW."""
+    unit = _unit(library, "leakage_power_unit", LEAKAGE_UNITS_PW)
+    total = 0.0
+    for _, cell_name, _, _ in KIT_VOTER:
+        value = library.cells[cell_name].group.attributes.get("cell_leakage_power")
+        if value is None:
+            raise DatasheetError(f"{library.path}: {cell_name} has no cell_leakage_power")
+        total += float(value) * unit
+    return total
 
 
 def kit_voter_area(library):
@@ -395,7 +445,7 @@ def number(value, digits=1):
     return f"{value:.{digits}f}"
 
 
-def page(cell_name, cell, corners, gds, width, height, kit, sources):
+def page(cell_name, cell, corners, gds, width, height, kit, sources, run=None):
     lines = [
         f"<!-- generated by hiward.datasheet from {', '.join(sources)} -->",
         f"# {cell_name}",
@@ -409,7 +459,8 @@ def page(cell_name, cell, corners, gds, width, height, kit, sources):
         "was written. `make` writes each Liberty with `python -m hiward.characterise --corner CORNER`, "
         f"which runs ngspice on `build/extracted/{cell_name}.spice` from `signoff extract`, and "
         "reports/ci_time.md names the run that made the committed files. "
-        f"The area is the prBoundary ({BOUNDARY[0]}/{BOUNDARY[1]}) of `{gds}`.",
+        f"The area is the prBoundary ({BOUNDARY[0]}/{BOUNDARY[1]}) of `{gds}`."
+        + (f" This page was written by `make datasheets` on {run}." if run else ""),
         "",
     ]
     rows = [(name, f"`{data['path']}`", data["header"]) for name, data in corners.items()]
@@ -512,13 +563,42 @@ def kit_section(cell, corners, area, kit):
             rows.append((name, pin, number(data["figures"]["capacitance_ff"][pin], 2),
                          number(kit[name]["capacitance_pf"][KIT_VOTER_INPUTS[index]] * 1000, 2)))
     lines += table(("Corner", "Pin", "Capacitance (fF)", "Kit capacitance (fF)"), rows)
+    # internal energy and leakage side by side
+    lines += ["", "The kit voter's internal energy is the sum over the kit cells that switch on the path of "
+              "the delay table, each at its own input slew and load, and of the side states the largest is "
+              "given. Its leakage is the sum of the three cells' cell_leakage_power.", ""]
+    rows = []
+    for name, data in corners.items():
+        for figure in data["figures"]["energy"]:
+            kit_figure = kit[name]["delays"][KIT_VOTER_INPUTS[cell["inputs"].index(figure["input"])]]
+            rows.append((name, f"{figure['input']} to {figure['output']}", number(figure["rise"], 2),
+                         number(kit_figure["rise_energy"], 2), number(figure["fall"], 2),
+                         number(kit_figure["fall_energy"], 2)))
+    lines += table(("Corner", "Arc", "Output rising (fJ)", "Kit output rising (fJ)", "Output falling (fJ)",
+                    "Kit output falling (fJ)"), rows)
+    lines += [""]
+    rows = []
+    for name, data in corners.items():
+        own, theirs = data["figures"]["leakage_pw"]["cell"], kit[name]["leakage_pw"]
+        rows.append((name, number(own), number(theirs), number(own / theirs, 2)))
+    lines += table(("Corner", "Leakage (pW)", "Kit leakage (pW)", "Ratio"), rows)
+
+    # slowest arc and area, as ratios
+    lines += ["", "The slowest arc is the largest rise or fall delay of any input at the table point.", ""]
+    rows = []
+    for name, data in corners.items():
+        own = max(max(figure["rise"], figure["fall"]) for figure in data["figures"]["delays"])
+        theirs = max(max(figure["rise"], figure["fall"]) for figure in kit[name]["delays"].values())
+        rows.append((name, number(own), number(theirs), number(own / theirs, 3)))
+    lines += table(("Corner", "Slowest arc (ps)", "Kit slowest arc (ps)", "Ratio"), rows)
     lines += [""]
     kit_area = next(iter(kit.values()))["area"]
-    lines += table(("Area (um2)", "Kit area (um2)"), [(number(area, 2), number(kit_area, 2))])
+    lines += table(("Area (um2)", "Kit area (um2)", "Ratio"),
+                   [(number(area, 2), number(kit_area, 2), number(area / kit_area, 2))])
     return lines
 
 
-def build(cell_name, libraries, gds, cell_path, kit_dir):
+def build(cell_name, libraries, gds, cell_path, kit_dir, run=None):
     """Read every input and return the datasheet text."""
     cell = read_cell(cell_path)
     if cell["name"] != cell_name:
@@ -544,10 +624,11 @@ def build(cell_name, libraries, gds, cell_path, kit_dir):
                                      f"middle point, so no kit voter can be put beside them")
             slew_ns, load_pf = points.pop()
             kit[corner] = {"path": shown(path), "delays": kit_voter_figures(library, slew_ns, load_pf),
-                           "capacitance_pf": kit_input_capacitance(library), "area": kit_voter_area(library)}
+                           "capacitance_pf": kit_input_capacitance(library), "area": kit_voter_area(library),
+                           "leakage_pw": kit_voter_leakage(library)}
 
     sources = [data["path"] for data in corners.values()] + [shown(gds), shown(cell_path)]
-    return page(cell_name, cell, corners, shown(gds), width, height, kit, sources)
+    return page(cell_name, cell, corners, shown(gds), width, height, kit, sources, run)
 
 
 def read_kit(path):
@@ -567,6 +648,7 @@ def main(argv=None):
     parser.add_argument("--gds", help="default: build/gds/CELL.gds")
     parser.add_argument("--cell-toml", help="default: cells/CELL/cell.toml")
     parser.add_argument("--kit-lib-dir", default=KIT_LIB_DIR)
+    parser.add_argument("--run-name", help="name of the run (default: the commit and today's date)")
     args = parser.parse_args(argv)
 
     libraries = dict(args.lib) if args.lib else {corner: f"lib/hiward_{corner}.lib" for corner in CORNERS}
@@ -574,8 +656,8 @@ def main(argv=None):
     cell_path = args.cell_toml or f"cells/{args.cell}/cell.toml"
     print(f"datasheet: {args.cell} from {', '.join(libraries.values())}, {gds} and {cell_path}")
     try:
-        text = build(args.cell, libraries, gds, cell_path, args.kit_lib_dir)
-    except DatasheetError as error:
+        text = build(args.cell, libraries, gds, cell_path, args.kit_lib_dir, args.run_name or run_name())
+    except (DatasheetError, RunError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 

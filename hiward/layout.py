@@ -57,6 +57,9 @@ class LayoutError(Exception):
     pass
 
 
+HALVES = ("lower", "upper")
+
+
 @dataclass
 class Strip:
     kind: str
@@ -65,6 +68,13 @@ class Strip:
     gates: list
     nets: list
     end: float
+    half: str = "lower"
+
+
+@dataclass
+class Crossing:
+    net: str
+    x: float
 
 
 @dataclass
@@ -86,6 +96,10 @@ class Cell:
     vias: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
     tie_contacts: dict = field(default_factory=dict)
+    crossings: list = field(default_factory=list)
+    tie_gaps: list = field(default_factory=list)
+    poly: list = field(default_factory=list)
+    source: str = ""
 
 
 def vline(net, x, y0, y1, width=0.21):
@@ -143,18 +157,27 @@ class Builder:
         self.devices = []
         self.diffusions = []
         self.tie_contacts = {"sub": [], "nwell": []}
+        self.tie_strips = {}
         self.pad_top = {}
         self.rings = []
+        self.gaps = []
+        self.flip = False
+        self.where = cell.source or cell.name
 
-    # shape helpers
+    # shape helpers; the upper half row is drawn as the lower one, mirrored about the middle rail
+    def oriented(self, y0, y1):
+        return (self.height - y1, self.height - y0) if self.flip else (y0, y1)
+
     def add(self, layer, x0, y0, x1, y1):
+        y0, y1 = self.oriented(y0, y1)
         x0, y0, x1, y1 = map(snap, (x0, y0, x1, y1))
         if x1 - x0 < EPS or y1 - y0 < EPS:
-            raise LayoutError(f"{self.cell.name}: empty {layer} box at ({x0}, {y0})")
+            raise LayoutError(f"{self.where}: empty {layer} box at ({x0}, {y0})")
         self.shapes[layer].append((x0, y0, x1, y1))
 
     def add_metal(self, layer, net, x0, y0, x1, y1):
         self.add(layer, x0, y0, x1, y1)
+        y0, y1 = self.oriented(y0, y1)
         self.metal[layer].setdefault(net, []).append(tuple(map(snap, (x0, y0, x1, y1))))
 
     def contact(self, x, y):
@@ -169,20 +192,34 @@ class Builder:
             self.add_metal("Metal1", net, m, y0, w - m, y1)
             self.add_metal("Metal1", net, 0, s0, w, s1)
             self.rail_pin(net, y0, y1, s0, s1)
+        self.gaps = self.crossing_gaps()
         for index, (net, well, y0, y1) in enumerate(cv.TIES):
-            self.add("Activ", 0, y0, w, y1)
+            pieces = self.tie_pieces(self.gaps if well == "nwell" else [])
+            self.tie_strips[index] = (pieces, [])
+            for x0, x1 in pieces:
+                self.add("Activ", x0, y0, x1, y1)
             xs = self.cell.tie_contacts.get(index)
-            if xs is None:
+            listed = xs is not None
+            if not listed:
                 count = int(round((w - 2 * cv.TIE_CONTACT_OFFSET) / cv.TIE_CONTACT_PITCH)) + 1
                 xs = [cv.TIE_CONTACT_OFFSET + k * cv.TIE_CONTACT_PITCH for k in range(count)]
             for x in xs:
                 if not on_grid(x, cv.TIE_CONTACT_PITCH, cv.TIE_CONTACT_OFFSET):
-                    raise LayoutError(f"{self.cell.name}: tie contact at x = {x} is off the grid "
+                    raise LayoutError(f"{self.where}: tie contact at x = {x} is off the grid "
                                       f"x = {cv.TIE_CONTACT_OFFSET} + {cv.TIE_CONTACT_PITCH} k")
                 if x - RULE["Cnt.a"] / 2 < RULE["Cnt.c"] - EPS or x + RULE["Cnt.a"] / 2 > w - RULE["Cnt.c"] + EPS:
-                    raise LayoutError(f"{self.cell.name}: tie contact at x = {x} is outside the cell")
+                    raise LayoutError(f"{self.where}: tie contact at x = {x} is outside the cell")
+
+                # keep contacts out of the gaps that crossings cut into the NWell tie strip
+                if not any(x0 + RULE["Cnt.c"] - EPS <= x - RULE["Cnt.a"] / 2 and
+                           x + RULE["Cnt.a"] / 2 <= x1 - RULE["Cnt.c"] + EPS for x0, x1 in pieces):
+                    if listed:
+                        raise LayoutError(f"{self.where}: tie contact at x = {x} leaves no gap in the tie strip "
+                                          "for the crossing beside it")
+                    continue
                 self.contact(x, (y0 + y1) / 2)
                 self.tie_contacts[well].append((x, (y0 + y1) / 2))
+                self.tie_strips[index][1].append(x)
         for y0, y1 in cv.TIE_PSD:
             self.add("pSD", -cv.TIE_PSD_OVERHANG, y0, w + cv.TIE_PSD_OVERHANG, y1)
         self.add("NWell", -cv.NWELL_SIDE_OVERHANG, cv.NWELL_BOTTOM, w + cv.NWELL_SIDE_OVERHANG, cv.NWELL_TOP)
@@ -190,6 +227,31 @@ class Builder:
         for y0, y1 in cv.PSD_EDGE:
             self.add("pSD", -cv.PSD_EDGE_OVERHANG, y0, edge, y1)
             self.add("pSD", w - edge, y0, w + cv.PSD_EDGE_OVERHANG, y1)
+
+    def crossing_gaps(self):
+        """Return the gaps of the NWell tie strip, each holding the crossings that pass it."""
+        gaps = sorted(tuple(gap) for gap in self.cell.tie_gaps)
+        for g0, g1 in gaps:
+            if g0 < -EPS or g1 > self.width + EPS or g1 - g0 < EPS:
+                raise LayoutError(f"{self.where}: tie strip gap from {g0} to {g1} is not inside the cell")
+        half = RULE["Gat.a"] / 2 + RULE["Gat.d"]
+        pad = RULE["Cnt.a"] / 2 + RULE["Cnt.d"]
+        for crossing in self.cell.crossings:
+            if crossing.x - pad < RULE["Gat.b"] / 2 - EPS or crossing.x + pad > self.width - RULE["Gat.b"] / 2 + EPS:
+                raise LayoutError(f"{self.where}: crossing of {crossing.net} at x = {crossing.x} puts its pad "
+                                  f"closer than Gat.b / 2 to the cell edge")
+            if not any(g0 - EPS <= crossing.x - half and crossing.x + half <= g1 + EPS for g0, g1 in gaps):
+                raise LayoutError(f"{self.where}: crossing of {crossing.net} at x = {crossing.x} has no gap in the "
+                                  f"tie strip from {crossing.x - half:.3f} to {crossing.x + half:.3f}")
+        return gaps
+
+    def tie_pieces(self, gaps):
+        """Cut the gaps out of a tie strip, dropping pieces under Act.a."""
+        pieces = [(0.0, self.width)]
+        for g0, g1 in gaps:
+            pieces = [part for x0, x1 in pieces for part in ((x0, min(x1, g0)), (max(x0, g1), x1))
+                      if part[1] - part[0] > EPS]
+        return [(x0, x1) for x0, x1 in pieces if x1 - x0 >= RULE["Act.a"] - EPS]
 
     def rail_pin(self, net, y0, y1, s0, s1):
         w, m = self.width, cv.RAIL_SIDE_MARGIN
@@ -205,10 +267,13 @@ class Builder:
         if strip.kind == "pmos":
             y1 = cv.PSD_EDGE[0][1] - RULE["pSD.i"]
             return y1 - strip.width, y1
-        raise LayoutError(f"{self.cell.name}: strip kind {strip.kind!r} is neither nmos nor pmos")
+        raise LayoutError(f"{self.where}: strip kind {strip.kind!r} is neither nmos nor pmos")
 
     def draw_strip(self, strip):
-        name = self.cell.name
+        name = self.where
+        if strip.half not in HALVES:
+            raise LayoutError(f"{name}: {strip.kind} strip names half row {strip.half!r}, not lower or upper")
+        self.flip = strip.half == "upper"
         gates, nets = strip.gates, strip.nets
         if len(nets) != 2 * len(gates) + 1:
             raise LayoutError(f"{name}: {strip.kind} strip needs {2 * len(gates) + 1} nets "
@@ -236,10 +301,12 @@ class Builder:
             self.draw_gate(strip, nets[2 * index + 1], x, y0, y1)
             number = len(self.devices)
             self.devices.append(Device(f"{strip.kind[0].upper()}{number}", strip.kind, nets[2 * index + 1],
-                                       nets[2 * index], nets[2 * index + 2], x - half, x + half, y0, y1))
+                                       nets[2 * index], nets[2 * index + 2], x - half, x + half,
+                                       *self.oriented(y0, y1)))
+        self.flip = False
 
     def draw_diffusion(self, strip, net, x0, x1, y0, y1, outer):
-        name = self.cell.name
+        name = self.where
         size, space = RULE["Cnt.a"], RULE["Cnt.b"]
         gap_gate, enclosure = RULE["Cnt.f"], RULE["Cnt.c"]
         left = x0 + (enclosure if outer == "left" else gap_gate)
@@ -252,7 +319,7 @@ class Builder:
             if uses != 1 or net in self.cell.pins or net in ("VDD", "VSS"):
                 raise LayoutError(f"{name}: {strip.kind} diffusion of net {net} at x = {x0:.3f} "
                                   f"is too narrow for a contact but the net is not internal")
-            self.diffusions.append(Diffusion(strip.kind, net, x0, x1, y0, y1, []))
+            self.diffusions.append(Diffusion(strip.kind, net, x0, x1, *self.oriented(y0, y1), []))
             return
         if rows >= 2:
             columns = 1
@@ -277,8 +344,8 @@ class Builder:
                 cx = cx0 + size / 2 + i * (size + space)
                 cy = cy0 + size / 2 + j * (size + space)
                 self.contact(cx, cy)
-                contacts.append((cx, cy))
-        self.diffusions.append(Diffusion(strip.kind, net, x0, x1, y0, y1, contacts))
+                contacts.append((cx, self.oriented(cy, cy)[0]))
+        self.diffusions.append(Diffusion(strip.kind, net, x0, x1, *self.oriented(y0, y1), contacts))
 
         # metal over the contacts
         cap, side = RULE["M1.c1"], 0.025
@@ -291,12 +358,15 @@ class Builder:
             self.strap(net, mx0, my0, mx1, my1)
 
     def strap(self, net, x0, y0, x1, y1):
+        y0, y1 = self.oriented(y0, y1)
         rails = [(r0, r1) for n, r0, r1 in cv.RAILS_WIDE if n == net]
         r0, r1 = min(rails, key=lambda r: min(abs(r[0] - y1), abs(r[1] - y0)))
+        flip, self.flip = self.flip, False
         if r1 <= y0:
             self.add_metal("Metal1", net, x0, r1 - 0.01, x1, y0 + 0.01)
         else:
             self.add_metal("Metal1", net, x0, y1 - 0.01, x1, r0 + 0.01)
+        self.flip = flip
 
     def draw_gate(self, strip, net, x, y0, y1):
         half = strip.length / 2
@@ -305,25 +375,26 @@ class Builder:
             pad0 = y1 + RULE["Gat.d"]
             pad1 = pad0 + 2 * pad_half
             self.add("GatPoly", x - half, y0 - RULE["Gat.c"], x + half, pad0)
-            self.pad_top["nmos"] = pad1
+            self.pad_top[strip.half, "nmos"] = pad1
         else:
             pad1 = y0 - RULE["Gat.d"]
             pad0 = pad1 - 2 * pad_half
             self.add("GatPoly", x - half, pad1, x + half, y1 + RULE["Gat.c"])
-            self.pad_top["pmos"] = pad0
+            self.pad_top[strip.half, "pmos"] = pad0
         self.add("GatPoly", x - pad_half, pad0, x + pad_half, pad1)
         cy = (pad0 + pad1) / 2
         self.contact(x, cy)
         self.add_metal("Metal1", net, x - RULE["Cnt.a"] / 2, cy - RULE["Cnt.a"] / 2 - RULE["M1.c1"],
                        x + RULE["Cnt.a"] / 2, cy + RULE["Cnt.a"] / 2 + RULE["M1.c1"])
 
-    # guard rings
-    def draw_rings(self):
+    # guard rings, each half row in its own
+    def draw_rings(self, half):
         w = self.width
-        kinds = {s.kind for s in self.cell.strips}
+        kinds = {s.kind for s in self.cell.strips if s.half == half}
         band = RULE["Act.a"]
+        self.flip = half == "upper"
         if "nmos" in kinds:
-            top0 = self.pad_top["nmos"] + RULE["Gat.d"]
+            top0 = self.pad_top[half, "nmos"] + RULE["Gat.d"]
             top1 = top0 + band
             bottom = cv.TIES[0][2]
             a, b = PTIE_RING_X
@@ -335,24 +406,71 @@ class Builder:
             grow = RULE["pSD.c1"]
             psd_top = cv.PSD_EDGE[0][0]
             if psd_top - (top0 - grow) < RULE["pSD.a"] - EPS:
-                raise LayoutError(f"{self.cell.name}: P+ ring at y = {top0:.3f} leaves pSD under pSD.a")
+                raise LayoutError(f"{self.where}: P+ ring at y = {top0:.3f} leaves pSD under pSD.a")
             self.add("pSD", a - grow, top0 - grow, w - a + grow, psd_top)
             for x0, x1 in ((a - grow, b + grow), (w - b - grow, w - a + grow)):
                 self.add("pSD", x0, bottom, x1, psd_top)
-            self.rings.append(("nmos", a, bottom, w - a, top1))
+            y0, y1 = self.oriented(bottom, top1)
+            self.rings.append(("nmos", half, a, y0, w - a, y1))
         if "pmos" in kinds:
-            bottom1 = self.pad_top["pmos"] - RULE["Gat.d"]
+            bottom1 = self.pad_top[half, "pmos"] - RULE["Gat.d"]
             bottom0 = bottom1 - band
             top = cv.TIES[1][2]
             a, b = NTIE_RING_X
             if bottom0 - cv.NWELL_BOTTOM < RULE["NW.e"] - EPS:
-                raise LayoutError(f"{self.cell.name}: N+ ring at y = {bottom0:.3f} is closer than NW.e to the NWell edge")
+                raise LayoutError(f"{self.where}: N+ ring at y = {bottom0:.3f} is closer than NW.e to the NWell edge")
             for x0, x1 in ((a, b), (w - b, w - a)):
                 self.add("Activ", x0, bottom0, x1, top)
             self.add("Activ", a, bottom0, w - a, bottom1)
             grow = RULE["pSD.d1"]
             self.add("pSD", b + grow, bottom1 + grow, w - b - grow, cv.PSD_EDGE[0][1])
-            self.rings.append(("pmos", a, bottom0, w - a, cv.TIES[1][3]))
+            y0, y1 = self.oriented(bottom0, cv.TIES[1][3])
+            self.rings.append(("pmos", half, a, y0, w - a, y1))
+        self.flip = False
+
+    # poly crossings of the middle rail
+    def crossing_poly(self, crossing):
+        pad = RULE["Cnt.a"] / 2 + RULE["Cnt.d"]
+        half = RULE["Gat.a"] / 2
+        low, high = cv.CROSSING_PAD_Y, self.height - cv.CROSSING_PAD_Y
+        x = crossing.x
+        return [(x - half, low, x + half, high),
+                (x - pad, low - pad, x + pad, low + pad), (x - pad, high - pad, x + pad, high + pad)]
+
+    def check_crossings(self):
+        """Refuse a crossing that comes near Activ or another gate."""
+        for crossing in self.cell.crossings:
+            for layer, rule in (("Activ", "Gat.d"), ("GatPoly", "Gat.b")):
+                space = RULE[rule]
+                for b in self.shapes[layer]:
+                    for p in self.crossing_poly(crossing):
+                        if (b[0] < p[2] + space - EPS and b[2] > p[0] - space + EPS and
+                                b[1] < p[3] + space - EPS and b[3] > p[1] - space + EPS):
+                            raise LayoutError(f"{self.where}: crossing of {crossing.net} at x = {crossing.x} comes "
+                                              f"within {rule} of {layer} from ({b[0]:.3f}, {b[1]:.3f}) "
+                                              f"to ({b[2]:.3f}, {b[3]:.3f})")
+
+    def draw_crossings(self):
+        pad = RULE["Cnt.a"] / 2
+        for crossing in self.cell.crossings:
+            for box in self.crossing_poly(crossing):
+                self.add("GatPoly", *box)
+            for y in (cv.CROSSING_PAD_Y, self.height - cv.CROSSING_PAD_Y):
+                self.contact(crossing.x, y)
+                self.add_metal("Metal1", crossing.net, crossing.x - pad, y - pad - RULE["M1.c1"],
+                               crossing.x + pad, y + pad + RULE["M1.c1"])
+
+    # gate straps that join the pads of one net's fingers
+    def draw_poly(self):
+        space = RULE["Gat.d"]
+        activ = list(self.shapes["Activ"])
+        for box in self.cell.poly:
+            for b in activ:
+                if (b[0] < box.x1 + space - EPS and b[2] > box.x0 - space + EPS and
+                        b[1] < box.y1 + space - EPS and b[3] > box.y0 - space + EPS):
+                    raise LayoutError(f"{self.where}: GatPoly of net {box.net} at ({box.x0:.3f}, {box.y0:.3f}) comes "
+                                      f"within Gat.d of Activ from ({b[0]:.3f}, {b[1]:.3f}) to ({b[2]:.3f}, {b[3]:.3f})")
+            self.add("GatPoly", box.x0, box.y0, box.x1, box.y1)
 
     # wires, vias and pins
     def draw_wires(self):
@@ -360,7 +478,14 @@ class Builder:
             for box in boxes:
                 if layer == "Metal2" and not any(b0 - EPS <= box.y0 and box.y1 <= b1 + EPS
                                                  for b0, b1 in cv.METAL2_BANDS):
-                    raise LayoutError(f"{self.cell.name}: Metal2 of net {box.net} at y = {box.y0:.3f} "
+                    raise LayoutError(f"{self.where}: Metal2 of net {box.net} at y = {box.y0:.3f} "
+                                      f"to {box.y1:.3f} enters a rail band")
+
+                # Keep signal Metal1 M1.b clear of every wide rail, because the grid's own Metal1 runs there.
+                if layer == "Metal1" and box.net not in ("VDD", "VSS") and any(
+                        box.y0 < r1 + RULE["M1.b"] - EPS and box.y1 > r0 - RULE["M1.b"] + EPS
+                        for _, r0, r1 in cv.RAILS_WIDE):
+                    raise LayoutError(f"{self.where}: Metal1 of net {box.net} at y = {box.y0:.3f} "
                                       f"to {box.y1:.3f} enters a rail band")
                 self.add_metal(layer, box.net, box.x0, box.y0, box.x1, box.y1)
         half = RULE["V1.a"] / 2
@@ -370,10 +495,10 @@ class Builder:
                 if not any(b[0] <= x - half + EPS and b[2] >= x + half - EPS and
                            b[1] <= y - half + EPS and b[3] >= y + half - EPS
                            for b in self.metal[layer].get(net, [])):
-                    raise LayoutError(f"{self.cell.name}: via of net {net} at ({x}, {y}) has no {layer} of its net")
+                    raise LayoutError(f"{self.where}: via of net {net} at ({x}, {y}) has no {layer} of its net")
 
     def draw_pins(self):
-        name = self.cell.name
+        name = self.where
         for net, (x, y) in self.cell.pins.items():
             if not (on_grid(x, cv.PIN_PITCH_X) and on_grid(y, cv.PIN_PITCH_Y)):
                 raise LayoutError(f"{name}: pin {net} point ({x}, {y}) is off the pin grid "
@@ -395,7 +520,7 @@ class Builder:
                     touch = regions[first].sized(1) & regions[second]
                     if not touch.is_empty():
                         b = touch.bbox()
-                        raise LayoutError(f"{self.cell.name}: {layer} of {first} and {second} touch near "
+                        raise LayoutError(f"{self.where}: {layer} of {first} and {second} touch near "
                                           f"({b.left / 1000:.3f}, {b.bottom / 1000:.3f})")
 
     def build(self):
@@ -403,7 +528,11 @@ class Builder:
         self.draw_frame()
         for strip in self.cell.strips:
             self.draw_strip(strip)
-        self.draw_rings()
+        for half in HALVES:
+            self.draw_rings(half)
+        self.check_crossings()
+        self.draw_crossings()
+        self.draw_poly()
         self.draw_wires()
         self.draw_pins()
         self.check_shorts()
@@ -457,13 +586,21 @@ def rail_width(builder, device):
 
 
 def ring_value(builder):
-    """Return whether every device kind has its ring, and the least tie-contact count of a ring."""
-    kinds = {s.kind for s in builder.cell.strips}
-    closed = {r[0] for r in builder.rings} >= kinds
+    """Return whether every device kind of each half row has its ring, and the least tie-contact count of a ring."""
+    closed = all({kind for kind, which, *_ in builder.rings if which == half} >=
+                 {s.kind for s in builder.cell.strips if s.half == half} for half in HALVES)
+
+    # An N+ ring closes on the NWell tie strip, so a gap in the strip within its span opens it.
+    if any(kind == "pmos" and g0 < x1 - EPS and g1 > x0 + EPS
+           for kind, _, x0, _, x1, _ in builder.rings for g0, g1 in builder.gaps):
+        closed = False
+    # count the contacts on the pieces of the tie strip that each ring closes on
     counts = []
-    for kind, x0, _, x1, _ in builder.rings:
-        well = "sub" if kind == "nmos" else "nwell"
-        counts.append(sum(x0 - EPS <= x <= x1 + EPS for x, _ in builder.tie_contacts[well]))
+    for kind, half, x0, _, x1, _ in builder.rings:
+        index = 1 if kind == "pmos" else 0 if half == "lower" else 2
+        pieces, xs = builder.tie_strips[index]
+        joined = [(p0, p1) for p0, p1 in pieces if p0 < x1 - EPS and p1 > x0 + EPS]
+        counts.append(sum(any(p0 - EPS <= x <= p1 + EPS for p0, p1 in joined) for x in xs))
     return closed, min(counts, default=0)
 
 
@@ -522,6 +659,7 @@ def load_stick(cell_name, root=Path(".")):
         raise LayoutError(f"{path}: defines no CELL of type hiward.layout.Cell")
     if cell.name != cell_name:
         raise LayoutError(f"{path}: CELL is named {cell.name}, not {cell_name}")
+    cell.source = str(path)
     return cell, path
 
 

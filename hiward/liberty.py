@@ -1,6 +1,16 @@
-# Liberty writer
+# Liberty writer and reader
 
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.lexer import LibertyLexer, PeekingIterator
+from liberty.parser import parse_liberty
+from liberty.tokenized import ParserError, UnexpectedToken
+from liberty.types import ArithExpression, EscapedString, WithUnit
+
+
+# Writer
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
 DELAY_TEMPLATE = "hiward_delay_5x5"
@@ -180,3 +190,440 @@ def write(library):
         writer.close()
     writer.close()
     return "\n".join(writer.lines) + "\n"
+
+
+# Reader
+
+TIME_UNITS_NS = {"1ps": 0.001, "10ps": 0.01, "100ps": 0.1, "1ns": 1.0}
+CAPACITANCE_UNITS_PF = {"ff": 0.001, "pf": 1.0}
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+PUNCTUATION = ",{}()[];:"
+NOT_IN_VALUES = ("{", "}", "(", ")", ":", ",")
+NOT_IN_ARGUMENTS = ("{", "}", "(", ";")
+QUOTES = "\"'"
+CONTINUATION = re.compile(r"\\[ \t\r]*\n")
+ESCAPE = re.compile(r"\\(.)", re.DOTALL)
+
+# Table point of the datasheet, the summary and the Verilog delays
+TABLE_POINT = "the middle entry of index_1 (input slew) and of index_2 (load)"
+EVEN_AXIS = "Of an even number of entries the upper of the two middle ones is taken."
+
+
+class LibertyError(Exception):
+    pass
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    line: int
+    attributes: dict = field(default_factory=dict)
+    complex: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
+
+    def children(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    def complex_args(self, name):
+        """Return the arguments of the first complex attribute of this name, or None."""
+        for attribute, args in self.complex:
+            if attribute == name:
+                return args
+        return None
+
+
+@dataclass
+class Table:
+    name: str
+    template: str
+    index_1: list
+    index_2: list
+    values: list
+    line: int
+
+
+@dataclass
+class Timing:
+    related_pins: list
+    timing_sense: str | None
+    timing_type: str | None
+    when: str | None
+    tables: dict
+    line: int
+
+
+@dataclass
+class ParsedPin:
+    name: str
+    direction: str | None
+    function: str | None
+    capacitance: float | None
+    timing: list
+    line: int
+
+
+@dataclass
+class ParsedCell:
+    name: str
+    pins: dict
+    group: Group
+    line: int
+
+
+@dataclass
+class ParsedLibrary:
+    name: str
+    path: Path
+    time_unit: str
+    time_ns: float
+    capacitance_unit: str
+    capacitance_pf: float
+    templates: dict
+    cells: dict
+    group: Group
+
+
+# Statement check on the package's own lexer
+
+class _Lines:
+    def __init__(self, text):
+        self.chars = iter(text)
+        self.line = 1
+
+    def __iter__(self):
+        return self
+
+    def __next__(self):
+        char = next(self.chars)
+        if char == "\n":
+            self.line += 1
+        return char
+
+
+class _Token:
+    def __init__(self, lines):
+        self.lines = lines
+        self.chars = []
+        self.line = None
+
+    def add(self, char):
+        if not self.chars:
+            self.line = self.lines.line
+        self.chars.append(char)
+
+
+def _tokens(text, path):
+    """Return every token that liberty-parser's lexer finds, with the line it starts on."""
+    lines = _Lines(text)
+    chars = PeekingIterator(lines)
+    lexer = LibertyLexer()
+    tokens = []
+    depth = 0
+    while True:
+        token = _Token(lines)
+        lexer.consume_next_token(chars, token.add)
+        if not token.chars:
+            return tokens
+        word = "".join(token.chars)
+
+        # check strings and backslashes, which the package lets through
+        if word[0] in QUOTES:
+            if len(word) < 2 or word[-1] != word[0] or word[-2] == "\\":
+                raise LibertyError(f"{path}:{token.line}: string is never closed")
+        elif any(quote in word for quote in QUOTES):
+            raise LibertyError(f"{path}:{token.line}: string is never closed before '{word}'")
+        elif "\\" in word:
+            raise LibertyError(f"{path}:{token.line}: backslash that does not end a line")
+        tokens.append((word, token.line))
+
+        # follow the package, which lets ':' into arguments
+        if word == "(":
+            if depth == 0:
+                lexer.disable_terminal_char(":")
+            depth += 1
+        elif word == ")" and depth > 0:
+            depth -= 1
+            if depth == 0:
+                lexer.enable_terminal_char(":")
+
+
+def _group_lines(text, path):
+    """Check every statement and return the kind and first line of each group in file order.
+
+    liberty-parser accepts a missing ';' and keeps no line numbers. Its lexer is therefore run once
+    more here, which holds the files to the stricter form and gives the lines for messages.
+    """
+    tokens = _tokens(text, path)
+    stream = iter(tokens)
+    last = tokens[-1][1] if tokens else 1
+
+    def fail(line, message):
+        raise LibertyError(f"{path}:{line}: {message}")
+
+    def step():
+        token = next(stream, None)
+        if token is None:
+            fail(last, "file ends inside a statement")
+        return token
+
+    groups = []
+    opened = []
+    top = []
+    for name, line in stream:
+        if name == "}":
+            if not opened:
+                fail(line, "'}' without an open group")
+            opened.pop()
+            continue
+        if name in PUNCTUATION or name[0] in QUOTES:
+            fail(line, f"expected an attribute or group name, found '{name}'")
+        outside = not opened
+        mark, at = step()
+
+        # simple attribute, on one line up to its ';'
+        if mark == ":":
+            words = 0
+            while True:
+                word, at = step()
+                if word == ";":
+                    break
+                if word in NOT_IN_VALUES:
+                    fail(at, f"unexpected '{word}' in the value of {name}")
+                if at != line and words:
+                    fail(line, f"{name} has no ';'")
+                words += 1
+            if not words:
+                fail(line, f"{name} has no value")
+            if outside:
+                top.append(None)
+
+        # group or complex attribute
+        elif mark == "(":
+            while True:
+                word, at = step()
+                if word == ")":
+                    break
+                if word in NOT_IN_ARGUMENTS:
+                    fail(at, f"unexpected '{word}' in {name} (...)")
+            after, at = step()
+            if after == "{":
+                groups.append((name, line))
+                opened.append((name, line))
+            elif after != ";":
+                fail(at, f"expected '{{' or ';' after {name} (...), found '{after}'")
+            if outside:
+                top.append(name if after == "{" else None)
+        else:
+            fail(at, f"expected ':' or '(' after {name}, found '{mark}'")
+
+    if opened:
+        kind, line = opened[-1]
+        fail(last, f"{kind} group opened on line {line} is never closed")
+    if top != ["library"]:
+        fail(1, "must hold exactly one library group and nothing else")
+    return groups
+
+
+# Package tree to groups
+
+def _number_text(value):
+    if isinstance(value, float) and value.is_integer():
+        return str(int(value))
+    return str(value)
+
+
+# liberty-parser reads an unquoted word such as 0_1k as the number 1 with unit k, because Python
+# floats accept underscores. Only the kit's wire_load_from_area arguments are written that way.
+def _text(value):
+    """Return a value of the package's tree as the text it stands for in the file."""
+    if isinstance(value, EscapedString):
+        return ESCAPE.sub(r"\1", CONTINUATION.sub("", value.value))
+    if isinstance(value, ArithExpression):
+        return value.value
+    if isinstance(value, WithUnit):
+        return _number_text(value.value) + value.unit
+    return str(value)
+
+
+def _group(source, lines, path):
+    kind, line = next(lines, (None, None))
+    if kind != source.group_name:
+        raise LibertyError(f"{path}: liberty-parser finds a {source.group_name} group where the file "
+                           f"opens {kind or 'none'}")
+    group = Group(kind, [_text(arg) for arg in source.args], line)
+    for attribute in source.attributes:
+        if isinstance(attribute.value, list):
+            group.complex.append((attribute.name, [_text(item) for item in attribute.value]))
+        else:
+            group.attributes[attribute.name] = _text(attribute.value)
+    group.groups = [_group(child, lines, path) for child in source.groups]
+    return group
+
+
+def _parser_failure(error, path):
+    cause = getattr(error, "e", error)
+    if isinstance(cause, UnexpectedToken):
+        expected = f"'{''.join(cause.expected)}'" if isinstance(cause.expected, list) else cause.expected
+        actual = "".join(cause.actual) if isinstance(cause.actual, list) else cause.actual
+        reason = f"expected {expected}, found {'the end of the file' if actual is None else repr(actual)}"
+    else:
+        reason = str(cause) or type(cause).__name__
+    line = getattr(error, "line_num", None)
+    where = f"{path}:{line + 1}" if line is not None else str(path)
+    return LibertyError(f"{where}: liberty-parser cannot read it: {reason}")
+
+
+# Table point
+
+def middle(size):
+    """Return the index of the table point on an axis of size entries."""
+    return size // 2
+
+
+def middle_entry(table):
+    """Return the value, the index_1 entry and the index_2 entry at the table point."""
+    row, column = middle(len(table.index_1)), middle(len(table.index_2))
+    return table.values[row][column], table.index_1[row], table.index_2[column]
+
+
+# Library view
+
+def _numbers(text, path, line, what):
+    items = [item for item in re.split(r"[,\s]+", text.strip()) if item]
+    try:
+        return [float(item) for item in items]
+    except ValueError:
+        raise LibertyError(f"{path}:{line}: {what} holds something that is not a number: '{text}'") from None
+
+
+def _float(group, name, path):
+    text = group.attributes.get(name)
+    if text is None:
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise LibertyError(f"{path}:{group.line}: {name} of {group.kind} ({', '.join(group.args)}) "
+                           f"is not a number: '{text}'") from None
+
+
+def _index(group, name, path):
+    args = group.complex_args(name)
+    if args is None:
+        return None
+    return _numbers(",".join(args), path, group.line, name)
+
+
+def _table(group, templates, path):
+    template_name = group.args[0] if group.args else ""
+    template = templates.get(template_name)
+    if template_name != "scalar" and template is None:
+        raise LibertyError(f"{path}:{group.line}: {group.kind} uses unknown template '{template_name}'")
+    index_1 = _index(group, "index_1", path)
+    index_2 = _index(group, "index_2", path)
+    if template is not None:
+        index_1 = index_1 if index_1 is not None else template["index_1"]
+        index_2 = index_2 if index_2 is not None else template["index_2"]
+    index_1 = index_1 or []
+    index_2 = index_2 or []
+
+    # values, one row per index_1 entry
+    args = group.complex_args("values")
+    if not args:
+        raise LibertyError(f"{path}:{group.line}: {group.kind} has no values")
+    rows = [_numbers(arg, path, group.line, "values") for arg in args]
+    rows_wanted = len(index_1) if index_2 else 1
+    columns_wanted = len(index_2) if index_2 else max(len(index_1), 1)
+    if len(rows) != rows_wanted or any(len(row) != columns_wanted for row in rows):
+        shape = " x ".join(str(len(index)) for index in (index_1, index_2) if index) or "1"
+        raise LibertyError(f"{path}:{group.line}: {group.kind} values do not fill its {shape} index")
+    return Table(group.kind, template_name, index_1, index_2, rows, group.line)
+
+
+def _templates(library, path):
+    templates = {}
+    for group in library.children("lu_table_template"):
+        if len(group.args) != 1:
+            raise LibertyError(f"{path}:{group.line}: lu_table_template needs one name")
+        templates[group.args[0]] = {
+            "variable_1": group.attributes.get("variable_1"),
+            "variable_2": group.attributes.get("variable_2"),
+            "index_1": _index(group, "index_1", path),
+            "index_2": _index(group, "index_2", path),
+        }
+    return templates
+
+
+def _timing(group, templates, path):
+    related = group.attributes.get("related_pin")
+    if related is None:
+        raise LibertyError(f"{path}:{group.line}: timing group has no related_pin")
+    tables = {}
+    for child in group.groups:
+        if child.kind in TIMING_TABLES:
+            tables[child.kind] = _table(child, templates, path)
+    return Timing(related.split(), group.attributes.get("timing_sense"),
+                  group.attributes.get("timing_type"), group.attributes.get("when"), tables, group.line)
+
+
+def _pins(cell, templates, path):
+    pins = {}
+    for group in cell.children("pin"):
+        if not group.args:
+            raise LibertyError(f"{path}:{group.line}: pin group has no name")
+        timing = [_timing(child, templates, path) for child in group.children("timing")]
+        for name in group.args:
+            pins[name] = ParsedPin(name, group.attributes.get("direction"), group.attributes.get("function"),
+                                   _float(group, "capacitance", path), timing, group.line)
+    return pins
+
+
+def read_liberty(path):
+    """Read a Liberty file with liberty-parser into a library of cells, pins and timing tables."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot be read ({error.strerror or error})") from error
+    except UnicodeDecodeError as error:
+        raise LibertyError(f"{path}: is not text ({error})") from error
+
+    # parse, then give each group of the tree its line
+    lines = iter(_group_lines(text, path))
+    try:
+        source = parse_liberty(text)
+    except ParserError as error:
+        raise _parser_failure(error, path) from error
+    library = _group(source, lines, path)
+    if next(lines, None) is not None:
+        raise LibertyError(f"{path}: liberty-parser finds fewer groups than the file opens")
+    if len(library.args) != 1:
+        raise LibertyError(f"{path}:{library.line}: library needs one name")
+
+    # units
+    time_unit = library.attributes.get("time_unit")
+    if time_unit not in TIME_UNITS_NS:
+        raise LibertyError(f"{path}:{library.line}: time_unit is '{time_unit}', "
+                           f"not one of {', '.join(TIME_UNITS_NS)}")
+    load_unit = library.complex_args("capacitive_load_unit")
+    if load_unit is None or len(load_unit) != 2 or load_unit[1].lower() not in CAPACITANCE_UNITS_PF:
+        raise LibertyError(f"{path}:{library.line}: capacitive_load_unit is missing or not (number, pf or ff)")
+    try:
+        capacitance_pf = float(load_unit[0]) * CAPACITANCE_UNITS_PF[load_unit[1].lower()]
+    except ValueError:
+        raise LibertyError(f"{path}:{library.line}: capacitive_load_unit scale is not a number") from None
+
+    # cells
+    templates = _templates(library, path)
+    cells = {}
+    for group in library.children("cell"):
+        if len(group.args) != 1:
+            raise LibertyError(f"{path}:{group.line}: cell needs one name")
+        name = group.args[0]
+        if name in cells:
+            raise LibertyError(f"{path}:{group.line}: cell {name} is given twice")
+        cells[name] = ParsedCell(name, _pins(group, templates, path), group, group.line)
+
+    return ParsedLibrary(library.args[0], path, time_unit, TIME_UNITS_NS[time_unit], "".join(load_unit),
+                         capacitance_pf, templates, cells, library)

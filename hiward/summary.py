@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from hiward.liberty_read import EVEN_AXIS, TABLE_POINT, LibertyError, middle_entry, read_liberty
+from hiward.liberty import EVEN_AXIS, TABLE_POINT, LibertyError, middle_entry, read_liberty
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 KINDS = (("cell_rise", "rise"), ("cell_fall", "fall"))

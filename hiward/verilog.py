@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from hiward.function import read_function
-from hiward.liberty_read import EVEN_AXIS, TABLE_POINT, LibertyError, middle_entry, read_liberty
+from hiward.liberty import EVEN_AXIS, TABLE_POINT, LibertyError, middle_entry, read_liberty
 
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"

@@ -104,6 +104,13 @@ def test_measure_needs_one_result_line():
         block_report.parse_measure('hiward: {"cells": {}, "fill": {}, "neighbours": {}, "cell_area_um2": 1, "core_area_um2": 2, "core_um": [1, 2]}')
 
 
+def test_measure_without_the_voter_under_a_stripe_fails():
+    text = (CASES / "block_measure.txt").read_text()
+    start = text.index(', "under_stripe"')
+    with pytest.raises(BlockReportError, match="no under_stripe"):
+        block_report.parse_measure(text[:start] + text[text.index("}]", start) + 2:])
+
+
 def test_flow_time_garbled_fails(tmp_path):
     path = tmp_path / "flow_time.txt"
     path.write_text("seconds 62\n")
@@ -201,6 +208,11 @@ def test_built_bank_uses_every_cell():
     bits, copies = 8, 3
     assert own["cells"]["sg13g2_dfrbp_1"] == bits * copies
     assert own["cells"]["sg13g2_mux2_1"] == bits * copies
+
+    # one voter fixed with its crossing under a TopMetal1 stripe
+    print(f"voters under a stripe: {own['under_stripe']}")
+    fixed = [voter for voter in own["under_stripe"] if voter["status"] == "FIRM"]
+    assert [voter["net"] for voter in fixed] == ["VDD"]
 
     # Core of block/config.mk, from 20.16 um and 22.68 um, snapped to 0.48 um sites and 3.78 um rows
     assert own["core_um"] == pytest.approx([218 * 0.48, 27 * 3.78])

@@ -10,7 +10,7 @@ import pytest
 
 from hiward import datasheet, summary
 from hiward.datasheet import DatasheetError
-from hiward.liberty_read import EVEN_AXIS, TABLE_POINT, read_liberty
+from hiward.liberty import EVEN_AXIS, TABLE_POINT, read_liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -18,6 +18,7 @@ TYP = CASES / "datasheet_typ.lib"
 TYP_4X4 = CASES / "datasheet_typ_4x4.lib"
 SLOW = CASES / "datasheet_slow.lib"
 CELL = "hiward_maj3_1"
+CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 
 
@@ -148,10 +149,14 @@ def test_kit_voter_takes_the_slower_path_in_both_orders():
     library = read_liberty(CASES / "datasheet_kit" / "sg13g2_stdcell_typ_1p20V_25C.lib")
     delays = datasheet.kit_voter_figures(library, 0.1, 0.01)
     print(delays)
-    assert delays["A"] == pytest.approx({"rise": 320.0, "fall": 460.0})
-    assert delays["B"] == pytest.approx({"rise": 330.0, "fall": 470.0})
-    assert delays["C"] == pytest.approx({"rise": 70.0, "fall": 80.0})
+    # A takes the and2 path's energy, which comes second over the side states, and B the or2 path's, which
+    # comes first: or2 A 1 and 2 fJ, or2 B 11 and 12 fJ, and2 3 and 4 fJ (3.1 and 4.1 on B), a21o A1 5 and 6 fJ,
+    # A2 7 and 8 fJ, B1 9 and 10 fJ, rising and falling
+    assert delays["A"] == pytest.approx({"rise": 320.0, "fall": 460.0, "rise_energy": 12.0, "fall_energy": 14.0})
+    assert delays["B"] == pytest.approx({"rise": 330.0, "fall": 470.0, "rise_energy": 16.0, "fall_energy": 18.0})
+    assert delays["C"] == pytest.approx({"rise": 70.0, "fall": 80.0, "rise_energy": 7.0, "fall_energy": 8.0})
     assert datasheet.kit_voter_area(library) == 6.0
+    assert datasheet.kit_voter_leakage(library) == 60.0
     assert datasheet.kit_input_capacitance(library) == pytest.approx({"A": 0.003, "B": 0.0034, "C": 0.004})
 
 
@@ -168,6 +173,37 @@ def test_kit_voter_from_the_kit_liberty():
     assert delays["C"]["fall"] == pytest.approx(1000 * datasheet.interpolate(arc.tables["cell_fall"], 0.1, 0.01, "C"))
     assert delays["A"]["rise"] > delays["C"]["rise"]
     assert delays["A"]["fall"] > delays["C"]["fall"]
+
+
+def test_kit_voter_energy_and_leakage_by_hand():
+    # C reaches X through A2 of the a21o alone, so its energy is that cell's table at the stated point
+    from liberty.parser import parse_liberty
+    path = KIT_LIB / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    library = read_liberty(path)
+    tree = parse_liberty(path.read_text())
+    cells = {str(cell.args[0]).strip('"'): cell for cell in tree.get_groups("cell")}
+    leakage = sum(float(cells[name]["cell_leakage_power"]) for name in ("sg13g2_or2_1", "sg13g2_and2_1", "sg13g2_a21o_1"))
+    print(f"kit voter leakage by hand: {leakage:.3f} pW")
+    assert datasheet.kit_voter_leakage(library) == pytest.approx(leakage, rel=1e-9)
+
+    output = next(pin for pin in cells["sg13g2_a21o_1"].get_groups("pin") if str(pin.args[0]).strip('"') == "X")
+    groups = [group for group in output.get_groups("internal_power") if str(group["related_pin"]).strip('"') == "A2"]
+    chosen = [group for group in groups if str(group["when"]).strip('"') == "!B1"] or \
+        [group for group in groups if group["when"] is None]
+    assert len(chosen) == 1
+    by_hand = {}
+    for edge in ("rise", "fall"):
+        table = chosen[0].get_group(f"{edge}_power")
+        slews, loads = table.get_array("index_1")[0], table.get_array("index_2")[0]
+        values = table.get_array("values")
+        assert (slews[0], loads[1]) == (0.0186, 0.0234)
+        # one grid point, so no interpolation is needed
+        by_hand[edge] = values[0][1] * 1000
+    figures = datasheet.kit_voter_figures(library, 0.0186, 0.0234)
+    print(f"kit voter energy of C by hand {by_hand}, from the datasheet {figures['C']}")
+    assert figures["C"]["rise_energy"] == pytest.approx(by_hand["rise"], rel=1e-9)
+    assert figures["C"]["fall_energy"] == pytest.approx(by_hand["fall"], rel=1e-9)
+    assert by_hand["rise"] != pytest.approx(by_hand["fall"], rel=0.01)
 
 
 def test_interpolation_on_and_between_grid_points():
@@ -239,3 +275,47 @@ def test_garbled_function_fails():
         datasheet.is_majority("(A&B|C", ["A", "B", "C"], "case")
     with pytest.raises(DatasheetError, match="case: 'A&D' names D, which has no value"):
         datasheet.evaluate("A&D", {"A": 1}, "case")
+
+
+# the folded voter against the kit-built voter, at the table point of the committed Liberty
+def against_the_kit(corner):
+    library = read_liberty(ROOT / "lib" / f"hiward_{corner}.lib")
+    kit = read_liberty(KIT_LIB / f"sg13g2_stdcell_{corner}.lib")
+    figures = datasheet.corner_figures(library, CELL, ["A", "B", "C"], ["X"])
+    points = {(figure["slew_ns"], figure["load_pf"]) for figure in figures["delays"] + figures["energy"]}
+    assert len(points) == 1
+    slew, load = points.pop()
+    return figures, datasheet.kit_voter_figures(kit, slew, load), datasheet.kit_voter_leakage(kit)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_voter_slowest_arc_within_ten_percent_of_the_kit_voter(corner):
+    figures, kit, _ = against_the_kit(corner)
+    own = max(max(figure["rise"], figure["fall"]) for figure in figures["delays"])
+    theirs = max(max(figure["rise"], figure["fall"]) for figure in kit.values())
+    print(f"{corner}: slowest arc {own:.1f} ps, kit voter {theirs:.1f} ps, ratio {own / theirs:.3f}")
+    assert own <= 1.10 * theirs
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_voter_leaks_less_than_the_kit_voter(corner):
+    figures, _, kit_leakage = against_the_kit(corner)
+    own = figures["leakage_pw"]["cell"]
+    print(f"{corner}: leakage {own:.1f} pW, kit voter {kit_leakage:.1f} pW")
+    assert own < kit_leakage
+
+
+@pytest.mark.xfail(strict=True, reason="miss:maj3_1_energy in signoff/pending: the output-falling internal "
+                   "energy of the voter lies above the kit voter's")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_voter_energy_below_the_kit_voter(corner):
+    figures, kit, _ = against_the_kit(corner)
+    above = []
+    for figure in figures["energy"]:
+        for edge in ("rise", "fall"):
+            theirs = kit[figure["input"]][f"{edge}_energy"]
+            print(f"{corner}: {figure['input']} output {edge} {figure[edge]:.2f} fJ, kit voter {theirs:.2f} fJ")
+            if figure[edge] >= theirs:
+                above.append(f"{figure['input']} {edge}")
+    assert not above, f"above the kit voter: {', '.join(above)}"
+

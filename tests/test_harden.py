@@ -624,11 +624,15 @@ def test_project_tap_by_hand(project, project_layers):
     assert close(device["tap"]["value"], hand)
 
 
-@pytest.mark.parametrize("index", range(len(load("stick", PROJECT_STICK).GATES)))
+def lower_pmos_strip(stick):
+    return next(s for s in stick.strips if s.kind == "pmos" and s.half == "lower")
+
+
+@pytest.mark.parametrize("index", range(len(lower_pmos_strip(load("stick", PROJECT_STICK).CELL).gates)))
 def test_project_pmos_tap_by_hand(project, project_layers, index):
     assert project is not None, MISSING_PROJECT
     stick = load("stick", PROJECT_STICK).CELL
-    strip = next(s for s in stick.strips if s.kind == "pmos")
+    strip = lower_pmos_strip(stick)
     gates, half_gate = strip.gates, strip.length / 2
 
     # the strip's source and drain boxes, from the stick and the PMOS row under the edge implant
@@ -639,20 +643,23 @@ def test_project_pmos_tap_by_hand(project, project_layers, index):
     spans = list(zip(edges[::2], edges[1::2]))
     boxes = spans[index:index + 2]
     device = next(d for d in project.devices(PROJECT_CELL)
-                  if d["model"] == "sg13_lv_pmos" and abs(d["x"] - gates[index]) < 0.001)
+                  if d["model"] == "sg13_lv_pmos" and abs(d["x"] - gates[index]) < 0.001 and d["y"] < cv.ROW_HEIGHT)
     dbu = project_layers["dbu"]
     drawn_boxes = sorted((p.bbox().left * dbu, p.bbox().right * dbu, p.bbox().bottom * dbu, p.bbox().top * dbu)
                          for p in device_diffusions(project_layers, device))
     hand_boxes = [(x0, x1, bottom, top) for x0, x1 in boxes]
     assert [v for box in drawn_boxes for v in box] == pytest.approx([v for box in hand_boxes for v in box], abs=0.001)
 
-    # the NWell tie row and its contacts, as the conventions place them
+    # the NWell tie row and its contacts, as the conventions place them outside the stick's tie gaps
     row = next((y0 + y1) / 2 for _, well, y0, y1 in cv.TIES if well == "nwell")
     width = stick.sites * cv.SITE_WIDTH
     assert width == pytest.approx(project_layers["width"], abs=0.001)
     count = round((width - 2 * cv.TIE_CONTACT_OFFSET) / cv.TIE_CONTACT_PITCH) + 1
-    ties = [cv.TIE_CONTACT_OFFSET + k * cv.TIE_CONTACT_PITCH for k in range(count)]
     half = RULE["Cnt.a"] / 2
+    clear = half + RULE["Cnt.c"]
+    ties = [x for x in (cv.TIE_CONTACT_OFFSET + k * cv.TIE_CONTACT_PITCH for k in range(count))
+            if all(x + clear <= g0 + 0.001 or x - clear >= g1 - 0.001 for g0, g1 in stick.tie_gaps)]
+    count = len(ties)
     placed = sorted(c.bbox().center().x * dbu for c in project_layers["contacts"]
                     if abs(c.bbox().center().y * dbu - row) < 0.001)
     assert placed == pytest.approx(ties, abs=0.001)

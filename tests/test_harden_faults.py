@@ -41,10 +41,10 @@ def build_and_harden(copy):
 
 def test_tap_fault_leaves_the_ring_closed_and_contacted(tmp_path):
     done, report, gds = build_and_harden(planted_copy(tmp_path, "hw_tap_contacts.patch"))
-    device = next(d for d in report["devices"] if d["kind"] == "nmos" and math.isclose(d["x"], 3.84))
+    device = next(d for d in report["devices"] if d["kind"] == "nmos" and math.isclose(d["x"], 3.36))
     assert device["tap"]["value"] > 2.0
     assert device["ring"]["closed"] and device["ring"]["contacts"] >= 2
-    print(f"NMOS at x = 3.84: HW.TAP {device['tap']['value']} um, ring closed with "
+    print(f"NMOS at x = 3.36: HW.TAP {device['tap']['value']} um, ring closed with "
           f"{device['ring']['contacts']} contacts")
 
     # Check the drawn tie contacts directly: none is left within 2.02 um of the device's diffusions.

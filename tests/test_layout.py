@@ -1,6 +1,7 @@
 # Stick-diagram generator against the cell conventions
 
 import copy
+import json
 import shutil
 import subprocess
 import sys
@@ -180,6 +181,128 @@ def test_metal2_in_a_rail_band_is_refused():
     cell.metal2.append(hline("A", cv.METAL2_BANDS[0][1] - 0.095, 2.2, 2.6))
     with pytest.raises(LayoutError, match="enters a rail band"):
         Builder(cell).build()
+
+
+def test_metal1_just_inside_a_rail_band_is_refused():
+    cell = voter()
+    column = next(box for box in cell.metal1 if box.net == "C" and box.y1 == pytest.approx(3.30))
+    column.y1 = 3.305
+    with pytest.raises(LayoutError, match="Metal1 of net C .* enters a rail band"):
+        Builder(cell).build()
+
+
+# crossings of the middle rail, each just past its limit
+def test_crossing_just_within_gat_d_of_a_ring_is_refused():
+    # The lower pad's right edge, 0.15 um from the crossing's centre, keeps Gat.d from the N+ ring at 0.505 um.
+    cell = voter()
+    cell.crossings[0].x = 0.285
+    cell.tie_gaps = [(0.0, 0.42)]
+    Builder(cell).build()
+    cell.crossings[0].x = 0.29
+    cell.tie_gaps = [(0.0, 0.43)]
+    with pytest.raises(LayoutError, match=r"stick.py: crossing of Y at x = 0.29 comes within Gat.d of Activ "
+                                          r"from \(0.505, 1.990\)"):
+        Builder(cell).build()
+
+
+def test_crossing_through_a_device_strip_is_refused():
+    cell = voter()
+    cell.crossings[0].x = 3.0
+    cell.tie_gaps = [(2.8, 3.2)]
+    with pytest.raises(LayoutError, match="crossing of Y at x = 3.0 comes within Gat.d of Activ"):
+        Builder(cell).build()
+
+
+def test_crossing_without_a_gap_in_the_tie_strip_is_refused():
+    cell = voter()
+    assert cell.tie_gaps == [(0.0, 0.375)]
+    cell.tie_gaps = [(0.0, 0.37)]
+    with pytest.raises(LayoutError, match="stick.py: crossing of Y at x = 0.24 has no gap in the tie strip"):
+        Builder(cell).build()
+
+
+def test_tie_contact_listed_in_a_gap_is_refused():
+    cell = voter()
+    cell.tie_contacts = {1: [cv.TIE_CONTACT_OFFSET + k * cv.TIE_CONTACT_PITCH for k in range(13)]}
+    with pytest.raises(LayoutError, match="tie contact at x = 0.24 leaves no gap in the tie strip"):
+        Builder(cell).build()
+    cell.tie_contacts = {1: [cv.TIE_CONTACT_OFFSET + k * cv.TIE_CONTACT_PITCH for k in range(1, 13)]}
+    Builder(cell).build()
+
+
+def test_tie_gap_past_hw_tap_misses_its_designed_value():
+    # A gap to 2.49 um keeps the contact at 2.64 um, 1.95 um from the lower-left PMOS corner; to 2.495 um it
+    # drops it, and the nearest contact, at 3.12 um, is 2.36 um away. Either gap opens the N+ rings.
+    from hiward.layout import designed_values, misses
+    from hiward.rules import load_rules
+    rules = load_rules(ROOT / "rules" / "hardening.toml")
+    cell = voter()
+    cell.tie_gaps = [(0.0, 2.49)]
+    values = designed_values(Builder(cell).build())
+    print(f"gap to 2.49 um: HW.TAP {values['HW.TAP']:.3f} um, HW.RING {values['HW.RING']}")
+    assert values["HW.TAP"] == pytest.approx(1.949, abs=0.002)
+    assert misses(values, rules) == ["HW.RING"]
+    cell.tie_gaps = [(0.0, 2.495)]
+    values = designed_values(Builder(cell).build())
+    print(f"gap to 2.495 um: HW.TAP {values['HW.TAP']:.3f} um, HW.RING {values['HW.RING']}")
+    assert values["HW.TAP"] == pytest.approx(2.358, abs=0.002)
+    assert misses(values, rules) == ["HW.TAP", "HW.RING"]
+
+
+def test_tie_gap_past_hw_tap_stops_the_command(tmp_path):
+    shutil.copytree(ROOT / "rules", tmp_path / "rules")
+    folder = tmp_path / "cells" / "hiward_maj3_1"
+    folder.mkdir(parents=True)
+    stick = (ROOT / "cells" / "hiward_maj3_1" / "stick.py").read_text()
+    assert stick.count("tie_gaps=[(0.0, 0.375)]") == 1
+    (folder / "stick.py").write_text(stick.replace("tie_gaps=[(0.0, 0.375)]", "tie_gaps=[(0.0, 2.495)]"))
+    result = subprocess.run([sys.executable, "-m", "hiward.layout", "hiward_maj3_1", "--out", "out.gds"],
+                            cwd=tmp_path, capture_output=True, text=True,
+                            env={"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin"})
+    print(result.stdout, result.stderr)
+    assert result.returncode == 1
+    assert "misses HW.TAP, HW.RING by construction" in result.stderr
+    assert not (tmp_path / "out.gds").exists()
+
+
+# designed values against the deck and the views
+def test_designed_values_equal_the_deck_on_the_built_cell():
+    from hiward.layout import designed_values
+    gds = library.view("layout", "hiward_maj3_1")
+    report = ROOT / "build" / "harden" / "hiward_maj3_1.json"
+    assert report.is_file(), f"{report.relative_to(ROOT)} is missing: run make harden"
+    devices = json.loads(report.read_text())["devices"]
+    cell, _ = load_stick("hiward_maj3_1", ROOT)
+    values = designed_values(Builder(cell).build())
+    deck = {
+        "HW.TAP": max(d["tap"]["value"] for d in devices),
+        "HW.CNT": min(d["cnt"]["value"] for d in devices if d["cnt"]["value"] is not None),
+        "HW.RAIL": min(d["rail"]["value"] for d in devices),
+        "HW.RING": (all(d["ring"]["closed"] for d in devices), min(d["ring"]["contacts"] for d in devices)),
+    }
+    print(f"designed {values}, deck on {gds.relative_to(ROOT)} {deck}")
+    assert values["HW.TAP"] == pytest.approx(deck["HW.TAP"], abs=0.005)
+    assert values["HW.CNT"] == deck["HW.CNT"]
+    assert values["HW.RAIL"] == pytest.approx(deck["HW.RAIL"], abs=0.001)
+    assert values["HW.RING"] == deck["HW.RING"]
+
+
+def test_area_equals_the_lef_and_the_gds(drawn):
+    builder, region, _, _ = drawn
+    lef = (ROOT / "lef" / "hiward.lef").read_text()
+    name = builder.cell.name
+    macro = lef[lef.index(f"MACRO {name}"):lef.index(f"END {name}")]
+    width, height = (float(v) for v in macro.split("SIZE", 1)[1].split(";", 1)[0].split(" BY "))
+    bbox = region(189, 4).bbox()
+    print(f"{name}: LEF {width} x {height} um, GDS {bbox.width() / DBU} x {bbox.height() / DBU} um")
+    assert (um(width), um(height)) == (bbox.width(), bbox.height())
+    assert (width, height) == (pytest.approx(builder.width), pytest.approx(builder.height))
+
+    # the datasheet's area row
+    sheet = (ROOT / "doc" / "datasheets" / f"{name}.md").read_text()
+    area = sheet[sheet.index("## Area"):].split("\n")[4]
+    print(f"datasheet area row: {area}")
+    assert area == f"| {width:.2f} | {height:.2f} | {width * height:.2f} |"
 
 
 # bad stick diagrams stop the command with the file's name

@@ -52,11 +52,11 @@ def test_ports_in_order(voter):
 
 
 def test_devices_have_the_drawn_sizes(voter):
-    assert len(voter.instances) == 14
+    assert len(voter.instances) == 16
     for model, (width, length, bulk) in SIZES.items():
         devices = [device for device in voter.instances if device.model == model]
         print(f"{model}: {len(devices)} devices")
-        assert len(devices) == 7
+        assert len(devices) == 8
         for device in devices:
             assert spice_number(device.params["w"]) == pytest.approx(width, rel=1e-9)
             assert spice_number(device.params["l"]) == pytest.approx(length, rel=1e-9)
@@ -92,7 +92,18 @@ def test_stacks_put_the_second_input_next_to_y(voter, model, rail):
 def test_output_inverter(voter):
     inverter = [device for device in voter.instances if device.nets[1] == "Y"]
     assert sorted((device.model, device.nets[0], device.nets[2]) for device in inverter) == [
-        ("sg13_lv_nmos", "X", "VSS"), ("sg13_lv_pmos", "X", "VDD")]
+        ("sg13_lv_nmos", "X", "VSS"), ("sg13_lv_nmos", "X", "VSS"),
+        ("sg13_lv_pmos", "X", "VDD"), ("sg13_lv_pmos", "X", "VDD")]
+
+
+def test_output_stage_is_at_least_the_kits_x1(voter):
+    # sg13g2_inv_1 drives with NMOS 0.74 um and PMOS 1.12 um
+    inverter = [device for device in voter.instances if device.nets[1] == "Y"]
+    width = {model: sum(spice_number(d.params["w"]) for d in inverter if d.model == model)
+             for model in ("sg13_lv_nmos", "sg13_lv_pmos")}
+    print(f"output stage: NMOS {width['sg13_lv_nmos'] * 1e6:.2f} um, PMOS {width['sg13_lv_pmos'] * 1e6:.2f} um")
+    assert width["sg13_lv_nmos"] >= 0.74e-6 - 1e-12
+    assert width["sg13_lv_pmos"] >= 1.12e-6 - 1e-12
 
 
 def test_inner_nets(voter):

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from hiward import datasheet, spice
-from hiward.liberty_read import read_liberty
+from hiward.liberty import read_liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

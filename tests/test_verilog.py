@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from hiward.liberty_read import EVEN_AXIS, LibertyError, middle, read_liberty
+from hiward.liberty import EVEN_AXIS, LibertyError, middle, read_liberty
 from hiward.verilog import VerilogError, library_model
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -17,9 +17,9 @@ module hiward_maj3_1 (X, A, B, C);
 
 	// delays at input slew 0.3294 ns and load 0.0648 pF
 	specify
-		(A => X) = (0.547729, 0.548814);
-		(B => X) = (0.541527, 0.541164);
-		(C => X) = (0.541308, 0.541232);
+		(A => X) = (0.421547, 0.440045);
+		(B => X) = (0.422123, 0.441112);
+		(C => X) = (0.421132, 0.439892);
 	endspecify
 endmodule
 `endcelldefine

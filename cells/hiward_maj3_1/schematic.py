@@ -33,6 +33,8 @@ class hiward_maj3_1:
     pmos_ca_c = Pmos(s=VDD, g=C, d=p3, b=VDD)
     pmos_ca_a = Pmos(s=p3, g=A, d=Y, b=VDD)
 
-    # output inverter
-    nmos_out = Nmos(s=VSS, g=Y, d=X, b=VSS)
-    pmos_out = Pmos(s=VDD, g=Y, d=X, b=VDD)
+    # output inverter, two fingers each, NMOS 0.88 um and PMOS 1.44 um in all
+    nmos_out_a = Nmos(s=VSS, g=Y, d=X, b=VSS)
+    nmos_out_b = Nmos(s=VSS, g=Y, d=X, b=VSS)
+    pmos_out_a = Pmos(s=VDD, g=Y, d=X, b=VDD)
+    pmos_out_b = Pmos(s=VDD, g=Y, d=X, b=VDD)

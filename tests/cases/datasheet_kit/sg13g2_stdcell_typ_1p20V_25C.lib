@@ -1,4 +1,4 @@
-/* kit-named test library for tests/test_datasheet.py, with constant tables and unequal paths */
+/* kit-named test library for tests/test_datasheet.py, with constant tables and unequal paths and energies */
 library (datasheet_kit_typ_1p20V_25C) {
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -10,8 +10,15 @@ library (datasheet_kit_typ_1p20V_25C) {
     index_1 ("0.01, 1.0");
     index_2 ("0.0005, 0.5");
   }
+  power_lut_template (kit_power_2x2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 1.0");
+    index_2 ("0.0005, 0.5");
+  }
   cell (sg13g2_or2_1) {
     area : 1;
+    cell_leakage_power : 10;
     pin (A) {
       direction : input;
       capacitance : 0.001;
@@ -55,10 +62,29 @@ library (datasheet_kit_typ_1p20V_25C) {
           values ("0.05, 0.05", "0.05, 0.05");
         }
       }
+      internal_power () {
+        related_pin : "A";
+        rise_power (kit_power_2x2) {
+          values ("0.001, 0.001", "0.001, 0.001");
+        }
+        fall_power (kit_power_2x2) {
+          values ("0.002, 0.002", "0.002, 0.002");
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (kit_power_2x2) {
+          values ("0.011, 0.011", "0.011, 0.011");
+        }
+        fall_power (kit_power_2x2) {
+          values ("0.012, 0.012", "0.012, 0.012");
+        }
+      }
     }
   }
   cell (sg13g2_and2_1) {
     area : 2;
+    cell_leakage_power : 20;
     pin (A) {
       direction : input;
       capacitance : 0.002;
@@ -102,10 +128,29 @@ library (datasheet_kit_typ_1p20V_25C) {
           values ("0.05, 0.05", "0.05, 0.05");
         }
       }
+      internal_power () {
+        related_pin : "A";
+        rise_power (kit_power_2x2) {
+          values ("0.003, 0.003", "0.003, 0.003");
+        }
+        fall_power (kit_power_2x2) {
+          values ("0.004, 0.004", "0.004, 0.004");
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (kit_power_2x2) {
+          values ("0.0031, 0.0031", "0.0031, 0.0031");
+        }
+        fall_power (kit_power_2x2) {
+          values ("0.0041, 0.0041", "0.0041, 0.0041");
+        }
+      }
     }
   }
   cell (sg13g2_a21o_1) {
     area : 3;
+    cell_leakage_power : 30;
     pin (A1) {
       direction : input;
       capacitance : 0.003;
@@ -252,6 +297,33 @@ library (datasheet_kit_typ_1p20V_25C) {
         }
         fall_transition (kit_2x2) {
           values ("0.05, 0.05", "0.05, 0.05");
+        }
+      }
+      internal_power () {
+        related_pin : "A1";
+        rise_power (kit_power_2x2) {
+          values ("0.005, 0.005", "0.005, 0.005");
+        }
+        fall_power (kit_power_2x2) {
+          values ("0.006, 0.006", "0.006, 0.006");
+        }
+      }
+      internal_power () {
+        related_pin : "A2";
+        rise_power (kit_power_2x2) {
+          values ("0.007, 0.007", "0.007, 0.007");
+        }
+        fall_power (kit_power_2x2) {
+          values ("0.008, 0.008", "0.008, 0.008");
+        }
+      }
+      internal_power () {
+        related_pin : "B1";
+        rise_power (kit_power_2x2) {
+          values ("0.009, 0.009", "0.009, 0.009");
+        }
+        fall_power (kit_power_2x2) {
+          values ("0.01, 0.01", "0.01, 0.01");
         }
       }
     }

@@ -51,6 +51,14 @@ At the side edges the wells and implants are those of the kit's cells.
 
 The names are NWELL_BOTTOM, NWELL_TOP and NWELL_SIDE_OVERHANG for the NWell, PSD_EDGE and PSD_EDGE_OVERHANG for the PMOS implant, and TIE_PSD and TIE_PSD_OVERHANG for the tie implant. Inside a cell the NWell is cut into one island for each redundant copy, as HW.NWELL requires, and only the band at the side edges is continuous.
 
+## Half rows and crossings
+
+A cell uses both half rows. The stick diagram names the half of each strip, and the upper half is drawn as the lower one mirrored about the middle rail, so its NMOS lie by the upper VSS rail and its PMOS by the middle VDD rail. Each half has its own P+ and N+ rings. Both N+ rings close on the NWell tie strip under the middle rail.
+
+A signal passes from one half to the other in GatPoly under the middle rail. The stick diagram names each crossing by its net and column, and names the gaps of the NWell tie strip. The crossing runs from a pad at y = 1.80 (CROSSING_PAD_Y) to its mirror at y = 5.76, and each pad carries a contact and Metal1, where the signal enters its half on Metal1. The generator refuses a crossing that comes within Gat.d of any Activ or within Gat.b of another gate, one that lies outside a gap of the tie strip, and a tie contact that the stick diagram lists inside a gap. A gap that reaches into an N+ ring's span opens that ring, and the generator then reports HW.RING as missed by construction, together with any HW.TAP that the lost contacts cause. In practice a crossing fits only between a side edge and the N+ ring column, with its pad at x = 0.24 and the gap from the edge to x = 0.375.
+
+Signal Metal1 keeps M1.b from the wide part of every rail, and Metal2 stays in its bands, because the power grid draws its own Metal1 along every rail and drops via stacks onto them. The crossing therefore lies below all the metal of the grid.
+
 ## Taps
 
 Every cell is tapped by itself. Each NMOS is placed inside a closed P+ substrate-tie ring and each PMOS inside a closed N+ NWell-tie ring, and each ring holds at least two contacts. HW.TAP bounds the distance from every source and drain to the nearest tie contact of its own well, well inside the kit's latch-up rules LU.a and LU.b. No tap cells are therefore needed for latch-up. hiward_tap_1 is placed only to widen a guard band between blocks and to tap kit cells that sit beside hiward cells.

@@ -19,13 +19,13 @@ Each column gives the worst MOS of the cell: the largest HW.TAP in um, the least
 
 | Cell | MOS | HW.TAP | HW.CNT | HW.RAIL | HW.RING | Findings |
 |---|---|---|---|---|---|---|
-| hiward_maj3_1 | 14 | 1.131 | 2 | 0.600 | closed, 15 contacts | 0 |
+| hiward_maj3_1 | 16 | 1.131 | 2 | 0.600 | closed, 12 contacts | 0 |
 
 ## Run
 
 | Item | Value |
 |---|---|
-| Run | `make harden-report` on commit 89cfcc0, 2026-12-22 |
-| Deck time on hiward_maj3_1 | 4.0 s |
+| Run | `make harden-report` on commit 0b6d408 with local changes, 2026-12-22 |
+| Deck time on hiward_maj3_1 | 4.5 s |
 
 The deck times are wall times of single runs, each including KLayout's start, and are benchmark figures, not timed tests. The budgets are 10 s on one cell and 5 minutes on all of sg13g2_stdcell.

@@ -5,7 +5,7 @@ Majority voter, X1. The output follows X = (A&B)|(B&C)|(C&A).
 
 ## Sources
 
-Every figure of a corner is read from that corner's Liberty, whose first line says how it was written. `make` writes each Liberty with `python -m hiward.characterise --corner CORNER`, which runs ngspice on `build/extracted/hiward_maj3_1.spice` from `signoff extract`, and reports/ci_time.md names the run that made the committed files. The area is the prBoundary (189/4) of `build/gds/hiward_maj3_1.gds`.
+Every figure of a corner is read from that corner's Liberty, whose first line says how it was written. `make` writes each Liberty with `python -m hiward.characterise --corner CORNER`, which runs ngspice on `build/extracted/hiward_maj3_1.spice` from `signoff extract`, and reports/ci_time.md names the run that made the committed files. The area is the prBoundary (189/4) of `build/gds/hiward_maj3_1.gds`. This page was written by `make datasheets` on commit 0b6d408 with local changes, 2026-12-22.
 
 | Corner | Liberty | First line of the Liberty |
 |---|---|---|
@@ -16,9 +16,9 @@ Every figure of a corner is read from that corner's Liberty, whose first line sa
 
 | Pin | Direction | Capacitance at typ_1p20V_25C (fF) | Capacitance at slow_1p08V_125C (fF) |
 |---|---|---|---|
-| A | input | 6.74 | 6.60 |
-| B | input | 5.48 | 5.34 |
-| C | input | 5.10 | 4.96 |
+| A | input | 5.23 | 5.09 |
+| B | input | 5.12 | 4.99 |
+| C | input | 5.26 | 5.12 |
 | X | output |  |  |
 | VDD | supply |  |  |
 | VSS | supply |  |  |
@@ -27,7 +27,7 @@ Every figure of a corner is read from that corner's Liberty, whose first line sa
 
 | Width (um) | Height (um) | Area (um2) |
 |---|---|---|
-| 7.20 | 7.56 | 54.43 |
+| 6.24 | 7.56 | 47.17 |
 
 ## Delays
 
@@ -35,12 +35,12 @@ Each delay is cell_rise or cell_fall read at the middle entry of index_1 (input 
 
 | Corner | Arc | Input slew (ns) | Load (pF) | Rise (ps) | Fall (ps) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | A to X | 0.3294 | 0.0648 | 547.7 | 548.8 |
-| typ_1p20V_25C | B to X | 0.3294 | 0.0648 | 541.5 | 541.2 |
-| typ_1p20V_25C | C to X | 0.3294 | 0.0648 | 541.3 | 541.2 |
-| slow_1p08V_125C | A to X | 0.3294 | 0.0648 | 813.4 | 837.5 |
-| slow_1p08V_125C | B to X | 0.3294 | 0.0648 | 803.3 | 825.7 |
-| slow_1p08V_125C | C to X | 0.3294 | 0.0648 | 802.9 | 825.7 |
+| typ_1p20V_25C | A to X | 0.3294 | 0.0648 | 421.5 | 440.0 |
+| typ_1p20V_25C | B to X | 0.3294 | 0.0648 | 422.1 | 441.1 |
+| typ_1p20V_25C | C to X | 0.3294 | 0.0648 | 421.1 | 439.9 |
+| slow_1p08V_125C | A to X | 0.3294 | 0.0648 | 613.9 | 649.4 |
+| slow_1p08V_125C | B to X | 0.3294 | 0.0648 | 614.9 | 651.1 |
+| slow_1p08V_125C | C to X | 0.3294 | 0.0648 | 613.2 | 649.1 |
 
 ## Internal energy
 
@@ -48,19 +48,19 @@ Each energy is rise_power or fall_power of the output read at the middle entry o
 
 | Corner | Arc | Input slew (ns) | Load (pF) | Output rising (fJ) | Output falling (fJ) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | A to X | 0.3294 | 0.0648 | 3.37 | 15.14 |
-| typ_1p20V_25C | B to X | 0.3294 | 0.0648 | 3.89 | 14.42 |
-| typ_1p20V_25C | C to X | 0.3294 | 0.0648 | 3.79 | 14.52 |
-| slow_1p08V_125C | A to X | 0.3294 | 0.0648 | 2.98 | 12.22 |
-| slow_1p08V_125C | B to X | 0.3294 | 0.0648 | 3.38 | 11.59 |
-| slow_1p08V_125C | C to X | 0.3294 | 0.0648 | 3.29 | 11.68 |
+| typ_1p20V_25C | A to X | 0.3294 | 0.0648 | 6.46 | 16.15 |
+| typ_1p20V_25C | B to X | 0.3294 | 0.0648 | 6.54 | 16.13 |
+| typ_1p20V_25C | C to X | 0.3294 | 0.0648 | 6.39 | 16.22 |
+| slow_1p08V_125C | A to X | 0.3294 | 0.0648 | 5.44 | 13.01 |
+| slow_1p08V_125C | B to X | 0.3294 | 0.0648 | 5.51 | 13.00 |
+| slow_1p08V_125C | C to X | 0.3294 | 0.0648 | 5.39 | 13.06 |
 
 ## Leakage
 
 | Corner | cell_leakage_power (pW) | Lowest state (pW) | Highest state (pW) | States |
 |---|---|---|---|---|
-| typ_1p20V_25C | 138.1 | 121.6 | 159.3 | 8 |
-| slow_1p08V_125C | 633.8 | 373.0 | 931.5 | 8 |
+| typ_1p20V_25C | 173.5 | 142.5 | 180.2 | 8 |
+| slow_1p08V_125C | 818.4 | 605.9 | 996.6 | 8 |
 
 ## Against a voter of kit cells
 
@@ -73,22 +73,45 @@ The kit voter is sg13g2_or2_1 and sg13g2_and2_1 on A and B, whose outputs drive 
 
 | Corner | Arc | Input slew (ns) | Load (pF) | Rise (ps) | Kit rise (ps) | Fall (ps) | Kit fall (ps) |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | A to X | 0.3294 | 0.0648 | 547.7 | 431.5 | 548.8 | 433.2 |
-| typ_1p20V_25C | B to X | 0.3294 | 0.0648 | 541.5 | 417.3 | 541.2 | 435.8 |
-| typ_1p20V_25C | C to X | 0.3294 | 0.0648 | 541.3 | 368.8 | 541.2 | 350.9 |
-| slow_1p08V_125C | A to X | 0.3294 | 0.0648 | 813.4 | 651.8 | 837.5 | 668.9 |
-| slow_1p08V_125C | B to X | 0.3294 | 0.0648 | 803.3 | 634.9 | 825.7 | 665.5 |
-| slow_1p08V_125C | C to X | 0.3294 | 0.0648 | 802.9 | 550.6 | 825.7 | 532.5 |
+| typ_1p20V_25C | A to X | 0.3294 | 0.0648 | 421.5 | 431.5 | 440.0 | 433.2 |
+| typ_1p20V_25C | B to X | 0.3294 | 0.0648 | 422.1 | 417.3 | 441.1 | 435.8 |
+| typ_1p20V_25C | C to X | 0.3294 | 0.0648 | 421.1 | 368.8 | 439.9 | 350.9 |
+| slow_1p08V_125C | A to X | 0.3294 | 0.0648 | 613.9 | 651.8 | 649.4 | 668.9 |
+| slow_1p08V_125C | B to X | 0.3294 | 0.0648 | 614.9 | 634.9 | 651.1 | 665.5 |
+| slow_1p08V_125C | C to X | 0.3294 | 0.0648 | 613.2 | 550.6 | 649.1 | 532.5 |
 
 | Corner | Pin | Capacitance (fF) | Kit capacitance (fF) |
 |---|---|---|---|
-| typ_1p20V_25C | A | 6.74 | 5.01 |
-| typ_1p20V_25C | B | 5.48 | 4.83 |
-| typ_1p20V_25C | C | 5.10 | 2.81 |
-| slow_1p08V_125C | A | 6.60 | 4.69 |
-| slow_1p08V_125C | B | 5.34 | 4.52 |
-| slow_1p08V_125C | C | 4.96 | 2.60 |
+| typ_1p20V_25C | A | 5.23 | 5.01 |
+| typ_1p20V_25C | B | 5.12 | 4.83 |
+| typ_1p20V_25C | C | 5.26 | 2.81 |
+| slow_1p08V_125C | A | 5.09 | 4.69 |
+| slow_1p08V_125C | B | 4.99 | 4.52 |
+| slow_1p08V_125C | C | 5.12 | 2.60 |
 
-| Area (um2) | Kit area (um2) |
-|---|---|
-| 54.43 | 30.84 |
+The kit voter's internal energy is the sum over the kit cells that switch on the path of the delay table, each at its own input slew and load, and of the side states the largest is given. Its leakage is the sum of the three cells' cell_leakage_power.
+
+| Corner | Arc | Output rising (fJ) | Kit output rising (fJ) | Output falling (fJ) | Kit output falling (fJ) |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | A to X | 6.46 | 14.49 | 16.15 | 16.08 |
+| typ_1p20V_25C | B to X | 6.54 | 15.64 | 16.13 | 14.89 |
+| typ_1p20V_25C | C to X | 6.39 | 8.57 | 16.22 | 8.38 |
+| slow_1p08V_125C | A to X | 5.44 | 11.24 | 13.01 | 12.58 |
+| slow_1p08V_125C | B to X | 5.51 | 12.25 | 13.00 | 11.52 |
+| slow_1p08V_125C | C to X | 5.39 | 7.00 | 13.06 | 6.68 |
+
+| Corner | Leakage (pW) | Kit leakage (pW) | Ratio |
+|---|---|---|---|
+| typ_1p20V_25C | 173.5 | 410.8 | 0.42 |
+| slow_1p08V_125C | 818.4 | 1808.3 | 0.45 |
+
+The slowest arc is the largest rise or fall delay of any input at the table point.
+
+| Corner | Slowest arc (ps) | Kit slowest arc (ps) | Ratio |
+|---|---|---|---|
+| typ_1p20V_25C | 441.1 | 435.8 | 1.012 |
+| slow_1p08V_125C | 651.1 | 668.9 | 0.973 |
+
+| Area (um2) | Kit area (um2) | Ratio |
+|---|---|---|
+| 47.17 | 30.84 | 1.53 |
