@@ -25,7 +25,7 @@ Each column gives the worst MOS of the cell: the largest HW.TAP in um, the least
 
 | Item | Value |
 |---|---|
-| Run | `make harden-report` on commit 0b6d408 with local changes, 2026-12-22 |
-| Deck time on hiward_maj3_1 | 4.5 s |
+| Run | `make harden-report` on commit 3103156, 2026-12-22 |
+| Deck time on hiward_maj3_1 | 4.3 s |
 
 The deck times are wall times of single runs, each including KLayout's start, and are benchmark figures, not timed tests. The budgets are 10 s on one cell and 5 minutes on all of sg13g2_stdcell.
