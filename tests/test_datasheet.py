@@ -175,7 +175,7 @@ def test_kit_voter_from_the_kit_liberty():
     assert delays["A"]["fall"] > delays["C"]["fall"]
 
 
-def test_kit_voter_energy_and_leakage_by_hand():
+def test_kit_voter_energy_and_leakage_from_the_kit_tables():
     # C reaches X through A2 of the a21o alone, so its energy is that cell's table at the stated point
     from liberty.parser import parse_liberty
     path = KIT_LIB / "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -183,7 +183,7 @@ def test_kit_voter_energy_and_leakage_by_hand():
     tree = parse_liberty(path.read_text())
     cells = {str(cell.args[0]).strip('"'): cell for cell in tree.get_groups("cell")}
     leakage = sum(float(cells[name]["cell_leakage_power"]) for name in ("sg13g2_or2_1", "sg13g2_and2_1", "sg13g2_a21o_1"))
-    print(f"kit voter leakage by hand: {leakage:.3f} pW")
+    print(f"kit voter leakage summed from the three cells: {leakage:.3f} pW")
     assert datasheet.kit_voter_leakage(library) == pytest.approx(leakage, rel=1e-9)
 
     output = next(pin for pin in cells["sg13g2_a21o_1"].get_groups("pin") if str(pin.args[0]).strip('"') == "X")
@@ -191,19 +191,19 @@ def test_kit_voter_energy_and_leakage_by_hand():
     chosen = [group for group in groups if str(group["when"]).strip('"') == "!B1"] or \
         [group for group in groups if group["when"] is None]
     assert len(chosen) == 1
-    by_hand = {}
+    from_table = {}
     for edge in ("rise", "fall"):
         table = chosen[0].get_group(f"{edge}_power")
         slews, loads = table.get_array("index_1")[0], table.get_array("index_2")[0]
         values = table.get_array("values")
         assert (slews[0], loads[1]) == (0.0186, 0.0234)
         # one grid point, so no interpolation is needed
-        by_hand[edge] = values[0][1] * 1000
+        from_table[edge] = values[0][1] * 1000
     figures = datasheet.kit_voter_figures(library, 0.0186, 0.0234)
-    print(f"kit voter energy of C by hand {by_hand}, from the datasheet {figures['C']}")
-    assert figures["C"]["rise_energy"] == pytest.approx(by_hand["rise"], rel=1e-9)
-    assert figures["C"]["fall_energy"] == pytest.approx(by_hand["fall"], rel=1e-9)
-    assert by_hand["rise"] != pytest.approx(by_hand["fall"], rel=0.01)
+    print(f"kit voter energy of C from the a21o table {from_table}, from the datasheet {figures['C']}")
+    assert figures["C"]["rise_energy"] == pytest.approx(from_table["rise"], rel=1e-9)
+    assert figures["C"]["fall_energy"] == pytest.approx(from_table["fall"], rel=1e-9)
+    assert from_table["rise"] != pytest.approx(from_table["fall"], rel=0.01)
 
 
 def test_interpolation_on_and_between_grid_points():
