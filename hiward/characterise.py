@@ -36,6 +36,9 @@ SETTLED_SHARE = 0.01
 # femtofarad edge, so it is lowered and the truncation error tightened.
 OPTIONS = ".option chgtol=1e-18 trtol=1 reltol=1e-4"
 
+# held states of a state cell settle through leakage, in seconds
+LEAKAGE_STOP = 1e-3
+
 PRBOUNDARY = (189, 4)
 SUPPLIES = ("VDD", "VSS")
 MAX_LEAKAGE_INPUTS = 8
@@ -64,6 +67,7 @@ class Cell:
     netlist: Path
     ports: tuple
     area: float
+    state: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -83,12 +87,13 @@ class Job:
 class Function:
     """Function of cell.toml over the cell's inputs, in the syntax of Liberty."""
 
-    def __init__(self, text, inputs, where="function"):
+    def __init__(self, text, inputs, where="function", state=None):
         self.text = text
         self.where = where
         self.inputs = tuple(inputs)
         self.parsed = read_function(text, where, CharacteriseError)
-        unknown = sorted(self.parsed.variables() - set(self.inputs))
+        known = set(self.inputs) | ({state} if state else set())
+        unknown = sorted(self.parsed.variables() - known)
         if unknown:
             raise CharacteriseError(f"{where}: '{text}' reads {', '.join(unknown)}, which is not an input")
 
@@ -116,6 +121,75 @@ def side_states(function, pin):
     if len(senses) > 1:
         raise CharacteriseError(f"{function.where}: '{function.text}' is not unate in {pin}")
     return states, senses.pop()
+
+
+# state cells
+
+def stable(cell, vector, stored):
+    name, next_state = cell.state
+    return next_state.value({**vector, name: stored}) == stored
+
+
+def forcing_vector(cell, stored, pin=None, level=None):
+    """Return the first input vector, with pin at level if one is named, that sets the state to stored."""
+    name, next_state = cell.state
+    others = [other for other in cell.inputs if other != pin]
+    fixed = {pin: level} if pin else {}
+    for values in product((0, 1), repeat=len(others)):
+        vector = {**dict(zip(others, values)), **fixed}
+        if all(next_state.value({**vector, name: old}) == stored for old in (0, 1)):
+            return vector
+    with_pin = f" with {pin}={level}" if pin else ""
+    raise CharacteriseError(f"{next_state.where}: no input vector{with_pin} sets {name} to {stored}")
+
+
+def state_arcs(cell, pin):
+    """Return the edges of pin that change a state cell's output, and the sense.
+
+    Each arc is (input edge, output edge, side state, stored value, forcing vector): the state holds with
+    pin at its old level and the side state, and changes when pin alone moves.
+    """
+    name, next_state = cell.state
+    output = cell.function
+    others = [other for other in cell.inputs if other != pin]
+    arcs = []
+    senses = set()
+    for values in product((0, 1), repeat=len(others)):
+        side = dict(zip(others, values))
+        for stored in (0, 1):
+            for old in (0, 1):
+                if not stable(cell, {**side, pin: old}, stored):
+                    continue
+                new = next_state.value({**side, pin: 1 - old, name: stored})
+                before, after = output.value({name: stored}), output.value({name: new})
+                if new == stored or before == after:
+                    continue
+                in_edge, out_edge = ("rise" if old == 0 else "fall"), ("rise" if after else "fall")
+                senses.add("positive_unate" if in_edge == out_edge else "negative_unate")
+                arcs.append((in_edge, out_edge, tuple(side.items()), stored,
+                             forcing_vector(cell, stored, pin, old)))
+    if not arcs:
+        raise CharacteriseError(f"{next_state.where}: no edge of {pin} changes {name}")
+    if len(senses) > 1:
+        raise CharacteriseError(f"{next_state.where}: {pin} both raises and lowers the output")
+    return arcs, senses.pop()
+
+
+def statetable_rows(cell):
+    """Return the Liberty statetable rows of a state cell, one per input vector."""
+    name, next_state = cell.state
+    rows = []
+    for values in product((0, 1), repeat=len(cell.inputs)):
+        vector = dict(zip(cell.inputs, values))
+        low, high = next_state.value({**vector, name: 0}), next_state.value({**vector, name: 1})
+        if low == high:
+            result = "H" if low else "L"
+        elif (low, high) == (0, 1):
+            result = "N"
+        else:
+            raise CharacteriseError(f"{next_state.where}: {name} toggles at {when_text(cell.inputs, values)}")
+        rows.append(" ".join("H" if value else "L" for value in values) + f" : - : {result}")
+    return rows
 
 
 def slowest(samples):
@@ -189,7 +263,18 @@ def load_cell(name, cells, netlist_pattern, gds_pattern):
         raise CharacteriseError(f"{path}: one output is supported, found {len(outputs)}")
     if len(inputs) > MAX_LEAKAGE_INPUTS:
         raise CharacteriseError(f"{path}: {len(inputs)} inputs, at most {MAX_LEAKAGE_INPUTS}")
-    function = Function(data["function"], inputs, f"{path}: function")
+
+    # a state cell names its state and the state's next value
+    state = ()
+    if "state" in data:
+        table = data["state"]
+        if not isinstance(table, dict) or not isinstance(table.get("name"), str) or \
+                not isinstance(table.get("next"), str):
+            raise CharacteriseError(f"{path}: [state] needs a name and a next function")
+        if table["name"] in inputs + outputs:
+            raise CharacteriseError(f"{path}: state {table['name']} is named as a pin")
+        state = (table["name"], Function(table["next"], inputs, f"{path}: state next", table["name"]))
+    function = Function(data["function"], inputs, f"{path}: function", state[0] if state else None)
 
     netlist = Path(netlist_pattern.format(cell=name))
     if not netlist.is_file():
@@ -203,7 +288,7 @@ def load_cell(name, cells, netlist_pattern, gds_pattern):
             raise CharacteriseError(f"{netlist}: {name} has no port {pin}")
 
     area = cell_area(gds_pattern.format(cell=name), name)
-    return Cell(name, inputs, outputs, function, netlist, ports, area)
+    return Cell(name, inputs, outputs, function, netlist, ports, area, state)
 
 
 # decks
@@ -278,6 +363,129 @@ def timing_deck(cell, corner, output, pin, state, slew, sense):
     return "\n".join(lines + control(steps)), tuple(names)
 
 
+def level_source(name, vdd, first, second, start, ramp):
+    return (f"v{name.lower()} {name.lower()} 0 pwl(0 {vdd * first:g} {start * 1e-9:.9g} {vdd * first:g} "
+            f"{(start + ramp) * 1e-9:.9g} {vdd * second:g})")
+
+
+def state_deck(cell, corner, output, pin, arc, slew):
+    """Return the deck of one edge of a state cell: force the state, set the side inputs, move pin."""
+    in_edge, out_edge, side, stored, forcing = arc
+    vdd = corner.vdd
+    name = cell.state[0]
+    title = (f"{cell.name} {pin} {in_edge} to {output} {out_edge}, {state_text(side)} {name}={stored}, "
+             f"slew {slew:g} ns, {corner.name}")
+    lines = header(cell, corner, title)
+
+    # The side inputs leave the forcing vector at START, and pin moves once the cell has settled.
+    ramp = slew / SLEW_SHARE
+    settle = SETTLE + SETTLE_PER_PF * LOADS[0]
+    edge = START + ramp + settle
+    old = 0 if in_edge == "rise" else 1
+    lines.append(f".param load={LOADS[0] * 1e-12:.6g} edge={edge * 1e-9:.9g}")
+    lines += [f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]
+    lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {vdd * old:g} {{edge}} {vdd * old:g} "
+                 f"{{edge+{ramp * 1e-9:.9g}}} {vdd * (1 - old):g})")
+    for other, value in side:
+        lines.append(level_source(other, vdd, forcing[other], value, START, ramp))
+    lines.append("xdut " + " ".join(port.lower() for port in cell.ports) + f" {cell.name}")
+    lines.append(f"cload {output.lower()} 0 {{load}}")
+
+    # one transient per load
+    source, out, inp = f"i(v{pin.lower()})", f"v({output.lower()})", f"v({pin.lower()})"
+    low, middle, high = LOW_SHARE * vdd, 0.5 * vdd, HIGH_SHARE * vdd
+    first_level, second_level = (low, high) if out_edge == "rise" else (high, low)
+    steps, names = [], []
+    for index, load in enumerate(LOADS):
+        settle = SETTLE + SETTLE_PER_PF * load
+        begin = START + ramp + settle
+        end = begin + ramp + settle
+        if index:
+            steps += [f"alterparam load={load * 1e-12:.6g}", f"alterparam edge={begin * 1e-9:.9g}", "reset"]
+        steps.append(f"tran 1e-12 {(end + TAIL) * 1e-9:.9g} 0 {MAX_STEP * 1e-9:.6g}")
+        span = f"from={begin * 1e-9:.9g} to={end * 1e-9:.9g}"
+        key = f"e{index}"
+        steps += [
+            f"meas tran d{key} trig {inp} val={middle:.6g} {in_edge}=1 targ {out} val={middle:.6g} {out_edge}=1",
+            f"meas tran s{key} trig {out} val={first_level:.6g} {out_edge}=1 "
+            f"targ {out} val={second_level:.6g} {out_edge}=1",
+            f"meas tran qi{key} integ {source} {span}",
+            f"meas tran qs{key} integ i(vvdd) {span}",
+            f"meas tran ii{key} find {source} at={end * 1e-9:.9g}",
+            f"meas tran is{key} find i(vvdd) at={end * 1e-9:.9g}",
+            f"meas tran vb{key} find {out} at={begin * 1e-9:.9g}",
+            f"meas tran ve{key} find {out} at={end * 1e-9:.9g}",
+        ]
+        names += [f"{prefix}{key}" for prefix in ("d", "s", "qi", "qs", "ii", "is", "vb", "ve")]
+    return "\n".join(lines + control(steps)), tuple(names)
+
+
+def state_point(values, index, corner, slew, load, in_edge, out_edge):
+    """Turn one load's measurements of a state cell's edge into delay, slew, energy and pin charge."""
+    vdd = corner.vdd
+    ramp = slew / SLEW_SHARE
+    length = (ramp + SETTLE + SETTLE_PER_PF * load) * 1e-9
+    key = f"e{index}"
+    first, last = values[f"vb{key}"], values[f"ve{key}"]
+    target = vdd if out_edge == "rise" else 0.0
+    if abs(last - target) > SETTLED_SHARE * vdd or abs(first - (vdd - target)) > SETTLED_SHARE * vdd:
+        raise CharacteriseError(f"output from {first:.4g} V to {last:.4g} V, not from the other rail to {target:g} V "
+                                f"in edge {key}")
+    energy = vdd * (-values[f"qs{key}"] + values[f"is{key}"] * length)
+    if out_edge == "rise":
+        energy -= load * 1e-12 * vdd * (last - first)
+    charge = -values[f"qi{key}"] + values[f"ii{key}"] * length
+    if in_edge == "fall":
+        charge = -charge
+    return values[f"d{key}"] * 1e9, values[f"s{key}"] * 1e9, energy * 1e12, charge / vdd * 1e12
+
+
+def state_leakage_deck(cell, corner):
+    """Return the deck of every stable state of a state cell, each held by its own instance.
+
+    Each instance is set by a forcing vector and then moved to its state. The transient runs for a
+    millisecond, because the floating stack nodes of a held state charge through leakage alone, and an
+    operating point cannot tell the two solutions of a held state apart.
+    """
+    vdd = corner.vdd
+    lines = header(cell, corner, f"{cell.name} leakage per stable state, {corner.name}")
+    ramp = SLEWS[0] / SLEW_SHARE
+    steps = [f"tran {LEAKAGE_STOP / 1000:.6g} {LEAKAGE_STOP:.6g} 0 {LEAKAGE_STOP / 100:.6g}"]
+    window = f"from={LEAKAGE_STOP * 0.99:.6g} to={LEAKAGE_STOP:.6g}"
+    names = []
+    for index, (vector, stored) in enumerate(leakage_states(cell)):
+        forcing = forcing_vector(cell, stored)
+        sources = []
+        for port in cell.ports:
+            if port in cell.outputs:
+                continue
+            node = f"{port.lower()}_{index}"
+            if port in vector:
+                lines.append(level_source(node, vdd, forcing[port], vector[port], START, ramp))
+            else:
+                lines.append(f"v{node} {node} 0 {vdd if port == 'VDD' else 0.0:g}")
+            sources.append(node)
+        lines.append(f"x{index} " + " ".join(f"{port.lower()}_{index}" for port in cell.ports) + f" {cell.name}")
+        total = " + ".join(f"v({node})*i(v{node})" for node in sources)
+        output = cell.outputs[0].lower()
+        steps += [f"let power{index} = -({total})",
+                  f"meas tran leak{index} avg power{index} {window}",
+                  f"meas tran out{index} find v({output}_{index}) at={LEAKAGE_STOP * 0.99:.6g}"]
+        names += [f"leak{index}", f"out{index}"]
+    return "\n".join(lines + control(steps)), tuple(names)
+
+
+def leakage_states(cell):
+    """Return every input vector with each stored value that holds under it."""
+    states = []
+    for values in product((0, 1), repeat=len(cell.inputs)):
+        vector = dict(zip(cell.inputs, values))
+        for stored in (0, 1):
+            if stable(cell, vector, stored):
+                states.append((vector, stored))
+    return states
+
+
 def leakage_deck(cell, corner):
     vdd = corner.vdd
     lines = header(cell, corner, f"{cell.name} leakage per input state, {corner.name}")
@@ -299,9 +507,27 @@ def leakage_deck(cell, corner):
     return "\n".join(lines + control(steps)), tuple(names)
 
 
+def arc_key(arc, name):
+    in_edge, _, side, stored, _ = arc
+    return side + ((name, stored), ("edge", in_edge))
+
+
 def jobs_for(cell, corner, work):
     jobs = []
     output = cell.outputs[0]
+    if cell.state:
+        for pin in cell.inputs:
+            arcs, _ = state_arcs(cell, pin)
+            for arc in arcs:
+                key = arc_key(arc, cell.state[0])
+                for slew_index, slew in enumerate(SLEWS):
+                    label = "".join(str(value)[0] for _, value in key)
+                    folder = work / cell.name / f"{pin}_{label}_s{slew_index}"
+                    deck, names = state_deck(cell, corner, output, pin, arc, slew)
+                    jobs.append(Job(cell.name, "timing", pin, key, slew_index, folder, deck, names))
+        deck, names = state_leakage_deck(cell, corner)
+        jobs.append(Job(cell.name, "leakage", "", (), -1, work / cell.name / "leakage", deck, names))
+        return jobs
     for pin in cell.inputs:
         states, sense = side_states(cell.function, pin)
         for state in states:
@@ -354,7 +580,60 @@ def timing_point(values, index, corner, slew, load, sense):
     return point
 
 
+def build_state_cell(cell, corner, results):
+    output = cell.outputs[0]
+    name = cell.state[0]
+    arcs = []
+    capacitances = {}
+    for pin in cell.inputs:
+        pin_arcs, sense = state_arcs(cell, pin)
+        charges = {"rise": [], "fall": []}
+        for arc in pin_arcs:
+            in_edge, out_edge, side, stored, _ = arc
+            tables = {f"cell_{out_edge}": [], f"{out_edge}_transition": [], f"{out_edge}_power": []}
+            for slew_index, slew in enumerate(SLEWS):
+                folder, values = results[(cell.name, "timing", pin, arc_key(arc, name), slew_index)]
+                rows = {table: [] for table in tables}
+                for load_index, load in enumerate(LOADS):
+                    try:
+                        delay, transition, energy, charge = state_point(values, load_index, corner, slew, load,
+                                                                        in_edge, out_edge)
+                    except CharacteriseError as error:
+                        raise CharacteriseError(f"{folder}: {error}") from None
+                    rows[f"cell_{out_edge}"].append(delay)
+                    rows[f"{out_edge}_transition"].append(transition)
+                    rows[f"{out_edge}_power"].append(energy)
+                    charges[in_edge].append(charge)
+                for table, row in rows.items():
+                    tables[table].append(row)
+            arcs.append(liberty.Arc(pin, sense, tables, when=when_text(*zip(*side)) if side else ""))
+        if not charges["rise"] or not charges["fall"]:
+            raise CharacteriseError(f"{cell.name}: {pin} changes the output on one edge only, so its "
+                                    f"capacitance is measured on one edge")
+        capacitances[pin] = {edge: (sum(values) / len(values), min(values), max(values))
+                             for edge, values in charges.items()}
+
+    # leakage per stable state, with the output that holds it
+    folder, values = results[(cell.name, "leakage", "", (), -1)]
+    leakage = []
+    for index, (vector, stored) in enumerate(leakage_states(cell)):
+        level = cell.function.value({name: stored})
+        if abs(values[f"out{index}"] - corner.vdd * level) > SETTLED_SHARE * corner.vdd:
+            raise CharacteriseError(f"{folder}: output at {values[f'out{index}']:.4g} V does not hold {level} "
+                                    f"at {when_text(cell.inputs, [vector[pin] for pin in cell.inputs])}")
+        when = when_text(cell.inputs + cell.outputs, [vector[pin] for pin in cell.inputs] + [level])
+        leakage.append((when, values[f"leak{index}"] * 1e12))
+
+    pins = [liberty.Pin(output, "output", state_function=cell.function.liberty(), arcs=arcs,
+                        min_capacitance=LOADS[0], max_capacitance=LOADS[-1])]
+    pins += [liberty.Pin(pin, "input", capacitance=capacitances[pin], max_transition=SLEWS[-1])
+             for pin in cell.inputs]
+    return liberty.Cell(cell.name, cell.area, leakage, pins, statetable=(cell.inputs, name, statetable_rows(cell)))
+
+
 def build_cell(cell, corner, results):
+    if cell.state:
+        return build_state_cell(cell, corner, results)
     output = cell.outputs[0]
     arcs = []
     capacitances = {}

@@ -22,6 +22,7 @@ class Arc:
     related_pin: str
     sense: str
     tables: dict
+    when: str = ""
 
 
 @dataclass
@@ -29,6 +30,7 @@ class Pin:
     name: str
     direction: str
     function: str = ""
+    state_function: str = ""
     arcs: list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)
     max_transition: float = 0.0
@@ -42,6 +44,7 @@ class Cell:
     area: float
     leakage: list
     pins: list
+    statetable: tuple = ()
 
 
 @dataclass
@@ -134,22 +137,33 @@ def header(writer, library):
 
 
 def output_pin(writer, library, pin):
-    writer.attribute("function", f'"{pin.function}"')
+    if pin.state_function:
+        writer.attribute("state_function", f'"{pin.state_function}"')
+    else:
+        writer.attribute("function", f'"{pin.function}"')
     writer.attribute("min_capacitance", number(pin.min_capacitance))
     writer.attribute("max_capacitance", number(pin.max_capacitance))
+
+    # An arc of a state cell holds only the edges that its when lets through.
     for arc in pin.arcs:
         writer.open("timing ()")
         writer.attribute("related_pin", f'"{arc.related_pin}"')
+        if arc.when:
+            writer.attribute("when", f'"{arc.when}"')
         writer.attribute("timing_sense", arc.sense)
         writer.attribute("timing_type", "combinational")
         for name in TABLES[:4]:
-            table(writer, name, DELAY_TEMPLATE, library, arc.tables[name])
+            if name in arc.tables:
+                table(writer, name, DELAY_TEMPLATE, library, arc.tables[name])
         writer.close()
     for arc in pin.arcs:
         writer.open("internal_power ()")
         writer.attribute("related_pin", f'"{arc.related_pin}"')
+        if arc.when:
+            writer.attribute("when", f'"{arc.when}"')
         for name in TABLES[4:]:
-            table(writer, name, POWER_TEMPLATE, library, arc.tables[name])
+            if name in arc.tables:
+                table(writer, name, POWER_TEMPLATE, library, arc.tables[name])
         writer.close()
 
 
@@ -178,6 +192,18 @@ def write(library):
             writer.open("leakage_power ()")
             writer.attribute("value", number(value))
             writer.attribute("when", f'"{when}"')
+            writer.close()
+        if cell.statetable:
+            inputs, state, rows = cell.statetable
+            writer.open(f'statetable ("{" ".join(inputs)}", "{state}")')
+            rows = [f"{row}, \\" for row in rows[:-1]] + [f'{rows[-1]}";']
+            writer.line('table : "' + rows[0])
+            for row in rows[1:]:
+                writer.line("  " + row)
+            writer.close()
+            writer.open(f"pin ({state})")
+            writer.attribute("direction", '"internal"')
+            writer.attribute("internal_node", f'"{state}"')
             writer.close()
         for pin in cell.pins:
             writer.open(f"pin ({pin.name})")

@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from itertools import product
 from pathlib import Path
 
 from hiward.function import read_function
@@ -9,7 +10,8 @@ from hiward.liberty import EVEN_AXIS, TABLE_POINT, LibertyError, middle_entry, r
 
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
-UNMODELLED_GROUPS = ("ff", "latch", "statetable", "bus", "bundle", "test_cell")
+UNMODELLED_GROUPS = ("ff", "latch", "bus", "bundle", "test_cell")
+LEVELS = {"L": "0", "H": "1"}
 
 
 class VerilogError(Exception):
@@ -50,6 +52,56 @@ def arc_delays(timing, library, where):
     return delays[0], delays[1], points
 
 
+# State cells
+
+def statetable(cell, where):
+    """Return the inputs, the state name and the next-state rows of a cell's statetable, or None."""
+    groups = cell.group.children("statetable")
+    if not groups:
+        return None
+    if len(groups) > 1 or len(groups[0].args) != 2:
+        raise VerilogError(f"{where}: one statetable with inputs and a state is modelled")
+    group = groups[0]
+    inputs, state = groups[0].args[0].split(), groups[0].args[1]
+    rows = {}
+    for row in (group.attributes.get("table") or "").split(","):
+        parts = [part.split() for part in row.split(":")]
+        if len(parts) != 3 or len(parts[0]) != len(inputs) or parts[1] != ["-"] or len(parts[2]) != 1 \
+                or any(level not in LEVELS for level in parts[0]) or parts[2][0] not in ("L", "H", "N"):
+            raise VerilogError(f"{where}: cannot read statetable row '{row.strip()}'")
+        key = tuple(LEVELS[level] for level in parts[0])
+        if key in rows:
+            raise VerilogError(f"{where}: statetable gives {' '.join(parts[0])} twice")
+        rows[key] = parts[2][0]
+    if len(rows) != 2 ** len(inputs):
+        raise VerilogError(f"{where}: statetable gives {len(rows)} of the {2 ** len(inputs)} input rows")
+    return inputs, state, rows
+
+
+def udp(name, inputs, state, rows):
+    """Return a level-sensitive sequential UDP whose table also settles x inputs where the state decides."""
+    def next_values(levels, stored):
+        expanded = [()]
+        for level in levels:
+            expanded = [done + (value,) for done in expanded for value in (("0", "1") if level == "x" else (level,))]
+        results = set()
+        for key in expanded:
+            for old in (("0", "1") if stored == "x" else (stored,)):
+                result = rows[key]
+                results.add(old if result == "N" else LEVELS[result])
+        return results
+
+    table = []
+    for levels in product(("0", "1", "x"), repeat=len(inputs)):
+        for stored in ("0", "1", "x"):
+            results = next_values(levels, stored)
+            if len(results) == 1:
+                table.append(f"{' '.join(levels)} : {stored} : {results.pop()};")
+    head = [f"primitive {name} ({state}, {', '.join(inputs)});", f"\toutput {state};", f"\treg {state};",
+            f"\tinput {', '.join(inputs)};", "\ttable", f"\t// {' '.join(inputs)} : {state} : next"]
+    return head + [f"\t{row}" for row in table] + ["\tendtable", "endprimitive", ""]
+
+
 # One cell
 
 def cell_model(cell, library):
@@ -59,15 +111,24 @@ def cell_model(cell, library):
     for kind in UNMODELLED_GROUPS:
         if cell.group.children(kind):
             raise VerilogError(f"{where}: {kind} groups are not modelled")
+    table = statetable(cell, where)
+    state = table[1] if table else None
 
     # ports
     directions = {"output": [], "input": [], "inout": []}
     for pin in cell.pins.values():
+        if pin.direction == "internal" and pin.name == state:
+            continue
         if pin.direction not in directions:
             raise VerilogError(f"{path}:{pin.line}: pin {cell.name}/{pin.name} has direction {pin.direction}")
         directions[pin.direction].append(pin.name)
     drivers = set(directions["input"]) | set(directions["inout"])
     ports = directions["output"] + directions["input"] + directions["inout"]
+    if table:
+        unknown = sorted(set(table[0]) - drivers)
+        if unknown:
+            raise VerilogError(f"{where}: statetable reads {', '.join(unknown)}, which are not inputs")
+        drivers.add(state)
 
     # function and paths of each output
     body = []
@@ -76,6 +137,9 @@ def cell_model(cell, library):
     wires = []
     for name in directions["output"] + directions["inout"]:
         pin = cell.pins[name]
+        group = next(group for group in cell.group.children("pin") if name in group.args)
+        if pin.function is None and table and group.attributes.get("state_function"):
+            pin.function = group.attributes["state_function"]
         if pin.function is None:
             if pin.direction == "inout":
                 continue
@@ -89,6 +153,29 @@ def cell_model(cell, library):
         taken = sorted(set(wires) & set(cell.pins))
         if taken:
             raise VerilogError(f"{where}: inner wire {taken[0]} has the name of a pin")
+
+        # A state cell's arcs each hold one edge, so each input's rise and fall come from two groups.
+        if table:
+            edges = {}
+            for timing in pin.timing:
+                arc_where = f"{path}:{timing.line}: cell {cell.name}, arc {' '.join(timing.related_pins)} to {name}"
+                for edge in ("rise", "fall"):
+                    if f"cell_{edge}" not in timing.tables:
+                        continue
+                    delay, point = table_point(timing.tables[f"cell_{edge}"], library, arc_where)
+                    points.add(point)
+                    for related in timing.related_pins:
+                        if (related, edge) in edges:
+                            raise VerilogError(f"{arc_where}: a second {edge} arc from {related}")
+                        edges[related, edge] = delay
+            for related in table[0]:
+                missing = [edge for edge in ("rise", "fall") if (related, edge) not in edges]
+                if missing:
+                    raise VerilogError(f"{path}:{pin.line}: cell {cell.name} has no {' or '.join(missing)} arc "
+                                       f"from {related} to {name}")
+                paths.append(f"({related} => {name}) = ({number(edges[related, 'rise'])}, "
+                             f"{number(edges[related, 'fall'])});")
+            continue
 
         arcs = {}
         for timing in pin.timing:
@@ -122,11 +209,15 @@ def cell_model(cell, library):
                     paths.append(f"if ({when}) ({related} => {name}) = ({number(rise)}, {number(fall)});")
             paths.append(f"ifnone ({related} => {name}) = ({number(plain[0][1])}, {number(plain[0][2])});")
 
-    # module text
-    lines = ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
+    # module text, after the state's primitive
+    lines = udp(f"{cell.name}_state", table[0], state, table[2]) if table else []
+    lines += ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
     for direction, names in directions.items():
         if names:
             lines.append(f"\t{direction} {', '.join(names)};")
+    if table:
+        wires = [state] + wires
+        body = [f"{cell.name}_state state ({state}, {', '.join(table[0])});"] + body
     if wires:
         lines += ["", f"\twire {', '.join(wires)};"]
     if body:

@@ -306,3 +306,64 @@ def test_liberty_text_is_the_same_each_time():
     assert "cell_leakage_power : 200;" in text
     assert "capacitance : 0.003;" in text
     assert liberty.number(-0.0) == "0"
+
+
+# state cells
+def c_element():
+    state = ("IQ", Function("(A&B)|(IQ&(A|B))", ("A", "B"), "next", "IQ"))
+    return characterise.Cell("celement", ("A", "B"), ("X",), Function("IQ", ("A", "B"), "function", "IQ"),
+                             Path("absent.spice"), ("A", "B", "X", "VDD", "VSS"), 1.0, state)
+
+
+def test_c_element_arcs_take_the_other_input_at_the_new_value():
+    cell = c_element()
+    arcs, sense = characterise.state_arcs(cell, "A")
+    print(arcs)
+    assert sense == "positive_unate"
+    assert [(arc[0], arc[1], arc[2], arc[3]) for arc in arcs] == [
+        ("fall", "fall", (("B", 0),), 1), ("rise", "rise", (("B", 1),), 0)]
+    assert [arc[4] for arc in arcs] == [{"A": 1, "B": 1}, {"A": 0, "B": 0}]
+
+
+def test_c_element_statetable_and_held_states():
+    cell = c_element()
+    assert characterise.statetable_rows(cell) == ["L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H"]
+    assert characterise.leakage_states(cell) == [
+        ({"A": 0, "B": 0}, 0), ({"A": 0, "B": 1}, 0), ({"A": 0, "B": 1}, 1),
+        ({"A": 1, "B": 0}, 0), ({"A": 1, "B": 0}, 1), ({"A": 1, "B": 1}, 1)]
+
+
+def test_toggling_state_is_refused():
+    state = ("IQ", Function("!IQ", ("A",), "next", "IQ"))
+    cell = characterise.Cell("toggle", ("A",), ("X",), Function("IQ", ("A",), "function", "IQ"),
+                             Path("absent.spice"), ("A", "X", "VDD", "VSS"), 1.0, state)
+    with pytest.raises(CharacteriseError, match="toggles"):
+        characterise.statetable_rows(cell)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("state_garbled", "state next: '(A&B)|(IQ&(A|B)' has an unclosed parenthesis"),
+    ("state_missing_pin", "reads C, which is not an input"),
+])
+def test_garbled_state_stops_the_characteriser(case, message):
+    with pytest.raises(CharacteriseError) as caught:
+        characterise.load_cell(case, CASES / "char_cells", str(STANDIN), "absent.gds")
+    print(caught.value)
+    assert f"{CASES / 'char_cells' / case / 'cell.toml'}: " in str(caught.value)
+    assert message in str(caught.value)
+
+
+def test_state_cell_liberty_holds_statetable_and_one_edge_arcs():
+    tables = {"cell_rise": [[0.1]], "rise_transition": [[0.05]], "rise_power": [[0.001]]}
+    arc = liberty.Arc("A", "positive_unate", tables, when="B")
+    lib = liberty.Library("trial", 1.2, 25, (0.1,), (0.01,), [liberty.Cell(
+        "celement", 1.0, [("!A&!B&!X", 1.0)],
+        [liberty.Pin("X", "output", state_function="IQ", arcs=[arc])],
+        statetable=(("A", "B"), "IQ", ["L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H"]))])
+    text = liberty.write(lib)
+    print(text[text.index("cell (celement)"):])
+    assert 'statetable ("A B", "IQ") {' in text
+    assert 'table : "L L : - : L, \\' in text and 'H H : - : H";' in text
+    assert 'internal_node : "IQ";' in text and 'state_function : "IQ";' in text
+    assert 'when : "B";' in text
+    assert "cell_rise (" in text and "cell_fall (" not in text and "fall_power" not in text

@@ -260,3 +260,87 @@ def test_model_takes_each_table_delay(tmp_path):
     fall = float(re.search(r"fall A to X ([\d.-]+) ns", result.stdout)[1])
     assert rise == pytest.approx(MIDDLE["B"][0], abs=0.001)
     assert fall == pytest.approx(MIDDLE["A"][1], abs=0.001)
+
+
+# state cells
+CELEMENT = CASES / "verilog_celement.lib"
+
+
+def celement_variant(tmp_path, old, new):
+    text = CELEMENT.read_text()
+    assert text.count(old) == 1, f"'{old}' is not once in {CELEMENT.name}"
+    path = tmp_path / "celement.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_statetable_becomes_a_primitive_with_merged_edges():
+    text, cells, paths = library_model(CELEMENT)
+    print(text)
+    assert (cells, paths) == (1, 2)
+    assert "primitive hiward_tgg_1_state (IQ, A, B);" in text
+    for row in ("0 0 : ? : 0;", "1 1 : ? : 1;"):
+        assert row not in text
+    for row in ("0 0 : x : 0;", "1 1 : x : 1;", "0 1 : 1 : 1;", "1 0 : 0 : 0;", "0 x : 0 : 0;", "x 1 : 1 : 1;"):
+        assert row in text
+    assert "0 1 : x" not in text and "x x : 0" not in text
+    assert "hiward_tgg_1_state state (IQ, A, B);" in text and "buf (X, IQ);" in text
+
+    # the rise comes from the arc when the other input is high, the fall from the one when it is low
+    library = read_liberty(CELEMENT)
+    pin = library.cells["hiward_tgg_1"].pins["X"]
+    for related in ("A", "B"):
+        rise = next(t for t in pin.timing if t.related_pins == [related] and "cell_rise" in t.tables)
+        fall = next(t for t in pin.timing if t.related_pins == [related] and "cell_fall" in t.tables)
+        assert (rise.when, fall.when) == ({"A": "B", "B": "A"}[related], {"A": "!B", "B": "!A"}[related])
+        expected = (middle_value(rise.tables["cell_rise"]), middle_value(fall.tables["cell_fall"]))
+        assert paths_of(text)[related] == pytest.approx(expected)
+
+
+def middle_value(table):
+    return table.values[middle(len(table.index_1))][middle(len(table.index_2))]
+
+
+def test_c_element_model_holds_while_the_inputs_disagree(tmp_path):
+    model = tmp_path / "celement.v"
+    model.write_text(library_model(CELEMENT)[0])
+    bench = tmp_path / "bench.v"
+    bench.write_text("""`timescale 1ns/1ps
+module bench;
+  reg a, b; wire x;
+  hiward_tgg_1 dut (.X(x), .A(a), .B(b));
+  initial begin
+    a = 0; b = 0; #5 $display("step %b%b %b", a, b, x);
+    b = 1; #5 $display("step %b%b %b", a, b, x);
+    a = 1; #5 $display("step %b%b %b", a, b, x);
+    b = 0; #5 $display("step %b%b %b", a, b, x);
+    a = 0; #5 $display("step %b%b %b", a, b, x);
+  end
+endmodule
+""")
+    simulation = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(simulation), str(model), str(bench)], check=True)
+    done = subprocess.run(["vvp", "-n", str(simulation)], capture_output=True, text=True, check=True)
+    print(done.stdout)
+    steps = [line.split()[1:] for line in done.stdout.splitlines() if line.startswith("step")]
+    assert steps == [["00", "0"], ["01", "0"], ["11", "1"], ["10", "1"], ["00", "0"]]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("L H : - : N", "L H : N", "cannot read statetable row"),
+    ("L H : - : N", "H H : - : N", "gives H H twice"),
+])
+def test_garbled_statetable_fails(tmp_path, old, new, message):
+    with pytest.raises(VerilogError, match=message):
+        library_model(celement_variant(tmp_path, old, new))
+
+
+def test_state_arc_without_a_fall_fails(tmp_path):
+    text = CELEMENT.read_text()
+    start = text.index('related_pin : "A";\n        when : "!B";')
+    table = text.index("cell_fall (", start)
+    end = text.index("}", text.index("values", table)) + 1
+    path = tmp_path / "celement.lib"
+    path.write_text(text[:table] + text[end:])
+    with pytest.raises(VerilogError, match="no fall arc from A to X"):
+        library_model(path)
