@@ -7,11 +7,18 @@ module hiward_bank (
     input  wire       rst_n,
     input  wire       en,
     input  wire [7:0] d,
-    output wire [7:0] q
+    output wire [7:0] q,
+    output wire [7:0] qg
 );
 
+    wire [7:0] q_second;
+
     hiward_bank_voted #(.WIDTH(8)) voted (
-        .clk(clk), .rst_n(rst_n), .en(en), .d(d[7:0]), .q(q[7:0])
+        .clk(clk), .rst_n(rst_n), .en(en), .d(d[7:0]), .q(q[7:0]), .q_second(q_second[7:0])
+    );
+
+    hiward_bank_guarded #(.WIDTH(8)) guarded (
+        .a(q[7:0]), .b(q_second[7:0]), .x(qg[7:0])
     );
 
 endmodule
@@ -24,7 +31,8 @@ module hiward_bank_voted #(
     input  wire             rst_n,
     input  wire             en,
     input  wire [WIDTH-1:0] d,
-    output wire [WIDTH-1:0] q
+    output wire [WIDTH-1:0] q,
+    output wire [WIDTH-1:0] q_second
 );
 
     genvar i, k;
@@ -50,6 +58,26 @@ module hiward_bank_voted #(
             end
 
             assign q[i] = voted[0];
+            assign q_second[i] = voted[1];
+        end
+    endgenerate
+
+endmodule
+
+// Guard gates of hiward_tgg_1 on two voted outputs of each bit, which pass a
+// value once both voters agree on it and hold while they disagree
+module hiward_bank_guarded #(
+    parameter WIDTH = 8
+) (
+    input  wire [WIDTH-1:0] a,
+    input  wire [WIDTH-1:0] b,
+    output wire [WIDTH-1:0] x
+);
+
+    genvar i;
+    generate
+        for (i = 0; i < WIDTH; i = i + 1) begin : bits
+            hiward_tgg_1 guard (.A(a[i]), .B(b[i]), .X(x[i]));
         end
     endgenerate
 

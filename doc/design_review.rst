@@ -31,7 +31,7 @@ The plan of the first release was reviewed before design work began and was read
      - A latch model of hiward_tgg_1 expects a rise on A alone to reach X at A = B = 0, which the C-element holds, so the logic or arcs check fails.
      - high
      - The cell is modelled as a C-element (Liberty statetable or signoff ``vectors``, a Verilog UDP) with arcs A to X and B to X only, and the model is run through ``signoff run --only logic,liberty,arcs`` on the schematic before layout.
-     - signoff's logic, liberty and arcs checks on hiward_tgg_1. Not built yet: plan:cell:hiward_tgg_1.
+     - signoff's logic, liberty and arcs checks on hiward_tgg_1, first on its schematic and then in the library; tests/test_characterise.py (the C-element's arcs, statetable and held states) and tests/test_verilog.py (its primitive in Icarus).
    * - D5
      - Characterisation at the kit's table sizes and a full critical-charge search on every node at both corners take many hours on two cores, far beyond the CI time.
      - high

@@ -52,6 +52,18 @@ def is_majority(function, inputs, where):
     return True
 
 
+def is_c_element(state, inputs, where):
+    """Tell whether a [state] table of cell.toml is the Muller C-element of two inputs."""
+    if len(inputs) != 2 or not isinstance(state, dict) or not isinstance(state.get("next"), str):
+        return False
+    name = state.get("name")
+    for bits in itertools.product((0, 1), repeat=3):
+        values = dict(zip((*inputs, name), bits))
+        if evaluate(state["next"], values, where) != int(sum(bits) >= 2):
+            return False
+    return True
+
+
 # Tables
 
 def interpolate(table, slew, load, where):
@@ -159,13 +171,12 @@ def corner_figures(library, cell_name, inputs, outputs):
                 raise DatasheetError(f"{where}: {cell_name} has no arc from {pin} to {output}")
             figure = {"input": pin, "output": output, "groups": len(groups)}
             for edge, name in (("rise", "cell_rise"), ("fall", "cell_fall")):
-                points = []
-                for timing in groups:
-                    table = timing.tables.get(name)
-                    if table is None:
-                        raise DatasheetError(f"{where}:{timing.line}: arc {pin} to {output} of "
-                                             f"{cell_name} has no {name}")
-                    points.append(_at_middle(table, time_ps, f"{where}:{table.line}"))
+                # A state cell's groups each hold the edges that their when lets through.
+                points = [_at_middle(timing.tables[name], time_ps, f"{where}:{timing.tables[name].line}")
+                          for timing in groups if name in timing.tables]
+                if not points:
+                    raise DatasheetError(f"{where}:{groups[0].line}: arc {pin} to {output} of "
+                                         f"{cell_name} has no {name}")
                 figure[edge], figure["slew_ns"], figure["load_pf"] = max(points)
                 figure["slew_ns"] *= library.time_ns
                 figure["load_pf"] *= library.capacitance_pf
@@ -186,11 +197,12 @@ def corner_figures(library, cell_name, inputs, outputs):
                 points = []
                 for group in groups:
                     tables = group.children(name)
-                    if not tables:
-                        raise DatasheetError(f"{where}:{group.line}: internal_power from {pin} of "
-                                             f"{cell_name} has no {name}")
-                    table = PowerTable(tables[0], templates, f"{where}:{tables[0].line}")
-                    points.append(_at_middle(table, energy_fj, f"{where}:{tables[0].line}"))
+                    if tables:
+                        table = PowerTable(tables[0], templates, f"{where}:{tables[0].line}")
+                        points.append(_at_middle(table, energy_fj, f"{where}:{tables[0].line}"))
+                if not points:
+                    raise DatasheetError(f"{where}:{groups[0].line}: internal_power from {pin} of "
+                                         f"{cell_name} has no {name}")
                 figure[edge], figure["slew_ns"], figure["load_pf"] = max(points)
                 figure["slew_ns"] *= library.time_ns
                 figure["load_pf"] *= library.capacitance_pf
@@ -352,6 +364,20 @@ def kit_voter_figures(library, slew_ns, load_pf):
                 raise DatasheetError(f"{library.path}: no side state makes {pin} reach X")
             figure[edge] = max(delay for delay, _ in walks) * 1000
             figure[f"{edge}_energy"] = max(energy for _, energy in walks)
+        figures[pin] = figure
+    return figures
+
+
+def kit_c_element_figures(library, slew_ns, load_pf):
+    """Return the kit voter's delays and energies with X fed back to C, the other input at the new value."""
+    figures = {}
+    for pin, other in (("A", "B"), ("B", "A")):
+        figure = {}
+        for edge, side in (("rise", {other: 1, "C": 0}), ("fall", {other: 0, "C": 1})):
+            walked = kit_voter_walk(library, pin, edge, slew_ns, load_pf, side)
+            if walked is None:
+                raise DatasheetError(f"{library.path}: {pin} does not reach X with {side}")
+            figure[edge], figure[f"{edge}_energy"] = walked[0] * 1000, walked[1]
         figures[pin] = figure
     return figures
 
@@ -527,15 +553,21 @@ def arc_rows(corners, kind, digits):
 
 
 def kit_section(cell, corners, area, kit):
+    c_element = any(data.get("c_element") for data in kit.values())
+    heading = "## Against a C-element of kit cells" if c_element else "## Against a voter of kit cells"
+    paths = ("The kit C-element is that voter with X fed back to C. A rising reaches X through the and2 "
+             "with B high and X low, and A falling through the or2 with B low and X high, and B alike."
+             if c_element else
+             "For A and B the slower of the two paths is given, through the or2 with the other input low "
+             "and C high, or through the and2 with the other input high and C low.")
     lines = [
-        "", "## Against a voter of kit cells", "",
+        "", heading, "",
         "The kit voter is sg13g2_or2_1 and sg13g2_and2_1 on A and B, whose outputs drive A1 and B1 "
         "of sg13g2_a21o_1, with C on A2. Its delays are computed by hiward.datasheet from the kit's "
         "Liberty of the same corner, stage by stage, at the input slew and load of each row of the "
         "delay table below. The first stage is loaded by the input capacitance of the a21o pin that "
         "it drives, and the a21o sees the first stage's output slew and drives the row's load. The kit tables are interpolated bilinearly, and the wiring between the kit cells "
-        "is left out. For A and B the slower of the two paths is given, through the or2 with the "
-        "other input low and C high, or through the and2 with the other input high and C low.",
+        f"is left out. {paths}",
         "",
     ]
     rows = [(name, f"`{data['path']}`") for name, data in kit.items()]
@@ -626,6 +658,18 @@ def build(cell_name, libraries, gds, cell_path, kit_dir, run=None):
             kit[corner] = {"path": shown(path), "delays": kit_voter_figures(library, slew_ns, load_pf),
                            "capacitance_pf": kit_input_capacitance(library), "area": kit_voter_area(library),
                            "leakage_pw": kit_voter_leakage(library)}
+    elif len(outputs) == 1 and is_c_element(cell.get("state"), inputs, str(cell_path)):
+        for corner, data in corners.items():
+            path = expand(Path(kit_dir) / KIT_LIB_NAME.format(corner=corner))
+            library, _ = read_kit(path)
+            points = {(figure["slew_ns"], figure["load_pf"]) for figure in data["figures"]["delays"]}
+            if len(points) != 1:
+                raise DatasheetError(f"{data['path']}: the delay tables of {cell_name} do not share a "
+                                     f"middle point, so no kit C-element can be put beside them")
+            slew_ns, load_pf = points.pop()
+            kit[corner] = {"path": shown(path), "delays": kit_c_element_figures(library, slew_ns, load_pf),
+                           "capacitance_pf": kit_input_capacitance(library), "area": kit_voter_area(library),
+                           "leakage_pw": kit_voter_leakage(library), "c_element": True}
 
     sources = [data["path"] for data in corners.values()] + [shown(gds), shown(cell_path)]
     return page(cell_name, cell, corners, shown(gds), width, height, kit, sources, run)

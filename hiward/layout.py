@@ -50,6 +50,9 @@ EDGE_PSD_X = PTIE_RING_X[0] - RULE["pSD.c1"] + RULE["pSD.a"] + 0.01
 # N+ NWell-tie ring column wide enough that the implants on both sides keep pSD.b
 NTIE_RING_X = (EDGE_PSD_X + RULE["pSD.d1"], EDGE_PSD_X + RULE["pSD.a"] - RULE["pSD.d1"])
 
+# NMOS strips up to this width share one top edge and one row of gate pads
+NMOS_TOP_WIDTH = 0.44
+
 EPS = 1e-6
 
 
@@ -262,7 +265,8 @@ class Builder:
     # device strips
     def strip_rows(self, strip):
         if strip.kind == "nmos":
-            y0 = cv.TIE_PSD[0][1] + RULE["pSD.j"]
+            # A narrower strip keeps the top of a 0.44 um one, so its contacts stay M1.b clear of the wide rail.
+            y0 = cv.TIE_PSD[0][1] + RULE["pSD.j"] + max(NMOS_TOP_WIDTH - strip.width, 0.0)
             return y0, y0 + strip.width
         if strip.kind == "pmos":
             y1 = cv.PSD_EDGE[0][1] - RULE["pSD.i"]
@@ -375,13 +379,14 @@ class Builder:
             pad0 = y1 + RULE["Gat.d"]
             pad1 = pad0 + 2 * pad_half
             self.add("GatPoly", x - half, y0 - RULE["Gat.c"], x + half, pad0)
-            self.pad_top[strip.half, "nmos"] = pad1
+            self.pad_top[strip.half, "nmos"] = max(pad1, self.pad_top.get((strip.half, "nmos"), pad1))
         else:
             pad1 = y0 - RULE["Gat.d"]
             pad0 = pad1 - 2 * pad_half
             self.add("GatPoly", x - half, pad1, x + half, y1 + RULE["Gat.c"])
-            self.pad_top[strip.half, "pmos"] = pad0
-        self.add("GatPoly", x - pad_half, pad0, x + pad_half, pad1)
+            self.pad_top[strip.half, "pmos"] = min(pad0, self.pad_top.get((strip.half, "pmos"), pad0))
+        wide = max(pad_half, half)
+        self.add("GatPoly", x - wide, pad0, x + wide, pad1)
         cy = (pad0 + pad1) / 2
         self.contact(x, cy)
         self.add_metal("Metal1", net, x - RULE["Cnt.a"] / 2, cy - RULE["Cnt.a"] / 2 - RULE["M1.c1"],

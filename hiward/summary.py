@@ -23,16 +23,17 @@ def cell_lines(cell_name, libraries):
         for pin in cell.pins.values():
             for timing in pin.timing:
                 parts = []
-                for kind, edge in KINDS:
-                    table = timing.tables.get(kind)
-                    if table is None:
-                        raise LibertyError(f"{library.path}: {cell_name} {pin.name} has no {kind}")
+                present = [(kind, edge) for kind, edge in KINDS if kind in timing.tables]
+                if not present:
+                    raise LibertyError(f"{library.path}: {cell_name} {pin.name} has no cell_rise or cell_fall")
+                for kind, edge in present:
+                    table = timing.tables[kind]
                     if not table.index_1 or not table.index_2:
                         raise LibertyError(f"{library.path}:{table.line}: {cell_name} {pin.name} {kind} "
                                            f"has no index_1 or index_2")
                     value, slew, load = middle_entry(table)
                     parts.append(f"{edge} {value * library.time_ns * 1000:.1f} ps")
-                related = " ".join(timing.related_pins)
+                related = " ".join(timing.related_pins) + (f" when {timing.when}" if timing.when else "")
                 lines.append(f"  {corner:16s} {related} -> {pin.name}: {', '.join(parts)} "
                               f"(slew {slew * library.time_ns * 1000:.0f} ps, load {load * library.capacitance_pf * 1000:.1f} fF)")
     return lines

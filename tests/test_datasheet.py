@@ -319,3 +319,23 @@ def test_voter_energy_below_the_kit_voter(corner):
                 above.append(f"{figure['input']} {edge}")
     assert not above, f"above the kit voter: {', '.join(above)}"
 
+
+
+# the guard gate against a C-element of kit cells
+def test_kit_c_element_takes_the_and2_path_rising_and_the_or2_path_falling():
+    library = read_liberty(CASES / "datasheet_kit" / "sg13g2_stdcell_typ_1p20V_25C.lib")
+    figures = datasheet.kit_c_element_figures(library, 0.1, 0.01)
+    print(figures)
+    # and2 then a21o B1 when rising, or2 then a21o A1 when falling, with the case's constant tables
+    assert figures["A"] == pytest.approx({"rise": 320.0, "rise_energy": 12.0, "fall": 460.0, "fall_energy": 8.0})
+    assert figures["B"] == pytest.approx({"rise": 330.0, "rise_energy": 12.1, "fall": 470.0, "fall_energy": 18.0})
+
+
+@pytest.mark.parametrize("state, inputs, expected", [
+    ({"name": "IQ", "next": "(A&B)|(IQ&(A|B))"}, ["A", "B"], True),
+    ({"name": "IQ", "next": "(A&B)|(IQ&A)"}, ["A", "B"], False),
+    ({"name": "IQ", "next": "(A&B)|(IQ&(A|B))"}, ["A", "B", "C"], False),
+    (None, ["A", "B"], False),
+])
+def test_c_element_is_found_from_the_state(state, inputs, expected):
+    assert datasheet.is_c_element(state, inputs, "case") is expected

@@ -23,3 +23,44 @@ module hiward_maj3_1 (X, A, B, C);
 	endspecify
 endmodule
 `endcelldefine
+
+primitive hiward_tgg_1_state (IQ, A, B);
+	output IQ;
+	reg IQ;
+	input A, B;
+	table
+	// A B : IQ : next
+	0 0 : 0 : 0;
+	0 0 : 1 : 0;
+	0 0 : x : 0;
+	0 1 : 0 : 0;
+	0 1 : 1 : 1;
+	0 x : 0 : 0;
+	1 0 : 0 : 0;
+	1 0 : 1 : 1;
+	1 1 : 0 : 1;
+	1 1 : 1 : 1;
+	1 1 : x : 1;
+	1 x : 1 : 1;
+	x 0 : 0 : 0;
+	x 1 : 1 : 1;
+	endtable
+endprimitive
+
+`celldefine
+module hiward_tgg_1 (X, A, B);
+	output X;
+	input A, B;
+
+	wire IQ;
+
+	hiward_tgg_1_state state (IQ, A, B);
+	buf (X, IQ);
+
+	// delays at input slew 0.3294 ns and load 0.0648 pF
+	specify
+		(A => X) = (0.446441, 0.573628);
+		(B => X) = (0.462313, 0.597068);
+	endspecify
+endmodule
+`endcelldefine

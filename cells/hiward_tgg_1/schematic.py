@@ -7,9 +7,10 @@ from hdl21.primitives import MosFamily, MosType
 Nmos = h.Mos(tp=MosType.NMOS, family=MosFamily.CORE, w=0.44 * µ, l=0.13 * µ)
 Pmos = h.Mos(tp=MosType.PMOS, family=MosFamily.CORE, w=0.72 * µ, l=0.13 * µ)
 
-# The keeper only holds the node while A and B disagree, so its channels are long and narrow.
-KeeperNmos = h.Mos(tp=MosType.NMOS, family=MosFamily.CORE, w=0.15 * µ, l=0.50 * µ)
-KeeperPmos = h.Mos(tp=MosType.PMOS, family=MosFamily.CORE, w=0.15 * µ, l=0.50 * µ)
+# The keeper only holds the node while A and B disagree, so its channels are long and narrow, the NMOS
+# longer, because the PMOS stack that overrides it is the weaker one.
+KeeperNmos = h.Mos(tp=MosType.NMOS, family=MosFamily.CORE, w=0.30 * µ, l=1.00 * µ)
+KeeperPmos = h.Mos(tp=MosType.PMOS, family=MosFamily.CORE, w=0.30 * µ, l=0.50 * µ)
 
 
 @h.module

@@ -12,6 +12,7 @@ module hiward_bank_tb;
     reg en = 1'b0;
     reg [WIDTH-1:0] d = {WIDTH{1'b0}};
     wire [WIDTH-1:0] q;
+    wire [WIDTH-1:0] qg;
 
     reg [WIDTH-1:0] expected = {WIDTH{1'b0}};
     integer seed = 1;
@@ -20,7 +21,7 @@ module hiward_bank_tb;
     integer k;
     integer cycle;
 
-    hiward_bank dut (.clk(clk), .rst_n(rst_n), .en(en), .d(d), .q(q));
+    hiward_bank dut (.clk(clk), .rst_n(rst_n), .en(en), .d(d), .q(q), .qg(qg));
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -65,6 +66,32 @@ module hiward_bank_tb;
             end
         end
     endgenerate
+
+    // Force or release the second voter's output of each bit, which the guard gate compares with q
+    reg [WIDTH-1:0] vote_forced = {WIDTH{1'b0}};
+    reg [WIDTH-1:0] vote_value = {WIDTH{1'b0}};
+
+    generate
+        for (gb = 0; gb < WIDTH; gb = gb + 1) begin : fault_vote
+            always @(vote_forced[gb] or vote_value[gb]) begin
+                if (vote_forced[gb])
+                    force dut.voted.bits[gb].copies[1].vote.X = vote_value[gb];
+                else
+                    release dut.voted.bits[gb].copies[1].vote.X;
+            end
+        end
+    endgenerate
+
+    task check_guard(input integer bit_index, input value, input [8*40-1:0] what);
+        begin
+            checks = checks + 1;
+            if (qg[bit_index] !== value) begin
+                $display("bench: FAIL %0s at %0.3f ns: qg[%0d] %b, expected %b", what, $realtime, bit_index,
+                         qg[bit_index], value);
+                $fatal(1, "bench: mismatch");
+            end
+        end
+    endtask
 
     task force_copy(input integer bit_index, input integer copy, input value);
         begin
@@ -136,6 +163,26 @@ module hiward_bank_tb;
             end
         end
         $display("bench: two forced copies of each bit reach q");
+
+        // The guard gate follows its two voters where they agree and holds where they disagree
+        for (cycle = 0; cycle < 2; cycle = cycle + 1) begin
+            step(1'b1, cycle ? 8'haa : 8'h55);
+            check("load before the guard");
+            for (i = 0; i < WIDTH; i = i + 1) begin
+                @(negedge clk);
+                #1;
+                check_guard(i, expected[i], "guard with agreeing voters");
+                vote_value[i] = ~expected[i];
+                vote_forced[i] = 1'b1;
+                #2;
+                check("second voter forced");
+                check_guard(i, expected[i], "guard holding while the voters disagree");
+                vote_forced[i] = 1'b0;
+                #1;
+                check_guard(i, expected[i], "guard after the second voter is released");
+            end
+        end
+        $display("bench: the guard gate of each bit holds while its voters disagree, at either value");
 
         // Clear again on reset
         rst_n = 1'b0;

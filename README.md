@@ -2,7 +2,7 @@
 
 hiward is a library of radiation-hardened standard cells for the IHP SG13G2 process. Every cell is double height and abuts the kit's sg13g2_stdcell cells in a pair of rows. The cells are built from Python source: the netlists are written with Hdl21 and ihp-hdl21, the layouts are expanded from stick diagrams with klayout.db, and the Liberty comes from the project's own ngspice runs on the extracted netlists.
 
-The first cell, the majority voter hiward_maj3_1, is built and passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt checks. It is folded over both half rows in 13 sites, with its three two-high stacks in the lower half, the kit's X1 output stage or wider in the upper half, and Y crossing between them in GatPoly under the middle rail. It is placed and routed among kit cells in the register bank of block/, whose GDS passes signoff's routed check (the kit's DRC and LVS). The hardening deck measures the tap, contact, rail and ring rules on every MOS of a cell GDS and reports no finding on hiward_maj3_1. The netlist QA checks series stacks and finds storage loops, and reports no finding on the schematic or the extracted netlist of hiward_maj3_1. The rules that need redundant copies, the TMR flip-flops and the filters are not written yet. Each of them has a row in signoff/pending, and `make` prints that list.
+The first cell, the majority voter hiward_maj3_1, is built and passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt checks. It is folded over both half rows in 13 sites, with its three two-high stacks in the lower half, the kit's X1 output stage or wider in the upper half, and Y crossing between them in GatPoly under the middle rail. The transition guard gate hiward_tgg_1, a Muller C-element with a weak keeper and the same output stage, is built in 13 sites with its stacks and keeper in the lower half, and both Yb and the stored Q cross the middle rail. Both cells are placed and routed among kit cells in the register bank of block/, whose GDS passes signoff's routed check (the kit's DRC and LVS). The hardening deck measures the tap, contact, rail and ring rules on every MOS of a cell GDS and reports no finding on either cell. The netlist QA checks series stacks and finds storage loops, and reports no finding on the schematic or the extracted netlist of either cell. The rules that need redundant copies, the TMR flip-flops and the filters are not written yet. Each of them has a row in signoff/pending, and `make` prints that list.
 
 ## Building and testing
 
@@ -32,7 +32,7 @@ The library's cells are the list `cells` under [library] in signoff/hiward.toml.
 
 ## Register bank
 
-block/hiward_bank.v is a bank of eight bits. Each bit is held in three sg13g2_dfrbp_1, each behind a sg13g2_mux2_1 for the enable, and each copy has its own hiward_maj3_1 that votes all three copies and feeds that copy's multiplexer, so a wrong copy is scrubbed at the next clock edge. The output of the first voter is the bit's output. block/config.mk runs it through ORFS on the ihp-sg13g2 platform with the library's LEF, Liberty and GDS and the double-height site hiward_dh. block/pre_floorplan.tcl marks every hiward cell without a clock pin (today the voters) dont_touch after connecting their supplies. Flip-flops are left unmarked, because clock-tree synthesis must reconnect their clock pins. Once the power grid is drawn, block/place_under_stripe.tcl fixes the first voter by name in a double-height row near the middle of the core, with its poly crossing of the middle rail on the centre line of the first VDD stripe of TopMetal1, where the grid drops a Metal1-to-TopMetal1 via stack onto that rail. The routed block's DRC and LVS then show that the crossing lies below the grid's metal.
+block/hiward_bank.v is a bank of eight bits. Each bit is held in three sg13g2_dfrbp_1, each behind a sg13g2_mux2_1 for the enable, and each copy has its own hiward_maj3_1 that votes all three copies and feeds that copy's multiplexer, so a wrong copy is scrubbed at the next clock edge. The output of the first voter is the bit's output q, and a hiward_tgg_1 compares it with the second voter's output and drives qg, which takes a value once both voters agree on it and holds while they disagree. block/config.mk runs it through ORFS on the ihp-sg13g2 platform with the library's LEF, Liberty and GDS and the double-height site hiward_dh. block/pre_floorplan.tcl marks every hiward cell without a clock pin (today the voters and the guard gates) dont_touch after connecting their supplies. Flip-flops are left unmarked, because clock-tree synthesis must reconnect their clock pins. Once the power grid is drawn, block/place_under_stripe.tcl fixes the first voter by name in a double-height row near the middle of the core, with its poly crossing of the middle rail on the centre line of the first VDD stripe of TopMetal1, where the grid drops a Metal1-to-TopMetal1 via stack onto that rail. The routed block's DRC and LVS then show that the crossing lies below the grid's metal.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -41,8 +41,9 @@ block/hiward_bank.v is a bank of eight bits. Each bit is held in three sg13g2_df
 | en | input | load d when asserted, hold otherwise |
 | d[7:0] | input | data |
 | q[7:0] | output | voted data |
+| qg[7:0] | output | voted data through the guard gates |
 
-The testbench tests/block/hiward_bank_tb.v runs on the kit's Verilog models and verilog/hiward.v. It checks reset, load and hold, forces each copy of each bit to the wrong value and expects q to stay right, and forces two copies together and expects q to follow them. reports/block.md holds the figures of a run.
+The testbench tests/block/hiward_bank_tb.v runs on the kit's Verilog models and verilog/hiward.v. It checks reset, load and hold, forces each copy of each bit to the wrong value and expects q to stay right, and forces two copies together and expects q to follow them. It then forces the second voter of each bit to the wrong value between clock edges, with each bit holding 0 once and 1 once, and expects qg to hold its value. reports/block.md holds the figures of a run.
 
 ## Hardening deck
 
