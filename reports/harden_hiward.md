@@ -26,7 +26,7 @@ Each column gives the worst MOS of the cell: the largest HW.TAP in um, the least
 
 | Item | Value |
 |---|---|
-| Run | `make harden-report` on commit 5541660 with local changes, 2026-12-22 |
+| Run | `make harden-report` on commit 039bfb6, 2026-12-22 |
 | Deck time on hiward_maj3_1 | 3.7 s |
 | Deck time on hiward_tgg_1 | 2.9 s |
 
