@@ -313,6 +313,27 @@ def edge_times(slew, load):
     return ramp, START, fall, fall + ramp + settle
 
 
+MEASURES = ("d", "s", "qi", "qs", "ii", "is", "vb", "ve")
+
+
+def edge_measures(key, inp, out, source, in_edge, out_edge, levels, begin, end):
+    """Return the meas lines of one input edge: delay, output slew, pin and supply charge, end currents, levels."""
+    low, middle, high = levels
+    first_level, second_level = (low, high) if out_edge == "rise" else (high, low)
+    span = f"from={begin * 1e-9:.9g} to={end * 1e-9:.9g}"
+    return [
+        f"meas tran d{key} trig {inp} val={middle:.6g} {in_edge}=1 targ {out} val={middle:.6g} {out_edge}=1",
+        f"meas tran s{key} trig {out} val={first_level:.6g} {out_edge}=1 "
+        f"targ {out} val={second_level:.6g} {out_edge}=1",
+        f"meas tran qi{key} integ {source} {span}",
+        f"meas tran qs{key} integ i(vvdd) {span}",
+        f"meas tran ii{key} find {source} at={end * 1e-9:.9g}",
+        f"meas tran is{key} find i(vvdd) at={end * 1e-9:.9g}",
+        f"meas tran vb{key} find {out} at={begin * 1e-9:.9g}",
+        f"meas tran ve{key} find {out} at={end * 1e-9:.9g}",
+    ]
+
+
 def timing_deck(cell, corner, output, pin, state, slew, sense):
     vdd = corner.vdd
     title = f"{cell.name} {pin} to {output}, {state_text(state)}, slew {slew:g} ns, {corner.name}"
@@ -345,21 +366,9 @@ def timing_deck(cell, corner, output, pin, state, slew, sense):
         steps.append(f"tran 1e-12 {(stop + TAIL) * 1e-9:.9g} 0 {MAX_STEP * 1e-9:.6g}")
         edges = (("r", "rise", out_rise, start, fall), ("f", "fall", out_fall, fall, stop))
         for tag, in_edge, out_edge, begin, end in edges:
-            first_level, second_level = (low, high) if out_edge == "rise" else (high, low)
             key = f"{tag}{index}"
-            span = f"from={begin * 1e-9:.9g} to={end * 1e-9:.9g}"
-            steps += [
-                f"meas tran d{key} trig {inp} val={middle:.6g} {in_edge}=1 targ {out} val={middle:.6g} {out_edge}=1",
-                f"meas tran s{key} trig {out} val={first_level:.6g} {out_edge}=1 "
-                f"targ {out} val={second_level:.6g} {out_edge}=1",
-                f"meas tran qi{key} integ {source} {span}",
-                f"meas tran qs{key} integ i(vvdd) {span}",
-                f"meas tran ii{key} find {source} at={end * 1e-9:.9g}",
-                f"meas tran is{key} find i(vvdd) at={end * 1e-9:.9g}",
-                f"meas tran vb{key} find {out} at={begin * 1e-9:.9g}",
-                f"meas tran ve{key} find {out} at={end * 1e-9:.9g}",
-            ]
-            names += [f"{prefix}{key}" for prefix in ("d", "s", "qi", "qs", "ii", "is", "vb", "ve")]
+            steps += edge_measures(key, inp, out, source, in_edge, out_edge, (low, middle, high), begin, end)
+            names += [f"{prefix}{key}" for prefix in MEASURES]
     return "\n".join(lines + control(steps)), tuple(names)
 
 
@@ -393,8 +402,7 @@ def state_deck(cell, corner, output, pin, arc, slew):
 
     # one transient per load
     source, out, inp = f"i(v{pin.lower()})", f"v({output.lower()})", f"v({pin.lower()})"
-    low, middle, high = LOW_SHARE * vdd, 0.5 * vdd, HIGH_SHARE * vdd
-    first_level, second_level = (low, high) if out_edge == "rise" else (high, low)
+    levels = (LOW_SHARE * vdd, 0.5 * vdd, HIGH_SHARE * vdd)
     steps, names = [], []
     for index, load in enumerate(LOADS):
         settle = SETTLE + SETTLE_PER_PF * load
@@ -403,20 +411,9 @@ def state_deck(cell, corner, output, pin, arc, slew):
         if index:
             steps += [f"alterparam load={load * 1e-12:.6g}", f"alterparam edge={begin * 1e-9:.9g}", "reset"]
         steps.append(f"tran 1e-12 {(end + TAIL) * 1e-9:.9g} 0 {MAX_STEP * 1e-9:.6g}")
-        span = f"from={begin * 1e-9:.9g} to={end * 1e-9:.9g}"
         key = f"e{index}"
-        steps += [
-            f"meas tran d{key} trig {inp} val={middle:.6g} {in_edge}=1 targ {out} val={middle:.6g} {out_edge}=1",
-            f"meas tran s{key} trig {out} val={first_level:.6g} {out_edge}=1 "
-            f"targ {out} val={second_level:.6g} {out_edge}=1",
-            f"meas tran qi{key} integ {source} {span}",
-            f"meas tran qs{key} integ i(vvdd) {span}",
-            f"meas tran ii{key} find {source} at={end * 1e-9:.9g}",
-            f"meas tran is{key} find i(vvdd) at={end * 1e-9:.9g}",
-            f"meas tran vb{key} find {out} at={begin * 1e-9:.9g}",
-            f"meas tran ve{key} find {out} at={end * 1e-9:.9g}",
-        ]
-        names += [f"{prefix}{key}" for prefix in ("d", "s", "qi", "qs", "ii", "is", "vb", "ve")]
+        steps += edge_measures(key, inp, out, source, in_edge, out_edge, levels, begin, end)
+        names += [f"{prefix}{key}" for prefix in MEASURES]
     return "\n".join(lines + control(steps)), tuple(names)
 
 

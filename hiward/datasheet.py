@@ -644,32 +644,25 @@ def build(cell_name, libraries, gds, cell_path, kit_dir, run=None):
                            "figures": corner_figures(library, cell_name, inputs, outputs)}
     width, height = read_boundary(gds, cell_name)
 
-    # kit voter at each corner, only for a majority voter
+    # kit voter at each corner for a majority voter, and the same voter fed back for a C-element
     kit = {}
     if len(outputs) == 1 and is_majority(cell["function"], inputs, str(cell_path)):
-        for corner, data in corners.items():
-            path = expand(Path(kit_dir) / KIT_LIB_NAME.format(corner=corner))
-            library, _ = read_kit(path)
-            points = {(figure["slew_ns"], figure["load_pf"]) for figure in data["figures"]["delays"]}
-            if len(points) != 1:
-                raise DatasheetError(f"{data['path']}: the delay tables of {cell_name} do not share a "
-                                     f"middle point, so no kit voter can be put beside them")
-            slew_ns, load_pf = points.pop()
-            kit[corner] = {"path": shown(path), "delays": kit_voter_figures(library, slew_ns, load_pf),
-                           "capacitance_pf": kit_input_capacitance(library), "area": kit_voter_area(library),
-                           "leakage_pw": kit_voter_leakage(library)}
+        kind, figures = "voter", kit_voter_figures
     elif len(outputs) == 1 and is_c_element(cell.get("state"), inputs, str(cell_path)):
-        for corner, data in corners.items():
-            path = expand(Path(kit_dir) / KIT_LIB_NAME.format(corner=corner))
-            library, _ = read_kit(path)
-            points = {(figure["slew_ns"], figure["load_pf"]) for figure in data["figures"]["delays"]}
-            if len(points) != 1:
-                raise DatasheetError(f"{data['path']}: the delay tables of {cell_name} do not share a "
-                                     f"middle point, so no kit C-element can be put beside them")
-            slew_ns, load_pf = points.pop()
-            kit[corner] = {"path": shown(path), "delays": kit_c_element_figures(library, slew_ns, load_pf),
-                           "capacitance_pf": kit_input_capacitance(library), "area": kit_voter_area(library),
-                           "leakage_pw": kit_voter_leakage(library), "c_element": True}
+        kind, figures = "C-element", kit_c_element_figures
+    else:
+        kind = None
+    for corner, data in corners.items() if kind else ():
+        path = expand(Path(kit_dir) / KIT_LIB_NAME.format(corner=corner))
+        library, _ = read_kit(path)
+        points = {(figure["slew_ns"], figure["load_pf"]) for figure in data["figures"]["delays"]}
+        if len(points) != 1:
+            raise DatasheetError(f"{data['path']}: the delay tables of {cell_name} do not share a "
+                                 f"middle point, so no kit {kind} can be put beside them")
+        slew_ns, load_pf = points.pop()
+        kit[corner] = {"path": shown(path), "delays": figures(library, slew_ns, load_pf),
+                       "capacitance_pf": kit_input_capacitance(library), "area": kit_voter_area(library),
+                       "leakage_pw": kit_voter_leakage(library), "c_element": kind == "C-element"}
 
     sources = [data["path"] for data in corners.values()] + [shown(gds), shown(cell_path)]
     return page(cell_name, cell, corners, shown(gds), width, height, kit, sources, run)
