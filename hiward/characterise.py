@@ -428,13 +428,7 @@ def state_point(values, index, corner, slew, load, in_edge, out_edge):
     if abs(last - target) > SETTLED_SHARE * vdd or abs(first - (vdd - target)) > SETTLED_SHARE * vdd:
         raise CharacteriseError(f"output from {first:.4g} V to {last:.4g} V, not from the other rail to {target:g} V "
                                 f"in edge {key}")
-    energy = vdd * (-values[f"qs{key}"] + values[f"is{key}"] * length)
-    if out_edge == "rise":
-        energy -= load * 1e-12 * vdd * (last - first)
-    charge = -values[f"qi{key}"] + values[f"ii{key}"] * length
-    if in_edge == "fall":
-        charge = -charge
-    return values[f"d{key}"] * 1e9, values[f"s{key}"] * 1e9, energy * 1e12, charge / vdd * 1e12
+    return edge_figures(values, key, vdd, load, length, out_edge == "rise", in_edge == "rise")
 
 
 def state_leakage_deck(cell, corner):
@@ -552,29 +546,35 @@ def timing_point(values, index, corner, slew, load, sense):
         key = f"{tag}{index}"
         length = (end - begin) * 1e-9
         out_rises = (tag == "r") == (sense == "positive_unate")
-        first, last = values[f"vb{key}"], values[f"ve{key}"]
+        last = values[f"ve{key}"]
         target = vdd if out_rises else 0.0
         if abs(last - target) > SETTLED_SHARE * vdd:
             raise CharacteriseError(f"output at {last:.4g} V, not settled to {target:g} V "
                                     f"at the end of edge {key}")
 
-        # Internal energy is the charge drawn from VDD times VDD, less VDD's
-        # current after the edge taken over the whole window as leakage, and
-        # less the charge that VDD puts on the load where the output rises.
-        energy = vdd * (-values[f"qs{key}"] + values[f"is{key}"] * length)
-        if out_rises:
-            energy -= load * 1e-12 * vdd * (last - first)
-
-        # Pin charge comes from the input's own source, less its gate leakage
-        # the same way, since that leakage is a sizeable share at 125 C.
-        charge = -values[f"qi{key}"] + values[f"ii{key}"] * length
-        if tag == "f":
-            charge = -charge
-
-        edge = "rise" if out_rises else "fall"
-        point[edge] = (values[f"d{key}"] * 1e9, values[f"s{key}"] * 1e9, energy * 1e12)
-        point["in_rise" if tag == "r" else "in_fall"] = charge / vdd * 1e12
+        delay, transition, energy, charge = edge_figures(values, key, vdd, load, length, out_rises, tag == "r")
+        point["rise" if out_rises else "fall"] = (delay, transition, energy)
+        point["in_rise" if tag == "r" else "in_fall"] = charge
     return point
+
+
+def edge_figures(values, key, vdd, load, length, out_rises, in_rises):
+    """Return delay and slew in ns, internal energy in pJ and pin charge over swing in pF of one edge."""
+    first, last = values[f"vb{key}"], values[f"ve{key}"]
+
+    # Internal energy is the charge drawn from VDD times VDD, less VDD's
+    # current after the edge taken over the whole window as leakage, and
+    # less the charge that VDD puts on the load where the output rises.
+    energy = vdd * (-values[f"qs{key}"] + values[f"is{key}"] * length)
+    if out_rises:
+        energy -= load * 1e-12 * vdd * (last - first)
+
+    # Pin charge comes from the input's own source, less its gate leakage
+    # the same way, since that leakage is a sizeable share at 125 C.
+    charge = -values[f"qi{key}"] + values[f"ii{key}"] * length
+    if not in_rises:
+        charge = -charge
+    return values[f"d{key}"] * 1e9, values[f"s{key}"] * 1e9, energy * 1e12, charge / vdd * 1e12
 
 
 def build_state_cell(cell, corner, results):

@@ -442,6 +442,12 @@ class Builder:
         return [(x - half, low, x + half, high),
                 (x - pad, low - pad, x + pad, low + pad), (x - pad, high - pad, x + pad, high + pad)]
 
+    @staticmethod
+    def near(first, second, space):
+        """Tell whether two boxes come closer than space, measured square at the corners."""
+        return (first[0] < second[2] + space - EPS and first[2] > second[0] - space + EPS and
+                first[1] < second[3] + space - EPS and first[3] > second[1] - space + EPS)
+
     def check_crossings(self):
         """Refuse a crossing that comes near Activ or another gate."""
         for crossing in self.cell.crossings:
@@ -449,8 +455,7 @@ class Builder:
                 space = RULE[rule]
                 for b in self.shapes[layer]:
                     for p in self.crossing_poly(crossing):
-                        if (b[0] < p[2] + space - EPS and b[2] > p[0] - space + EPS and
-                                b[1] < p[3] + space - EPS and b[3] > p[1] - space + EPS):
+                        if self.near(b, p, space):
                             raise LayoutError(f"{self.where}: crossing of {crossing.net} at x = {crossing.x} comes "
                                               f"within {rule} of {layer} from ({b[0]:.3f}, {b[1]:.3f}) "
                                               f"to ({b[2]:.3f}, {b[3]:.3f})")
@@ -471,8 +476,7 @@ class Builder:
         activ = list(self.shapes["Activ"])
         for box in self.cell.poly:
             for b in activ:
-                if (b[0] < box.x1 + space - EPS and b[2] > box.x0 - space + EPS and
-                        b[1] < box.y1 + space - EPS and b[3] > box.y0 - space + EPS):
+                if self.near(b, (box.x0, box.y0, box.x1, box.y1), space):
                     raise LayoutError(f"{self.where}: GatPoly of net {box.net} at ({box.x0:.3f}, {box.y0:.3f}) comes "
                                       f"within Gat.d of Activ from ({b[0]:.3f}, {b[1]:.3f}) to ({b[2]:.3f}, {b[3]:.3f})")
             self.add("GatPoly", box.x0, box.y0, box.x1, box.y1)
