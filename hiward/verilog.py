@@ -138,13 +138,14 @@ def cell_model(cell, library):
     for name in directions["output"] + directions["inout"]:
         pin = cell.pins[name]
         group = next(group for group in cell.group.children("pin") if name in group.args)
-        if pin.function is None and table and group.attributes.get("state_function"):
-            pin.function = group.attributes["state_function"]
-        if pin.function is None:
+        text = pin.function
+        if text is None and table:
+            text = group.attributes.get("state_function")
+        if text is None:
             if pin.direction == "inout":
                 continue
             raise VerilogError(f"{path}:{pin.line}: output {cell.name}/{name} has no function")
-        function = read_function(pin.function, f"{path}:{pin.line}: function of {cell.name}/{name}", VerilogError)
+        function = read_function(text, f"{path}:{pin.line}: function of {cell.name}/{name}", VerilogError)
         unknown = sorted(function.variables() - drivers)
         if unknown:
             raise VerilogError(f"{path}:{pin.line}: function of {cell.name}/{name} reads {', '.join(unknown)}, "
