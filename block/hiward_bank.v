@@ -11,15 +11,37 @@ module hiward_bank (
     output wire [7:0] qg
 );
 
+    wire [7:0] d_filtered;
     wire [7:0] q_second;
 
+    hiward_bank_filtered #(.WIDTH(8)) filtered (
+        .a(d[7:0]), .x(d_filtered[7:0])
+    );
+
     hiward_bank_voted #(.WIDTH(8)) voted (
-        .clk(clk), .rst_n(rst_n), .en(en), .d(d[7:0]), .q(q[7:0]), .q_second(q_second[7:0])
+        .clk(clk), .rst_n(rst_n), .en(en), .d(d_filtered[7:0]), .q(q[7:0]), .q_second(q_second[7:0])
     );
 
     hiward_bank_guarded #(.WIDTH(8)) guarded (
         .a(q[7:0]), .b(q_second[7:0]), .x(qg[7:0])
     );
+
+endmodule
+
+// Delay filters of hiward_filter1_1 on the data inputs
+module hiward_bank_filtered #(
+    parameter WIDTH = 8
+) (
+    input  wire [WIDTH-1:0] a,
+    output wire [WIDTH-1:0] x
+);
+
+    genvar i;
+    generate
+        for (i = 0; i < WIDTH; i = i + 1) begin : bits
+            hiward_filter1_1 filter (.A(a[i]), .X(x[i]));
+        end
+    endgenerate
 
 endmodule
 

@@ -46,7 +46,7 @@ The plan of the first release was reviewed before design work began and was read
      - The Verilog path delay of hiward_filter1_1 is longer than pulses that the circuit passes, so gate-level simulation swallows them.
      - medium
      - Liberty keeps the delay and adds a min_pulse_width on A equal to the threshold, and the Verilog rejects pulses by PATHPULSE$A$X set to the threshold.
-     - signoff's arcs check on the filters and a Verilog test of pulses just above and just below the threshold. Not built yet: plan:cell:hiward_filter1_1, plan:cell:hiward_filter2_1, plan:cell:hiward_filter3_1.
+     - signoff's arcs check notes the min_pulse_width of hiward_filter1_1 as not simulated, because a buffer has no input sequence that shows it, so tests/test_filter_pulses.py stands in: it drives the extracted filter at both corners with pulses 5% under and 5% over each Liberty threshold. tests/test_pulse_width.py runs the same two pulses through the committed Verilog model in Icarus. The narrow pulse is rejected, but Icarus 13.0 ignores PATHPULSE$ and rejects the wide pulse by the path delay, so that case is listed as miss:filter1_pathpulse_icarus. Not built yet: plan:cell:hiward_filter2_1, plan:cell:hiward_filter3_1.
    * - D8
      - Copy routes of unequal length and a mirror majority gate, which loads C less than A and B, spread the copies' clock-to-Q beyond the limit.
      - medium

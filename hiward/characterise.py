@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from hiward import liberty, library, spice
+from hiward import bench, liberty, library, spice
 from hiward.function import read_function
 from hiward.spice import SimulationError
 
@@ -68,6 +68,7 @@ class Cell:
     ports: tuple
     area: float
     state: tuple = ()
+    filter: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -276,6 +277,19 @@ def load_cell(name, cells, netlist_pattern, gds_pattern):
         state = (table["name"], Function(table["next"], inputs, f"{path}: state next", table["name"]))
     function = Function(data["function"], inputs, f"{path}: function", state[0] if state else None)
 
+    # a filter names the deck that finds its pulse thresholds and the bench name its figures carry
+    filter_bench = ()
+    if "filter" in data:
+        table = data["filter"]
+        if not isinstance(table, dict) or not isinstance(table.get("deck"), str) or \
+                not isinstance(table.get("bench"), str):
+            raise CharacteriseError(f"{path}: [filter] needs a deck and a bench name")
+        if len(inputs) != 1 or state:
+            raise CharacteriseError(f"{path}: a filter has one input and no state")
+        if not Path(table["deck"]).is_file():
+            raise CharacteriseError(f"{path}: filter deck {table['deck']} is missing")
+        filter_bench = (Path(table["deck"]), table["bench"])
+
     netlist = Path(netlist_pattern.format(cell=name))
     if not netlist.is_file():
         raise CharacteriseError(f"{netlist}: extracted netlist is missing")
@@ -288,7 +302,7 @@ def load_cell(name, cells, netlist_pattern, gds_pattern):
             raise CharacteriseError(f"{netlist}: {name} has no port {pin}")
 
     area = cell_area(gds_pattern.format(cell=name), name)
-    return Cell(name, inputs, outputs, function, netlist, ports, area, state)
+    return Cell(name, inputs, outputs, function, netlist, ports, area, state, filter_bench)
 
 
 # decks
@@ -498,6 +512,17 @@ def leakage_deck(cell, corner):
     return "\n".join(lines + control(steps)), tuple(names)
 
 
+def pulse_figures(cell):
+    name = cell.filter[1]
+    return (f"{name}.threshold_high_ps", f"{name}.threshold_low_ps")
+
+
+def pulse_deck(cell, corner):
+    """Return the filter's threshold bench, set up as signoff sets up a bench, at one corner."""
+    return bench.prepare(cell.filter[0], cell.netlist.read_text(), [cell.netlist], corner.process, corner.vdd,
+                         corner.temp, corner.res, corner.cap)
+
+
 def arc_key(arc, name):
     in_edge, _, side, stored, _ = arc
     return side + ((name, stored), ("edge", in_edge))
@@ -528,11 +553,28 @@ def jobs_for(cell, corner, work):
                 jobs.append(Job(cell.name, "timing", pin, state, slew_index, folder, deck, names))
     deck, names = leakage_deck(cell, corner)
     jobs.append(Job(cell.name, "leakage", "", (), -1, work / cell.name / "leakage", deck, names))
+    if cell.filter:
+        jobs.append(Job(cell.name, "pulse", cell.inputs[0], (), -1, work / cell.name / "pulse",
+                        pulse_deck(cell, corner), pulse_figures(cell)))
     return jobs
 
 
 def run_job(job):
+    if job.kind == "pulse":
+        return job, bench.run(job.deck, job.folder, job.names)
     return job, spice.run(job.deck, job.folder, job.names)
+
+
+def pulse_width(cell, results):
+    """Return the high and low pulse thresholds of a filter in ns, each printed once by its bench."""
+    folder, found = results[(cell.name, "pulse", cell.inputs[0], (), -1)]
+    widths = []
+    for name in pulse_figures(cell):
+        values = found[name]
+        if len(values) != 1 or not values[0] > 0:
+            raise CharacteriseError(f"{folder}: {name} is {values}, not one width above zero")
+        widths.append(values[0] / 1000)
+    return tuple(widths)
 
 
 # results to Liberty
@@ -668,7 +710,8 @@ def build_cell(cell, corner, results):
 
     pins = [liberty.Pin(output, "output", function=cell.function.liberty(), arcs=arcs,
                         min_capacitance=LOADS[0], max_capacitance=LOADS[-1])]
-    pins += [liberty.Pin(pin, "input", capacitance=capacitances[pin], max_transition=SLEWS[-1])
+    widths = pulse_width(cell, results) if cell.filter else ()
+    pins += [liberty.Pin(pin, "input", capacitance=capacitances[pin], max_transition=SLEWS[-1], pulse_width=widths)
              for pin in cell.inputs]
     return liberty.Cell(cell.name, cell.area, leakage, pins)
 
@@ -695,7 +738,7 @@ def characterise(args):
     with multiprocessing.Pool(args.jobs) as pool:
         for done, (job, values) in enumerate(pool.imap_unordered(run_job, jobs), 1):
             results[(job.cell, job.kind, job.pin, job.state, job.slew)] = (job.folder, values)
-            what = "leakage" if job.kind == "leakage" else (
+            what = job.kind if job.kind in ("leakage", "pulse") else (
                 f"{job.pin} with {state_text(job.state)}, slew {SLEWS[job.slew]:g} ns")
             print(f"  [{done}/{len(jobs)}] {job.cell} {what}", flush=True)
     seconds = time.monotonic() - start

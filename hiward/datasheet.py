@@ -2,22 +2,30 @@
 
 import argparse
 import itertools
+import multiprocessing
 import os
 import re
 import sys
+import time
 import tomllib
 from bisect import bisect_right
 from pathlib import Path
 
+from hiward import bench, spice
 from hiward.function import read_function
 from hiward.gds import open_cell
+from hiward.library import read_toml
 from hiward.liberty import EVEN_AXIS, TABLE_POINT, LibertyError, middle_entry, read_liberty
 from hiward.runs import RunError, run_name
+from hiward.spice import SimulationError
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 BOUNDARY = (189, 4)
 KIT_LIB_DIR = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 KIT_LIB_NAME = "sg13g2_stdcell_{corner}.lib"
+KIT_SPICE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LIMITS = "signoff/hiward.limits.toml"
+BENCH_DIR = "build/datasheet"
 
 VOLTAGE_UNITS_V = {"1V": 1.0, "1mV": 0.001}
 LEAKAGE_UNITS_PW = {"1pW": 1.0, "1nW": 1000.0, "1uW": 1e6, "1mW": 1e9}
@@ -29,7 +37,13 @@ KIT_VOTER = [
     ("a21o", "sg13g2_a21o_1", {"A1": "ab_or", "A2": "C", "B1": "ab_and"}, "X"),
 ]
 KIT_VOTER_INPUTS = ("A", "B", "C")
+EXTRACTED = "build/extracted/{cell}.spice"
 KIT_VOTER_OUTPUT = "X"
+
+# filter of kit cells: a delay gate from A into B of the voter, whose X is fed back to C
+KIT_DELAY_GATES = ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")
+KIT_FILTER_PORTS = ("A", "X", "VDD", "VSS")
+BENCH_FIGURES = ("threshold_high_ps", "threshold_low_ps", "delay_rise_ps", "delay_fall_ps")
 
 
 class DatasheetError(Exception):
@@ -261,6 +275,22 @@ def _kit_arc(library, cell_name, pin, state, where):
     return chosen
 
 
+def _kit_stage(library, cell_name, pin, state, edge, slew, load, where):
+    """Return the delay and output slew in ns of one kit cell, the slowest of its chosen timing groups."""
+    names = ("cell_rise", "rise_transition") if edge == "rise" else ("cell_fall", "fall_transition")
+    worst = None
+    for timing in _kit_arc(library, cell_name, pin, state, where):
+        stage = f"{where}:{timing.line}"
+        for name in names:
+            if name not in timing.tables:
+                raise DatasheetError(f"{stage}: arc from {pin} of {cell_name} has no {name}")
+        delay, out_slew = (interpolate(timing.tables[name], slew / library.time_ns, load / library.capacitance_pf,
+                                       stage) * library.time_ns for name in names)
+        if worst is None or delay > worst[0]:
+            worst = (delay, out_slew)
+    return worst
+
+
 def _kit_energy(library, cell_name, pin, state, edge, slew, load, where):
     """Return the largest internal energy in fJ of a stage for one input whose when holds, or the default."""
     output = next(group for group in library.cells[cell_name].group.children("pin") if "X" in group.args)
@@ -324,7 +354,6 @@ def kit_voter_walk(library, pin, edge, slew_ns, load_pf, side):
     # follow the switching nets stage by stage
     arrival = {pin: (0.0, slew_ns)}
     energy = 0.0
-    names = ("cell_rise", "rise_transition") if edge == "rise" else ("cell_fall", "fall_transition")
     for _, cell_name, pins, output in KIT_VOTER:
         switching = [(cell_pin, net) for cell_pin, net in pins.items() if net in arrival]
         if before[output] == after[output] or not switching:
@@ -334,16 +363,8 @@ def kit_voter_walk(library, pin, edge, slew_ns, load_pf, side):
         cell_pin, net = switching[0]
         state = {name: after[other] for name, other in pins.items()}
         start, slew = arrival[net]
-        worst = None
-        for timing in _kit_arc(library, cell_name, cell_pin, state, where):
-            stage = f"{where}:{timing.line}"
-            delay = interpolate(timing.tables[names[0]], slew / library.time_ns,
-                                loads[output] / library.capacitance_pf, stage) * library.time_ns
-            out_slew = interpolate(timing.tables[names[1]], slew / library.time_ns,
-                                   loads[output] / library.capacitance_pf, stage) * library.time_ns
-            if worst is None or delay > worst[0]:
-                worst = (delay, out_slew)
-        arrival[output] = (start + worst[0], worst[1])
+        delay, out_slew = _kit_stage(library, cell_name, cell_pin, state, edge, slew, loads[output], where)
+        arrival[output] = (start + delay, out_slew)
         energy += _kit_energy(library, cell_name, cell_pin, state, edge, slew, loads[output], where)
     return arrival[KIT_VOTER_OUTPUT][0], energy
 
@@ -402,6 +423,183 @@ def kit_voter_area(library):
             raise DatasheetError(f"{library.path}: {cell_name} has no area")
         total += float(area)
     return total
+
+
+# Filter thresholds of the Liberty
+
+def skew(high, low):
+    return 200 * abs(high - low) / (high + low)
+
+
+def filter_thresholds(library, cell_name, pin):
+    """Return the high and low pulse thresholds of a filter input in ps, from its min_pulse_width, and their skew."""
+    where = str(library.path)
+    cell = library.cells.get(cell_name)
+    if cell is None:
+        raise DatasheetError(f"{where}: has no cell {cell_name}")
+    if pin not in cell.pins:
+        raise DatasheetError(f"{where}: cell {cell_name} has no pin {pin}")
+    groups = cell.pins[pin].pulse_widths
+    if len(groups) != 1:
+        raise DatasheetError(f"{where}:{cell.pins[pin].line}: input {pin} of {cell_name} has "
+                             f"{len(groups)} min_pulse_width groups, not one")
+
+    # A high pulse starts on a rising edge, so its threshold is the rise_constraint.
+    figure = {}
+    for level, name in (("high", "rise_constraint"), ("low", "fall_constraint")):
+        table = groups[0].tables.get(name)
+        if table is None:
+            raise DatasheetError(f"{where}:{groups[0].line}: min_pulse_width of {pin} has no {name}")
+        if table.index_1 or table.index_2:
+            raise DatasheetError(f"{where}:{table.line}: {name} of {pin} is indexed, not a scalar")
+        figure[level] = table.values[0][0] * library.time_ns * 1000
+        if figure[level] <= 0:
+            raise DatasheetError(f"{where}:{table.line}: {name} of {pin} is {table.values[0][0]}, not positive")
+    figure["skew"] = skew(figure["high"], figure["low"])
+    return figure
+
+
+# Filters of kit cells
+
+def kit_filter_area(library, delay_gate):
+    area = library.cells[delay_gate].group.attributes.get("area")
+    if area is None:
+        raise DatasheetError(f"{library.path}: {delay_gate} has no area")
+    return float(area) + kit_voter_area(library)
+
+
+def kit_filter_walk(library, delay_gate, slew_ns, load_pf):
+    """Return the rise and fall delay in ps from A to X of a kit delay gate into B of the kit C-element.
+
+    The delay gate drives the C-element's B input capacitance, and the C-element switches from B at the
+    gate's output slew, with A already at the new value and X at the old.
+    """
+    where = str(library.path)
+    for cell_name in (delay_gate, *(cell_name for _, cell_name, _, _ in KIT_VOTER)):
+        if cell_name not in library.cells:
+            raise DatasheetError(f"{where}: has no cell {cell_name}")
+    line_load = kit_input_capacitance(library)["B"]
+    figure = {}
+    for edge, side in (("rise", {"A": 1, "C": 0}), ("fall", {"A": 0, "C": 1})):
+        delay, slew = _kit_stage(library, delay_gate, "A", {}, edge, slew_ns, line_load, where)
+        walked = kit_voter_walk(library, "B", edge, slew, load_pf, side)
+        if walked is None:
+            raise DatasheetError(f"{where}: B does not reach X with {side}")
+        figure[edge] = (delay + walked[0]) * 1000
+    return figure
+
+
+def kit_filter_netlist(kit_text, kit_path, delay_gate, cell_name):
+    """Return a subcircuit named after the filter cell, of the delay gate and the kit C-element."""
+    stages = [("delay", delay_gate, {"A": "A"}, "B")]
+    stages += [(instance, kit_cell, {pin: "X" if net == "C" else net for pin, net in pins.items()}, output)
+               for instance, kit_cell, pins, output in KIT_VOTER]
+    lines = [f".subckt {cell_name} {' '.join(KIT_FILTER_PORTS)}"]
+    for instance, kit_cell, pins, output in stages:
+        nets = {**pins, "X": output, "VDD": "VDD", "VSS": "VSS"}
+        try:
+            ports = spice.subckt_ports(kit_text, kit_cell)
+        except SimulationError as error:
+            raise DatasheetError(f"{kit_path}: {error}") from None
+        if sorted(ports) != sorted(nets):
+            raise DatasheetError(f"{kit_path}: {kit_cell} has ports {' '.join(ports)}, "
+                                 f"not {' '.join(sorted(nets))}")
+        lines.append(f"x{instance} {' '.join(nets[port] for port in ports)} {kit_cell}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def read_corners(path, names):
+    """Return the process, supply, temperature and resistor and capacitor corner of each named corner."""
+    entries = {entry.get("name"): entry for entry in read_toml(path, DatasheetError).get("corner", [])}
+    corners = {}
+    for name in names:
+        entry = entries.get(name)
+        if entry is None:
+            raise DatasheetError(f"{path}: has no [[corner]] named {name}")
+        try:
+            corners[name] = {"process": entry["process"], "vdd": float(entry["vdd"]), "temp": float(entry["temp"]),
+                             "res": entry.get("res", "typ"), "cap": entry.get("cap", "typ")}
+        except KeyError as error:
+            raise DatasheetError(f"{path}: corner {name} has no {error.args[0]}") from None
+    return corners
+
+
+def _bench_job(job):
+    key, deck, folder, wanted, prefix = job
+    start = time.monotonic()
+    try:
+        found = bench.run(deck, folder, wanted)
+    except SimulationError as error:
+        log = Path(folder) / "deck.log"
+        said = [line.strip() for line in (log.read_text().splitlines() if log.is_file() else ())
+                if line.strip().startswith(f"{prefix}: ")]
+        return key, None, "; ".join([str(error), *said]), time.monotonic() - start
+    return key, found, None, time.monotonic() - start
+
+
+def kit_filter_benches(deck_path, prefix, conditions, kit_spice, folder, cell_name,
+                       delay_gates=KIT_DELAY_GATES, own=None):
+    """Run a filter's bench on each kit filter at each corner, in parallel, and return its figures.
+
+    Every run must print the thresholds; a run that prints none stops the datasheet, naming it.
+    """
+    kit_path = expand(kit_spice)
+    try:
+        kit_text = kit_path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"{kit_path}: cannot be read ({error.strerror or error})") from None
+    wanted = [f"{prefix}.{name}" for name in BENCH_FIGURES]
+
+    # one deck per delay gate and corner
+    jobs = []
+    for delay_gate in delay_gates:
+        netlist = kit_filter_netlist(kit_text, shown(kit_path), delay_gate, cell_name)
+        for corner, condition in conditions.items():
+            try:
+                deck = bench.prepare(deck_path, kit_text + netlist, [kit_path, netlist], condition["process"],
+                                     condition["vdd"], condition["temp"], condition["res"], condition["cap"])
+            except SimulationError as error:
+                raise DatasheetError(str(error)) from None
+            jobs.append(((delay_gate, corner), deck, str(Path(folder) / cell_name / f"{delay_gate}_{corner}"),
+                         wanted, prefix))
+
+    # the cell itself on its extracted netlist, for its bench delays
+    if own is not None:
+        try:
+            own_text = Path(own).read_text()
+        except OSError as error:
+            raise DatasheetError(f"{own}: cannot be read ({error.strerror or error})") from None
+        for corner, condition in conditions.items():
+            try:
+                deck = bench.prepare(deck_path, own_text, [Path(own)], condition["process"], condition["vdd"],
+                                     condition["temp"], condition["res"], condition["cap"])
+            except SimulationError as error:
+                raise DatasheetError(str(error)) from None
+            jobs.append(((cell_name, corner), deck, str(Path(folder) / cell_name / f"own_{corner}"), wanted, prefix))
+
+    # run them, reporting each as it ends
+    workers = max(1, min(len(jobs), os.cpu_count() or 1))
+    print(f"datasheet: {len(jobs)} runs of {shown(deck_path)}, {workers} at a time", flush=True)
+    results, failures = {}, {}
+    with multiprocessing.Pool(workers) as pool:
+        for key, found, error, seconds in pool.imap_unordered(_bench_job, jobs):
+            name = f"{key[0]} at {key[1]}" if key[0] == cell_name else f"kit filter with {key[0]} at {key[1]}"
+            if error is None:
+                figure = {item: found[f"{prefix}.{item}"][0] for item in BENCH_FIGURES}
+                bad = [item for item in BENCH_FIGURES if not figure[item] > 0]
+                error = f"{prefix}.{bad[0]} is {figure[bad[0]]:g}, not positive" if bad else None
+            if error is not None:
+                print(f"datasheet: {name} failed after {seconds:.1f} s", flush=True)
+                failures[key] = f"{name}: {error}"
+                continue
+            print(f"datasheet: {name}: high {figure['threshold_high_ps']:g} ps, "
+                  f"low {figure['threshold_low_ps']:g} ps, delay {figure['delay_rise_ps']:.1f} and "
+                  f"{figure['delay_fall_ps']:.1f} ps, {seconds:.1f} s", flush=True)
+            results[key] = figure
+    if failures:
+        raise DatasheetError("\n".join(failures[job[0]] for job in jobs if job[0] in failures))
+    return results
 
 
 # Inputs
@@ -471,7 +669,7 @@ def number(value, digits=1):
     return f"{value:.{digits}f}"
 
 
-def page(cell_name, cell, corners, gds, width, height, kit, sources, run=None):
+def page(cell_name, cell, corners, gds, width, height, kit, sources, run=None, filters=None):
     lines = [
         f"<!-- generated by hiward.datasheet from {', '.join(sources)} -->",
         f"# {cell_name}",
@@ -519,6 +717,17 @@ def page(cell_name, cell, corners, gds, width, height, kit, sources, run=None):
     rows = arc_rows(corners, "delays", 1)
     lines += table(("Corner", "Arc", "Input slew (ns)", "Load (pF)", "Rise (ps)", "Fall (ps)"), rows)
 
+    # pulse thresholds of a filter
+    if filters:
+        pin, output = cell["inputs"][0], cell["outputs"][0]
+        lines += ["", "## Pulse thresholds", "",
+                  f"A pulse on {pin} narrower than its threshold never reaches {output}. The high and low pulse "
+                  f"thresholds are the rise_constraint and fall_constraint of the min_pulse_width group of "
+                  f"{pin}, and the skew is their difference over their mean.", ""]
+        rows = [(name, number(data["thresholds"]["high"]), number(data["thresholds"]["low"]),
+                 number(data["thresholds"]["skew"])) for name, data in corners.items()]
+        lines += table(("Corner", "High pulse (ps)", "Low pulse (ps)", "Skew (%)"), rows)
+
     # energy
     lines += ["", "## Internal energy", "",
               f"Each energy is rise_power or fall_power of the output read at {TABLE_POINT}, as for the "
@@ -539,6 +748,8 @@ def page(cell_name, cell, corners, gds, width, height, kit, sources, run=None):
 
     if kit:
         lines += kit_section(cell, corners, width * height, kit)
+    if filters:
+        lines += filter_section(cell_name, corners, width * height, filters)
     return "\n".join(lines) + "\n"
 
 
@@ -630,7 +841,106 @@ def kit_section(cell, corners, area, kit):
     return lines
 
 
-def build(cell_name, libraries, gds, cell_path, kit_dir, run=None):
+def filter_section(cell_name, corners, area, filters):
+    gates = ", ".join(KIT_DELAY_GATES[:-1]) + f" or {KIT_DELAY_GATES[-1]}"
+    lines = [
+        "", "## Against filters of kit cells", "",
+        f"Each kit filter is a kit delay gate, {gates}, from A into B of a kit C-element, whose A input "
+        "takes A directly. The kit C-element is sg13g2_or2_1 and sg13g2_and2_1 on A and B, whose outputs drive "
+        "A1 and B1 of sg13g2_a21o_1, with X fed back to A2. A kit filter's area is the sum of its four kit "
+        "cells' Liberty areas.",
+        "",
+        "The delays are computed by hiward.datasheet from the kit's Liberty of the same corner at the input "
+        f"slew and load of the table point of {cell_name}, given below. The delay gate sees that input slew "
+        "and drives the input capacitance of B of the C-element. The C-element then switches from B, with A "
+        "already at the new value and X at the old, at the delay gate's output slew and into that load. The "
+        "kit tables are interpolated bilinearly, and the wiring between the kit cells is left out.",
+        "",
+        f"The thresholds and the bench delays come from `{filters['deck']}`, which ngspice ran on the kit's "
+        f"schematic netlists in `{filters['spice']}` when this page was written, at the process, supply, "
+        f"temperature and resistor and capacitor corner that `{filters['limits']}` gives each corner. The "
+        "bench bisects each threshold to 1 ps between 32 and 1056 ps, and measures the delays with 30 ps "
+        "ramps into 10 fF, so they differ from those at the table point. The kit netlists hold no wiring, "
+        "so the wire capacitance is missing from every kit figure.",
+        "",
+        f"The {cell_name} rows give its delays at the table point and its thresholds from its Liberty, and "
+        "its area from the prBoundary of its layout. Its bench delays come from the same bench run on "
+        f"`{filters['extracted']}`. The Liberty walk leaves out the load that X puts on A2 of the kit "
+        "C-element's a21o, which the bench includes.",
+        "",
+    ]
+    rows = []
+    for name, data in filters["corners"].items():
+        condition = data["conditions"]
+        rows.append((name, f"`{data['path']}`", number(data["slew_ns"], 4), number(data["load_pf"], 4),
+                     f"{condition['process']}, {condition['vdd']:.2f} V, {condition['temp']:g} C, "
+                     f"res {condition['res']}, cap {condition['cap']}"))
+    lines += table(("Corner", "Kit Liberty", "Input slew (ns)", "Load (pF)", "Bench corner"), rows)
+    lines += [""]
+
+    # own row first, then one row per delay gate
+    rows = []
+    for name, data in filters["corners"].items():
+        own = {figure["input"]: figure for figure in corners[name]["figures"]["delays"]}["A"]
+        thresholds = corners[name]["thresholds"]
+        rows.append((name, cell_name, number(area, 2), number(own["rise"]), number(own["fall"]),
+                     number(data["bench"]["delay_rise_ps"]), number(data["bench"]["delay_fall_ps"]),
+                     number(thresholds["high"]), number(thresholds["low"]), number(thresholds["skew"])))
+        for delay_gate, figure in data["gates"].items():
+            measured = figure["bench"]
+            high, low = measured["threshold_high_ps"], measured["threshold_low_ps"]
+            rows.append((name, f"kit with {delay_gate}", number(figure["area"], 2), number(figure["rise"]),
+                         number(figure["fall"]), number(measured["delay_rise_ps"]),
+                         number(measured["delay_fall_ps"]), number(high), number(low), number(skew(high, low))))
+    lines += table(("Corner", "Filter", "Area (um2)", "Rise (ps)", "Fall (ps)", "Bench rise (ps)",
+                    "Bench fall (ps)", "High pulse (ps)", "Low pulse (ps)", "Skew (%)"), rows)
+    return lines
+
+
+def table_point(data, cell_name, kind):
+    """Return the one input slew and load of a corner's delay tables."""
+    points = {(figure["slew_ns"], figure["load_pf"]) for figure in data["figures"]["delays"]}
+    if len(points) != 1:
+        raise DatasheetError(f"{data['path']}: the delay tables of {cell_name} do not share a "
+                             f"middle point, so no kit {kind} can be put beside them")
+    return points.pop()
+
+
+def kit_filters(cell_name, cell, cell_path, corners, kit_dir, kit_spice, limits, bench_dir, extracted=None):
+    """Return the kit filters' areas, Liberty delays and bench figures at each corner, and the cell's own."""
+    extracted = Path(extracted or EXTRACTED.format(cell=cell_name))
+    table = cell["filter"] if isinstance(cell["filter"], dict) else {}
+    deck, prefix = table.get("deck"), table.get("bench")
+    if not isinstance(deck, str) or not isinstance(prefix, str):
+        raise DatasheetError(f"{cell_path}: [filter] needs a deck and a bench name")
+    if not Path(deck).is_file():
+        raise DatasheetError(f"{cell_path}: [filter] deck {deck} is not a file")
+    conditions = read_corners(limits, corners)
+
+    # Liberty walk of each delay gate
+    found = {}
+    for corner, data in corners.items():
+        path = expand(Path(kit_dir) / KIT_LIB_NAME.format(corner=corner))
+        library, _ = read_kit(path)
+        slew_ns, load_pf = table_point(data, cell_name, "filter")
+        gates = {gate: {"area": kit_filter_area(library, gate), **kit_filter_walk(library, gate, slew_ns, load_pf)}
+                 for gate in KIT_DELAY_GATES}
+        found[corner] = {"path": shown(path), "slew_ns": slew_ns, "load_pf": load_pf,
+                         "conditions": conditions[corner], "gates": gates}
+
+    # bench of each delay gate
+    measured = kit_filter_benches(deck, prefix, conditions, kit_spice, bench_dir, cell_name, own=extracted)
+    for (gate, corner), figure in measured.items():
+        if gate == cell_name:
+            found[corner]["bench"] = figure
+        else:
+            found[corner]["gates"][gate]["bench"] = figure
+    return {"deck": shown(deck), "spice": shown(expand(kit_spice)), "limits": shown(limits),
+            "extracted": shown(extracted), "corners": found}
+
+
+def build(cell_name, libraries, gds, cell_path, kit_dir, run=None, kit_spice=KIT_SPICE, limits=LIMITS,
+          bench_dir=BENCH_DIR):
     """Read every input and return the datasheet text."""
     cell = read_cell(cell_path)
     if cell["name"] != cell_name:
@@ -644,6 +954,13 @@ def build(cell_name, libraries, gds, cell_path, kit_dir, run=None):
                            "figures": corner_figures(library, cell_name, inputs, outputs)}
     width, height = read_boundary(gds, cell_name)
 
+    # thresholds of a filter, whose bench drives A and watches X
+    is_filter = "filter" in cell
+    if is_filter and (inputs, outputs) != (["A"], ["X"]):
+        raise DatasheetError(f"{cell_path}: a filter has input A and output X, not {inputs} and {outputs}")
+    for data in corners.values() if is_filter else ():
+        data["thresholds"] = filter_thresholds(data["library"], cell_name, "A")
+
     # kit voter at each corner for a majority voter, and the same voter fed back for a C-element
     kit = {}
     if len(outputs) == 1 and is_majority(cell["function"], inputs, str(cell_path)):
@@ -655,17 +972,18 @@ def build(cell_name, libraries, gds, cell_path, kit_dir, run=None):
     for corner, data in corners.items() if kind else ():
         path = expand(Path(kit_dir) / KIT_LIB_NAME.format(corner=corner))
         library, _ = read_kit(path)
-        points = {(figure["slew_ns"], figure["load_pf"]) for figure in data["figures"]["delays"]}
-        if len(points) != 1:
-            raise DatasheetError(f"{data['path']}: the delay tables of {cell_name} do not share a "
-                                 f"middle point, so no kit {kind} can be put beside them")
-        slew_ns, load_pf = points.pop()
+        slew_ns, load_pf = table_point(data, cell_name, kind)
         kit[corner] = {"path": shown(path), "delays": figures(library, slew_ns, load_pf),
                        "capacitance_pf": kit_input_capacitance(library), "area": kit_voter_area(library),
                        "leakage_pw": kit_voter_leakage(library), "c_element": kind == "C-element"}
 
+    # kit filters beside a filter
+    filters = kit_filters(cell_name, cell, cell_path, corners, kit_dir, kit_spice, limits, bench_dir) \
+        if is_filter else None
+
     sources = [data["path"] for data in corners.values()] + [shown(gds), shown(cell_path)]
-    return page(cell_name, cell, corners, shown(gds), width, height, kit, sources, run)
+    sources += [filters["deck"], filters["limits"]] if filters else []
+    return page(cell_name, cell, corners, shown(gds), width, height, kit, sources, run, filters)
 
 
 def read_kit(path):
@@ -685,6 +1003,9 @@ def main(argv=None):
     parser.add_argument("--gds", help="default: build/gds/CELL.gds")
     parser.add_argument("--cell-toml", help="default: cells/CELL/cell.toml")
     parser.add_argument("--kit-lib-dir", default=KIT_LIB_DIR)
+    parser.add_argument("--kit-spice", default=KIT_SPICE, help="kit netlists that a filter's bench runs on")
+    parser.add_argument("--limits", default=LIMITS, help="corners of a filter's bench")
+    parser.add_argument("--bench-dir", default=BENCH_DIR, help="folder of a filter's bench runs")
     parser.add_argument("--run-name", help="name of the run (default: the commit and today's date)")
     args = parser.parse_args(argv)
 
@@ -693,7 +1014,8 @@ def main(argv=None):
     cell_path = args.cell_toml or f"cells/{args.cell}/cell.toml"
     print(f"datasheet: {args.cell} from {', '.join(libraries.values())}, {gds} and {cell_path}")
     try:
-        text = build(args.cell, libraries, gds, cell_path, args.kit_lib_dir, args.run_name or run_name())
+        text = build(args.cell, libraries, gds, cell_path, args.kit_lib_dir, args.run_name or run_name(),
+                     args.kit_spice, args.limits, args.bench_dir)
     except (DatasheetError, RunError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -13,6 +13,8 @@ from liberty.types import ArithExpression, EscapedString, WithUnit
 # Writer
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+PULSE_WIDTH = "min_pulse_width"
 DELAY_TEMPLATE = "hiward_delay_5x5"
 POWER_TEMPLATE = "hiward_power_5x5"
 
@@ -36,6 +38,7 @@ class Pin:
     max_transition: float = 0.0
     min_capacitance: float = 0.0
     max_capacitance: float = 0.0
+    pulse_width: tuple = ()
 
 
 @dataclass
@@ -175,6 +178,17 @@ def input_pin(writer, pin):
         writer.attribute(f"{edge}_capacitance", number(mean))
         writer.line(f"{edge}_capacitance_range ({number(least)}, {number(greatest)});")
 
+    # A high pulse starts on a rising edge, so it is the rise_constraint.
+    if pin.pulse_width:
+        writer.open("timing ()")
+        writer.attribute("related_pin", f'"{pin.name}"')
+        writer.attribute("timing_type", PULSE_WIDTH)
+        for name, value in zip(CONSTRAINT_TABLES, pin.pulse_width):
+            writer.open(f"{name} (scalar)")
+            writer.line(f'values ("{number(value)}");')
+            writer.close()
+        writer.close()
+
 
 def write(library):
     """Return the Liberty text of a library."""
@@ -287,6 +301,7 @@ class ParsedPin:
     capacitance: float | None
     timing: list
     line: int
+    pulse_widths: list = field(default_factory=list)
 
 
 @dataclass
@@ -586,8 +601,11 @@ def _timing(group, templates, path):
     if related is None:
         raise LibertyError(f"{path}:{group.line}: timing group has no related_pin")
     tables = {}
+    kinds = TIMING_TABLES
+    if group.attributes.get("timing_type") == PULSE_WIDTH:
+        kinds += CONSTRAINT_TABLES
     for child in group.groups:
-        if child.kind in TIMING_TABLES:
+        if child.kind in kinds:
             tables[child.kind] = _table(child, templates, path)
     return Timing(related.split(), group.attributes.get("timing_sense"),
                   group.attributes.get("timing_type"), group.attributes.get("when"), tables, group.line)
@@ -599,9 +617,13 @@ def _pins(cell, templates, path):
         if not group.args:
             raise LibertyError(f"{path}:{group.line}: pin group has no name")
         timing = [_timing(child, templates, path) for child in group.children("timing")]
+
+        # Keep pulse widths out of timing, which the summary and the models read as delay arcs only.
+        pulse_widths = [entry for entry in timing if entry.timing_type == PULSE_WIDTH]
+        timing = [entry for entry in timing if entry.timing_type != PULSE_WIDTH]
         for name in group.args:
             pins[name] = ParsedPin(name, group.attributes.get("direction"), group.attributes.get("function"),
-                                   _float(group, "capacitance", path), timing, group.line)
+                                   _float(group, "capacitance", path), timing, group.line, pulse_widths)
     return pins
 
 

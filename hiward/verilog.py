@@ -6,7 +6,7 @@ from itertools import product
 from pathlib import Path
 
 from hiward.function import read_function
-from hiward.liberty import EVEN_AXIS, TABLE_POINT, LibertyError, middle_entry, read_liberty
+from hiward.liberty import CONSTRAINT_TABLES, EVEN_AXIS, TABLE_POINT, LibertyError, middle_entry, read_liberty
 
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
@@ -50,6 +50,38 @@ def arc_delays(timing, library, where):
         delays.append(delay)
         points.add(point)
     return delays[0], delays[1], points
+
+
+# Pulse rejection
+
+def pulse_limit(pin, cell, library):
+    """Return the narrower of a pin's high and low min_pulse_width in ns."""
+    path = library.path
+    if len(pin.pulse_widths) > 1:
+        raise VerilogError(f"{path}:{pin.pulse_widths[1].line}: cell {cell.name}, a second min_pulse_width "
+                           f"on {pin.name}")
+    timing = pin.pulse_widths[0]
+    where = f"{path}:{timing.line}: cell {cell.name}, min_pulse_width of {pin.name}"
+    if pin.direction == "output":
+        raise VerilogError(f"{where}: a min_pulse_width on an output is not modelled")
+    if timing.related_pins != [pin.name]:
+        raise VerilogError(f"{where}: related_pin is {' '.join(timing.related_pins)}, not {pin.name}")
+
+    # one scalar per edge
+    widths = []
+    for name in CONSTRAINT_TABLES:
+        table = timing.tables.get(name)
+        if table is None:
+            raise VerilogError(f"{where}: has no {name}")
+        if table.index_1 or table.index_2:
+            raise VerilogError(f"{path}:{table.line}: cell {cell.name}, {name} of {pin.name} is indexed; "
+                               f"only a scalar is modelled")
+        width = table.values[0][0] * library.time_ns
+        if width < 0:
+            raise VerilogError(f"{path}:{table.line}: cell {cell.name}, {name} of {pin.name} is negative "
+                               f"({width} ns)")
+        widths.append(width)
+    return min(widths)
 
 
 # State cells
@@ -133,6 +165,7 @@ def cell_model(cell, library):
     # function and paths of each output
     body = []
     paths = []
+    sources = []
     points = set()
     wires = []
     for name in directions["output"] + directions["inout"]:
@@ -176,6 +209,7 @@ def cell_model(cell, library):
                                        f"from {related} to {name}")
                 paths.append(f"({related} => {name}) = ({number(edges[related, 'rise'])}, "
                              f"{number(edges[related, 'fall'])});")
+                sources.append((related, name))
             continue
 
         arcs = {}
@@ -197,6 +231,7 @@ def cell_model(cell, library):
             if related not in arcs:
                 raise VerilogError(f"{path}:{pin.line}: cell {cell.name} has no arc from {related} to {name}")
         for related, entries in arcs.items():
+            sources.append((related, name))
             plain = [entry for entry in entries if entry[0] is None]
             if len(plain) > 1:
                 raise VerilogError(f"{plain[1][3]}: a second arc without a when")
@@ -209,6 +244,19 @@ def cell_model(cell, library):
                 if when is not None:
                     paths.append(f"if ({when}) ({related} => {name}) = ({number(rise)}, {number(fall)});")
             paths.append(f"ifnone ({related} => {name}) = ({number(plain[0][1])}, {number(plain[0][2])});")
+
+    # The model rejects on both edges at the narrower width, so no pulse the cell passes is lost.
+    pulses = []
+    for pin in cell.pins.values():
+        if not pin.pulse_widths:
+            continue
+        width = pulse_limit(pin, cell, library)
+        outputs = [output for related, output in sources if related == pin.name]
+        if not outputs:
+            raise VerilogError(f"{path}:{pin.line}: cell {cell.name} has a min_pulse_width on {pin.name}, "
+                               f"which has no path to an output")
+        for output in outputs:
+            pulses.append(f"specparam PATHPULSE${pin.name}${output} = ({number(width)}, {number(width)});")
 
     # module text, after the state's primitive
     lines = udp(f"{cell.name}_state", table[0], state, table[2]) if table else []
@@ -226,7 +274,7 @@ def cell_model(cell, library):
     if paths:
         lines.append("")
         lines += [f"\t// delays at {describe(point)}" for point in sorted(points)]
-        lines += ["\tspecify"] + [f"\t\t{line}" for line in paths] + ["\tendspecify"]
+        lines += ["\tspecify"] + [f"\t\t{line}" for line in paths + pulses] + ["\tendspecify"]
     lines += ["endmodule", "`endcelldefine", ""]
     return lines, points, len(paths)
 

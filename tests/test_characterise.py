@@ -367,3 +367,48 @@ def test_state_cell_liberty_holds_statetable_and_one_edge_arcs():
     assert 'internal_node : "IQ";' in text and 'state_function : "IQ";' in text
     assert 'when : "B";' in text
     assert "cell_rise (" in text and "cell_fall (" not in text and "fall_power" not in text
+
+
+# filters
+@pytest.mark.parametrize("case, message", [
+    ("filter_no_deck", "[filter] needs a deck and a bench name"),
+    ("filter_missing_deck", "filter deck benches/absent.sp is missing"),
+    ("filter_two_inputs", "a filter has one input and no state"),
+])
+def test_garbled_filter_stops_the_characteriser(case, message, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(CharacteriseError) as caught:
+        characterise.load_cell(case, CASES / "char_cells", str(STANDIN), "absent.gds")
+    print(caught.value)
+    assert f"{CASES / 'char_cells' / case / 'cell.toml'}: " in str(caught.value)
+    assert message in str(caught.value)
+
+
+def filter_cell():
+    return characterise.Cell("filter", ("A",), ("X",), Function("A", ("A",)), Path("absent.spice"),
+                             ("A", "X", "VDD", "VSS"), 1.0, (), (Path("benches/filter1.sp"), "filter1"))
+
+
+@pytest.mark.parametrize("high, low", [(227.0, 226.0), (226.0, 227.0)])
+def test_pulse_width_takes_each_polarity_in_ns(high, low):
+    results = {("filter", "pulse", "A", (), -1): (Path("run"), {
+        "filter1.threshold_high_ps": [high], "filter1.threshold_low_ps": [low], "filter1.skew_pct": [0.4]})}
+    assert characterise.pulse_width(filter_cell(), results) == (high / 1000, low / 1000)
+
+
+@pytest.mark.parametrize("values", [[], [227.0, 228.0], [0.0], [-5.0]])
+def test_pulse_width_needs_one_positive_value(values):
+    results = {("filter", "pulse", "A", (), -1): (Path("run"), {
+        "filter1.threshold_high_ps": values, "filter1.threshold_low_ps": [226.0]})}
+    with pytest.raises(CharacteriseError, match="filter1.threshold_high_ps is"):
+        characterise.pulse_width(filter_cell(), results)
+
+
+def test_filter_cell_gets_a_pulse_job():
+    cell = filter_cell()
+    cell = characterise.Cell(cell.name, cell.inputs, cell.outputs, cell.function, STANDIN, cell.ports, 1.0, (),
+                             (ROOT / "benches" / "filter1.sp", "filter1"))
+    corner = characterise.load_corner(ROOT / "signoff" / "hiward.limits.toml", TYPICAL)
+    (job,) = [job for job in characterise.jobs_for(cell, corner, Path("work")) if job.kind == "pulse"]
+    assert job.names == ("filter1.threshold_high_ps", "filter1.threshold_low_ps")
+    assert ".param vdd=1.2" in job.deck and "pre_osdi" in job.deck

@@ -34,9 +34,9 @@ def gds(tmp_path):
 
 
 def run(tmp_path, gds, *options, libs=(("typ_1p20V_25C", TYP), ("slow_1p08V_125C", SLOW)),
-        toml=CASES / "datasheet_maj3.toml"):
-    out = tmp_path / "sheet" / f"{CELL}.md"
-    command = [sys.executable, "-m", "hiward.datasheet", CELL, "--out", str(out),
+        toml=CASES / "datasheet_maj3.toml", cell=CELL):
+    out = tmp_path / "sheet" / f"{cell}.md"
+    command = [sys.executable, "-m", "hiward.datasheet", cell, "--out", str(out),
                "--gds", str(gds), "--cell-toml", str(toml), *options]
     for corner, path in libs:
         command += ["--lib", corner, str(path)]
@@ -339,3 +339,128 @@ def test_kit_c_element_takes_the_and2_path_rising_and_the_or2_path_falling():
 ])
 def test_c_element_is_found_from_the_state(state, inputs, expected):
     assert datasheet.is_c_element(state, inputs, "case") is expected
+
+
+# the delay filter against filters of kit cells
+FILTER = "hiward_filter1_1"
+FILTER_LIBS = (("typ_1p20V_25C", CASES / "datasheet_filter_typ.lib"),
+               ("slow_1p08V_125C", CASES / "datasheet_filter_slow.lib"))
+TYP_CONDITIONS = {"typ_1p20V_25C": {"process": "tt", "vdd": 1.2, "temp": 25.0, "res": "typ", "cap": "typ"}}
+
+
+@pytest.fixture
+def filter_gds(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(FILTER)
+    cell.shapes(layout.layer(189, 4)).insert(db.DBox(0, 0, 3.84, 7.56))
+    path = tmp_path / f"{FILTER}.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_kit_filter_delay_is_the_delay_gate_then_the_c_element_from_b():
+    library = read_liberty(KIT_LIB / "sg13g2_stdcell_typ_1p20V_25C.lib")
+    slew, load = 0.1, 0.01
+    line_load = sum(library.cells[name].pins["B"].capacitance for name in ("sg13g2_or2_1", "sg13g2_and2_1"))
+    arc = library.cells["sg13g2_dlygate4sd1_1"].pins["X"].timing[0]
+    found = datasheet.kit_filter_walk(library, "sg13g2_dlygate4sd1_1", slew, load)
+    for edge, side in (("rise", {"A": 1, "C": 0}), ("fall", {"A": 0, "C": 1})):
+        gate = datasheet.interpolate(arc.tables[f"cell_{edge}"], slew, line_load, edge)
+        gate_slew = datasheet.interpolate(arc.tables[f"{edge}_transition"], slew, line_load, edge)
+        c_element = datasheet.kit_voter_walk(library, "B", edge, gate_slew, load, side)[0]
+        print(f"{edge}: dlygate4sd1 {1000 * gate:.1f} ps, C-element from B {1000 * c_element:.1f} ps, "
+              f"walk {found[edge]:.1f} ps")
+        assert found[edge] == pytest.approx(1000 * (gate + c_element))
+
+
+def test_kit_filter_netlist_follows_the_kit_port_order():
+    kit = datasheet.expand(datasheet.KIT_SPICE).read_text()
+    netlist = datasheet.kit_filter_netlist(kit, "kit", "sg13g2_dlygate4sd2_1", FILTER)
+    print(netlist)
+    assert netlist.splitlines() == [
+        f".subckt {FILTER} A X VDD VSS",
+        "xdelay B A VDD VSS sg13g2_dlygate4sd2_1",
+        "xor2 ab_or A B VDD VSS sg13g2_or2_1",
+        "xand2 ab_and A B VDD VSS sg13g2_and2_1",
+        "xa21o X ab_or X ab_and VDD VSS sg13g2_a21o_1",
+        ".ends",
+    ]
+
+
+@pytest.mark.parametrize("corner, high, low", [("typ_1p20V_25C", 234.5, 241.2), ("slow_1p08V_125C", 331.0, 315.0)])
+def test_filter_thresholds_in_either_order(corner, high, low):
+    path = dict(FILTER_LIBS)[corner]
+    found = datasheet.filter_thresholds(read_liberty(path), FILTER, "A")
+    print(f"{path.name}: {found}")
+    assert found == pytest.approx({"high": high, "low": low, "skew": 200 * abs(high - low) / (high + low)})
+
+
+def test_filter_without_a_pulse_width_fails(tmp_path):
+    text = FILTER_LIBS[0][1].read_text()
+    start = text.index("      timing () {\n        related_pin : \"A\";\n        timing_type : min_pulse_width;")
+    end = text.index("    pin (X)")
+    path = tmp_path / "no_pulse.lib"
+    path.write_text(text[:start] + "    }\n" + text[end:])
+    with pytest.raises(DatasheetError, match="no_pulse.lib:.*has 0 min_pulse_width groups"):
+        datasheet.filter_thresholds(read_liberty(path), FILTER, "A")
+
+
+def test_filter_page_gives_each_kit_filter_in_order(tmp_path, filter_gds, monkeypatch):
+    # unequal thresholds both ways, handed back in the reverse of the page's order
+    measured = {
+        "sg13g2_dlygate4sd1_1": (204.0, 267.0, 288.1, 357.5),
+        "sg13g2_dlygate4sd2_1": (330.0, 300.0, 339.8, 415.4),
+        "sg13g2_dlygate4sd3_1": (439.0, 502.0, 523.1, 592.2),
+        FILTER: (331.0, 315.0, 401.5, 410.5),
+    }
+
+    def benches(deck, prefix, conditions, kit_spice, folder, cell_name, own=None):
+        print(f"bench {deck} at {', '.join(conditions)} on the kit filters and {own}, mocked")
+        return {(gate, corner): dict(zip(datasheet.BENCH_FIGURES, figures))
+                for gate, figures in reversed(measured.items()) for corner in conditions}
+
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(datasheet, "kit_filter_benches", benches)
+    text = datasheet.build(FILTER, dict(FILTER_LIBS), filter_gds, CASES / "datasheet_filter1.toml",
+                           datasheet.KIT_LIB_DIR, "the test run")
+    print(text[text.index("## Pulse thresholds"):])
+
+    assert "| typ_1p20V_25C | 234.5 | 241.2 | 2.8 |" in text
+    assert "| slow_1p08V_125C | 331.0 | 315.0 | 5.0 |" in text
+    rows = [line.split(" | ") for line in text.splitlines() if line.startswith("| slow_1p08V_125C | ")
+            and ("kit with" in line or FILTER in line)]
+    assert [row[1] for row in rows] == [FILTER] + [f"kit with {gate}" for gate in datasheet.KIT_DELAY_GATES]
+    assert rows[0][2:] == ["29.03", "451.0", "459.0", "401.5", "410.5", "331.0", "315.0", "5.0 |"]
+    assert rows[1][5:] == ["288.1", "357.5", "204.0", "267.0", "26.8 |"]
+    assert rows[2][7:] == ["330.0", "300.0", "9.5 |"]
+    assert "`benches/filter1.sp`" in text and "on the kit's schematic netlists" in text
+    assert "written by `make datasheets` on the test run." in text
+
+
+def test_bench_without_a_threshold_stops_the_page(tmp_path, filter_gds):
+    result, out = run(tmp_path, filter_gds, "--bench-dir", str(tmp_path / "bench"), libs=FILTER_LIBS,
+                      toml=CASES / "datasheet_filter_no_threshold.toml", cell=FILTER)
+    assert result.returncode != 0
+    assert not out.exists()
+    for gate in datasheet.KIT_DELAY_GATES:
+        for corner in CORNERS:
+            assert f"kit filter with {gate} at {corner}: " in result.stderr
+    assert "printed no filter1.threshold_high_ps" in result.stderr
+    assert "filter1: the bracket of 32 to 1056 ps does not hold" in result.stderr
+
+
+def test_kit_filter_bench_on_the_kit_netlists(tmp_path):
+    found = datasheet.kit_filter_benches(ROOT / "benches" / "filter1.sp", "filter1", TYP_CONDITIONS, datasheet.KIT_SPICE,
+                                         tmp_path, FILTER, ("sg13g2_dlygate4sd1_1",))
+    figure = found["sg13g2_dlygate4sd1_1", "typ_1p20V_25C"]
+    print(figure)
+    assert 32 < figure["threshold_high_ps"] < figure["delay_rise_ps"]
+    assert 32 < figure["threshold_low_ps"] < figure["delay_fall_ps"]
+
+
+def test_missing_extracted_filter_stops_the_page(tmp_path):
+    absent = tmp_path / "absent.spice"
+    with pytest.raises(datasheet.DatasheetError, match="absent.spice: cannot be read"):
+        datasheet.kit_filter_benches(ROOT / "benches" / "filter1.sp", "filter1", TYP_CONDITIONS, datasheet.KIT_SPICE,
+                                     tmp_path, FILTER, (), own=absent)

@@ -64,3 +64,18 @@ module hiward_tgg_1 (X, A, B);
 	endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module hiward_filter1_1 (X, A);
+	output X;
+	input A;
+
+	buf (X, A);
+
+	// delays at input slew 0.3294 ns and load 0.0648 pF
+	specify
+		(A => X) = (0.506052, 0.519658);
+		specparam PATHPULSE$A$X = (0.226, 0.226);
+	endspecify
+endmodule
+`endcelldefine

@@ -7,6 +7,13 @@ module hiward_bank_tb;
     localparam WIDTH = 8;
     localparam PERIOD = 10.0;
 
+    // Short pulse under the filter's threshold, long one above its path delay, as Icarus rejects by path delay.
+    // The threshold is the PATHPULSE$A$X and the delay the slower path delay of hiward_filter1_1 in verilog/hiward.v.
+    localparam FILTER_THRESHOLD = 0.226;
+    localparam FILTER_DELAY = 0.52;
+    localparam SHORT_PULSE = 0.7 * FILTER_THRESHOLD;
+    localparam LONG_PULSE = 0.8;
+
     reg clk = 1'b0;
     reg rst_n = 1'b0;
     reg en = 1'b0;
@@ -81,6 +88,38 @@ module hiward_bank_tb;
             end
         end
     endgenerate
+
+    // Count the edges behind the filters as well, because a short pulse that got
+    // through but missed the clock edge would leave q alone
+    integer filtered_edges = 0;
+
+    always @(dut.d_filtered)
+        filtered_edges = filtered_edges + 1;
+
+    // Pulse one bit of d away from q so that the filtered pulse straddles a loading clock edge
+    task pulse(input integer bit_index, input real width, input passes, input [8*40-1:0] what);
+        begin
+            @(negedge clk);
+            en = 1'b1;
+            d = expected;
+            #(PERIOD / 2 - FILTER_DELAY - width / 2);
+            filtered_edges = 0;
+            d[bit_index] = ~expected[bit_index];
+            #(width);
+            d[bit_index] = expected[bit_index];
+            @(posedge clk);
+            if (passes)
+                expected[bit_index] = ~expected[bit_index];
+            #(PERIOD / 4);
+            checks = checks + 1;
+            if (filtered_edges !== (passes ? 2 : 0)) begin
+                $display("bench: FAIL %0s on bit %0d at %0.3f ns: %0d edges behind the filter, expected %0d", what,
+                         bit_index, $realtime, filtered_edges, passes ? 2 : 0);
+                $fatal(1, "bench: mismatch");
+            end
+            check(what);
+        end
+    endtask
 
     task check_guard(input integer bit_index, input value, input [8*40-1:0] what);
         begin
@@ -183,6 +222,22 @@ module hiward_bank_tb;
             end
         end
         $display("bench: the guard gate of each bit holds while its voters disagree, at either value");
+
+        // Pulse each bit high and low, the long pulse flipping it each time
+        for (i = 0; i < WIDTH; i = i + 1) begin
+            for (k = 0; k < 2; k = k + 1) begin
+                pulse(i, SHORT_PULSE, 1'b0, "short pulse");
+                step(1'b0, $random(seed));
+                check("hold after a short pulse");
+                pulse(i, LONG_PULSE, 1'b1, "long pulse");
+                step(1'b0, $random(seed));
+                check("hold after a long pulse");
+            end
+        end
+        $display("bench: a %0.3f ns pulse on each bit of d, high or low, never reaches a register", SHORT_PULSE);
+        $display("bench: a %0.3f ns pulse on each bit of d, high or low, is registered", LONG_PULSE);
+        $display("bench: the filter's threshold is %0.3f ns and its path delay %0.3f ns", FILTER_THRESHOLD,
+                 FILTER_DELAY);
 
         // Clear again on reset
         rst_n = 1'b0;

@@ -2,7 +2,7 @@
 
 hiward is a library of radiation-hardened standard cells for the IHP SG13G2 process. Every cell is double height and abuts the kit's sg13g2_stdcell cells in a pair of rows. The cells are built from Python source: the netlists are written with Hdl21 and ihp-hdl21, the layouts are expanded from stick diagrams with klayout.db, and the Liberty comes from the project's own ngspice runs on the extracted netlists.
 
-The first cell, the majority voter hiward_maj3_1, is built and passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt checks. It is folded over both half rows in 13 sites, with its three two-high stacks in the lower half, the kit's X1 output stage or wider in the upper half, and Y crossing between them in GatPoly under the middle rail. The transition guard gate hiward_tgg_1, a Muller C-element with a weak keeper and the same output stage, is built in 13 sites with its stacks and keeper in the lower half, and both Yb and the stored Q cross the middle rail. Both cells are placed and routed among kit cells in the register bank of block/, whose GDS passes signoff's routed check (the kit's DRC and LVS). The hardening deck measures the tap, contact, rail and ring rules on every MOS of a cell GDS and reports no finding on either cell. The netlist QA checks series stacks and finds storage loops, and reports no finding on the schematic or the extracted netlist of either cell. The rules that need redundant copies, the TMR flip-flops and the filters are not written yet. Each of them has a row in signoff/pending, and `make` prints that list.
+The first cell, the majority voter hiward_maj3_1, is built and passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt checks. It is folded over both half rows in 13 sites, with its three two-high stacks in the lower half, the kit's X1 output stage or wider in the upper half, and Y crossing between them in GatPoly under the middle rail. The transition guard gate hiward_tgg_1, a Muller C-element with a weak keeper and the same output stage, is built in 13 sites with its stacks and keeper in the lower half, and both Yb and the stored Q cross the middle rail. The class 1 delay filter hiward_filter1_1 is built in 17 sites. Its lower half holds a delay line of two inverters and a C-element of two pairs of two-high stacks that compares A with the line's output Ad, and its upper half holds the C-element's keeper, its storage inverter and the output stage, with Yb alone crossing the middle rail. All three cells are placed and routed among kit cells in the register bank of block/, whose GDS passes signoff's routed check (the kit's DRC and LVS). The hardening deck measures the tap, contact, rail and ring rules on every MOS of a cell GDS and reports no finding on any cell. The netlist QA checks series stacks and finds storage loops, and reports no finding on the schematic or the extracted netlist of any cell. The rules that need redundant copies, the TMR flip-flops and the class 2 and 3 filters are not written yet. Each of them has a row in signoff/pending, and `make` prints that list.
 
 ## Building and testing
 
@@ -32,7 +32,7 @@ The library's cells are the list `cells` under [library] in signoff/hiward.toml.
 
 ## Register bank
 
-block/hiward_bank.v is a bank of eight bits. Each bit is held in three sg13g2_dfrbp_1, each behind a sg13g2_mux2_1 for the enable, and each copy has its own hiward_maj3_1 that votes all three copies and feeds that copy's multiplexer, so a wrong copy is scrubbed at the next clock edge. The output of the first voter is the bit's output q, and a hiward_tgg_1 compares it with the second voter's output and drives qg, which takes a value once both voters agree on it and holds while they disagree. block/config.mk runs it through ORFS on the ihp-sg13g2 platform with the library's LEF, Liberty and GDS and the double-height site hiward_dh. block/pre_floorplan.tcl marks every hiward cell without a clock pin (today the voters and the guard gates) dont_touch after connecting their supplies. Flip-flops are left unmarked, because clock-tree synthesis must reconnect their clock pins. Once the power grid is drawn, block/place_under_stripe.tcl fixes the first voter by name in a double-height row near the middle of the core, with its poly crossing of the middle rail on the centre line of the first VDD stripe of TopMetal1, where the grid drops a Metal1-to-TopMetal1 via stack onto that rail. The routed block's DRC and LVS then show that the crossing lies below the grid's metal.
+block/hiward_bank.v is a bank of eight bits. Each bit of d passes a hiward_filter1_1 before it reaches the registers, so a pulse on d narrower than the filter's threshold never reaches them. Each bit is held in three sg13g2_dfrbp_1, each behind a sg13g2_mux2_1 for the enable, and each copy has its own hiward_maj3_1 that votes all three copies and feeds that copy's multiplexer, so a wrong copy is scrubbed at the next clock edge. The output of the first voter is the bit's output q, and a hiward_tgg_1 compares it with the second voter's output and drives qg, which takes a value once both voters agree on it and holds while they disagree. block/config.mk runs it through ORFS on the ihp-sg13g2 platform with the library's LEF, Liberty and GDS and the double-height site hiward_dh. block/pre_floorplan.tcl marks every hiward cell without a clock pin (today the voters, the guard gates and the filters) dont_touch after connecting their supplies. Flip-flops are left unmarked, because clock-tree synthesis must reconnect their clock pins. Once the power grid is drawn, block/place_under_stripe.tcl fixes the first voter by name in a double-height row near the middle of the core, with its poly crossing of the middle rail on the centre line of the first VDD stripe of TopMetal1, where the grid drops a Metal1-to-TopMetal1 via stack onto that rail. The routed block's DRC and LVS then show that the crossing lies below the grid's metal.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -43,7 +43,17 @@ block/hiward_bank.v is a bank of eight bits. Each bit is held in three sg13g2_df
 | q[7:0] | output | voted data |
 | qg[7:0] | output | voted data through the guard gates |
 
-The testbench tests/block/hiward_bank_tb.v runs on the kit's Verilog models and verilog/hiward.v. It checks reset, load and hold, forces each copy of each bit to the wrong value and expects q to stay right, and forces two copies together and expects q to follow them. It then forces the second voter of each bit to the wrong value between clock edges, with each bit holding 0 once and 1 once, and expects qg to hold its value. reports/block.md holds the figures of a run.
+The testbench tests/block/hiward_bank_tb.v runs on the kit's Verilog models and verilog/hiward.v. It checks reset, load and hold, forces each copy of each bit to the wrong value and expects q to stay right, and forces two copies together and expects q to follow them. It then forces the second voter of each bit to the wrong value between clock edges, with each bit holding 0 once and 1 once, and expects qg to hold its value. Last, it sends a high and a low pulse on each bit of d across a loading clock edge, 0.7 times the filter's threshold and 0.8 ns wide. The short pulse must leave q and the filter's output unchanged, and the long one must be registered. The long pulse is longer than the model's path delay, because Icarus rejects every pulse shorter than the path delay (see Delay filters). reports/block.md holds the figures of a run.
+
+## Delay filters
+
+A delay filter passes a level on A to X only once A has held it for the filter's threshold. hiward_filter1_1 delays A by two inverters into Ad and compares A with Ad in a C-element, which takes their value once both agree and holds otherwise. A pulse narrower than the line's delay ends before Ad arrives, so the C-element never sees both inputs agree on the new value.
+
+The threshold is measured by benches/filter1.sp, a plain ngspice deck that is the [[bench]] named filter1 of signoff/hiward.toml, on the extracted netlist at each corner. It drives one instance with a high pulse and another with a low pulse, each measured between the middles of its two 30 ps edges into 10 fF. A first pair of runs checks that a 1056 ps pulse reaches X and a 32 ps pulse does not, where reaching means that X crosses half the supply. Ten bisection steps then narrow each threshold to 1 ps. The deck prints filter1.threshold_ps once for each polarity, so signoff's spec check holds both against the class limits (200 to 400 ps), as well as filter1.skew_pct (at most 10%) and the delay from A to X for a rising and a falling level held for 2 ns. A bracket that does not hold prints no threshold, so the spec check fails.
+
+The characteriser runs the same deck at each corner and writes the two thresholds into the Liberty as a min_pulse_width group of A, the high pulse as its rise_constraint and the low pulse as its fall_constraint. The Verilog model sets PATHPULSE$A$X to the narrower of the two at the typical corner. signoff's arcs check notes the min_pulse_width of the filter as not simulated, since a buffer has no input sequence that shows it, so tests/test_filter_pulses.py stands in for it. It drives the extracted filter at each corner with pulses 5% under and 5% over each Liberty threshold, measured back from the waveforms, and expects X to stay under half the supply on the narrow ones and to cross it and return on the wide ones. Icarus 13.0 ignores PATHPULSE$ and rejects every pulse shorter than the path delay, as for an inertial delay, so in Icarus the model also rejects pulses between the threshold and the path delay. tests/test_pulse_width.py keeps that case as an expected failure, and signoff/pending lists it as miss:filter1_pathpulse_icarus.
+
+The filter's datasheet compares it with filters of kit cells, each a kit delay gate (sg13g2_dlygate4sd1_1, sd2_1 or sd3_1) feeding the kit C-element that the guard gate's datasheet uses, with the thresholds from the same bench on the kit's SPICE netlists.
 
 ## Hardening deck
 
