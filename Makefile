@@ -64,7 +64,7 @@ build/extracted/%.spice: build/gds/%.gds netlists/%.spice $(CONFIG)
 	test -s $@
 
 # characterisation, one Liberty per corner
-build/lib/hiward_%.lib: $(EXTRACTED) $(LAYOUTS) hiward/characterise.py hiward/function.py hiward/library.py hiward/gds.py hiward/liberty.py signoff/hiward.limits.toml $(CELLS:%=cells/%/cell.toml) | $(VENV)/.installed
+build/lib/hiward_%.lib: $(EXTRACTED) $(LAYOUTS) hiward/characterise.py hiward/function.py hiward/library.py hiward/gds.py hiward/liberty.py hiward/bench.py hiward/spice.py $(wildcard benches/*.sp) signoff/hiward.limits.toml $(CELLS:%=cells/%/cell.toml) | $(VENV)/.installed
 	$(PYTHON) -m hiward.characterise --corner $* --jobs $(JOBS) --out $@ $(CELLS)
 
 # abstract and model
@@ -85,7 +85,7 @@ commit-views: views
 # datasheets from the committed Liberty and the layout
 datasheets: commit-views $(DATASHEETS)
 
-doc/datasheets/%.md: lib/hiward_typ_1p20V_25C.lib lib/hiward_slow_1p08V_125C.lib build/gds/%.gds hiward/datasheet.py hiward/function.py hiward/liberty.py hiward/gds.py | $(VENV)/.installed
+doc/datasheets/%.md: lib/hiward_typ_1p20V_25C.lib lib/hiward_slow_1p08V_125C.lib build/gds/%.gds build/extracted/%.spice cells/%/cell.toml hiward/datasheet.py hiward/function.py hiward/liberty.py hiward/gds.py hiward/bench.py $(wildcard benches/*.sp) signoff/hiward.limits.toml | $(VENV)/.installed
 	$(PYTHON) -m hiward.datasheet $* --out $@
 
 summary: datasheets
