@@ -4,7 +4,7 @@ These figures are benchmarks. No test times anything, and the budgets are compar
 
 ## The runs
 
-The first two runs started from a fresh clone of commit c448866 on 2026-12-22, the third and fourth from fresh clones of commits 7da0b92 and ec9663a on the same day, and the fifth from a fresh clone of commit 21375d4 on the same day, all on this project's 8-core AMD EPYC development machine, with HOME empty and CI=true, as `bash .ci/run`. The runs marked 2 cores were limited with `taskset -c 0,1`. Each run installed both Python environments from PyPI, which is included in its wall time. All ended with `SIGNOFF OPEN`, with spec open, and the register bank testbench passed with 235 checks in each. pytest reported 181 passed and 2 expected failures (the listed miss maj3_1_input_loads) on c448866, 238 passed on 7da0b92 and 243 passed on ec9663a, each with the same 2 expected failures. On 21375d4 pytest reported 329 passed and 3 expected failures, the third being the listed miss kit_voter_rise_delay, and its tests include the second simulations of energy, leakage and the kit-built voter. The clone of 21375d4 had no ../shared/lock beside it, so signoff's lock check was not applicable in that run. The sixth run started from a fresh clone of commit bb7247e on the same day, under `taskset -c 0,1`, and its pytest reported 362 passed and the same 3 expected failures, the new tests being those of the netlist QA. Its clone had no ../shared/lock either. The seventh run started from a fresh clone of commit 16c9aa5, the folded hiward_maj3_1 with 16 MOS, on the same day under `taskset -c 0,1`, and its pytest reported 380 passed and 3 expected failures (kit_voter_rise_delay and maj3_1_energy at both corners). Its clone had no ../shared/lock either. The eighth run started from a fresh clone of commit e931b9d, with hiward_tgg_1 in the library, on the same day under `taskset -c 0,1`; its pytest reported 403 passed and the same 3 expected failures, and the bank testbench passed with 301 checks. Its clone had no ../shared/lock either. The tests of 7da0b92 and ec9663a include the hardening deck on its drawn cases, on hiward_maj3_1 with the three planted faults, and on every cell of sg13g2_stdcell.
+The first two runs started from a fresh clone of commit c448866 on 2026-12-22, the third and fourth from fresh clones of commits 7da0b92 and ec9663a on the same day, and the fifth from a fresh clone of commit 21375d4 on the same day, all on this project's 8-core AMD EPYC development machine, with HOME empty and CI=true, as `bash .ci/run`. The runs marked 2 cores were limited with `taskset -c 0,1`. Each run installed both Python environments from PyPI, which is included in its wall time. All ended with `SIGNOFF OPEN`, with spec open, and the register bank testbench passed with 235 checks in each. pytest reported 181 passed and 2 expected failures (the listed miss maj3_1_input_loads) on c448866, 238 passed on 7da0b92 and 243 passed on ec9663a, each with the same 2 expected failures. On 21375d4 pytest reported 329 passed and 3 expected failures, the third being the listed miss kit_voter_rise_delay, and its tests include the second simulations of energy, leakage and the kit-built voter. The clone of 21375d4 had no ../shared/lock beside it, so signoff's lock check was not applicable in that run. The sixth run started from a fresh clone of commit bb7247e on the same day, under `taskset -c 0,1`, and its pytest reported 362 passed and the same 3 expected failures, the new tests being those of the netlist QA. Its clone had no ../shared/lock either. The seventh run started from a fresh clone of commit 16c9aa5, the folded hiward_maj3_1 with 16 MOS, on the same day under `taskset -c 0,1`, and its pytest reported 380 passed and 3 expected failures (kit_voter_rise_delay and maj3_1_energy at both corners). Its clone had no ../shared/lock either. The eighth run started from a fresh clone of commit e931b9d, with hiward_tgg_1 in the library, on the same day under `taskset -c 0,1`; its pytest reported 403 passed and the same 3 expected failures, and the bank testbench passed with 301 checks. Its clone had no ../shared/lock either. The ninth run started from a fresh clone of commit 1ba244c on the same day under `taskset -c 0,1`; its pytest reported 403 passed and the same 3 expected failures, and the bank testbench passed with 301 checks. Only its wall time, its flow time and the signoff check times of its build/signoff.txt were kept. The tenth run started from a fresh clone of commit a8310a6, with hiward_filter1_1 in the library, on 2026-12-23 under `taskset -c 0,1`; its pytest reported 459 passed and 5 expected failures (kit_voter_rise_delay, maj3_1_energy at both corners and filter1_pathpulse_icarus twice), and the bank testbench passed with 397 checks. Its clone had no ../shared/lock either. The tests of 7da0b92 and ec9663a include the hardening deck on its drawn cases, on hiward_maj3_1 with the three planted faults, and on every cell of sg13g2_stdcell.
 
 | Run | Wall time | Register bank flow | pytest | Slowest signoff check |
 |---|---|---|---|---|
@@ -16,12 +16,14 @@ The first two runs started from a fresh clone of commit c448866 on 2026-12-22, t
 | bb7247e, 2 cores | 11 min 19 s | 167 s | 161.1 s | abutment, 81 s |
 | 16c9aa5, 2 cores | 12 min 28 s | 202 s | 234.6 s | routed, 68 s |
 | e931b9d, 2 cores | 11 min 23 s | 127 s | 200.6 s | routed, 80 s |
+| 1ba244c, 2 cores | 12 min 4 s | 166 s | not kept | arcs, 72 s |
+| a8310a6, 2 cores | 14 min 59 s | 181 s | 250.3 s | arcs, 113 s |
 
 The check times are those that signoff prints for each check. The register bank flow is ORFS from synthesis to GDS, as `make block` records it in build/block/flow_time.txt. The budgets are 60 minutes for CI and 10 minutes for the block's place and route, both on two cores.
 
 ## Characterisation
 
-The characteriser runs one ngspice deck for each input, side state and input slew, with all five loads in one deck, and one leakage deck with every input state. hiward_maj3_1 has three inputs with two side states each and five slews, so each corner takes 31 runs. hiward_tgg_1, a state cell, takes one deck for each input edge that changes its state and each slew, and one leakage deck for its held states, so 21 runs, and the library takes 52 runs per corner from e931b9d on. The wall times below are the ones that the characteriser printed in the CI runs above; the 8-core figures are from c448866 only.
+The characteriser runs one ngspice deck for each input, side state and input slew, with all five loads in one deck, and one leakage deck with every input state. hiward_maj3_1 has three inputs with two side states each and five slews, so each corner takes 31 runs. hiward_tgg_1, a state cell, takes one deck for each input edge that changes its state and each slew, and one leakage deck for its held states, so 21 runs, and the library takes 52 runs per corner from e931b9d on. hiward_filter1_1 adds five timing decks, its leakage deck and one run of its threshold bench, so the library takes 59 runs per corner from a8310a6 on. The wall times below are the ones that the characteriser printed in the CI runs above; the 8-core figures are from c448866 only.
 
 | Corner | Runs | Wall time on 8 workers | Wall time on 2 workers |
 |---|---|---|---|
@@ -29,5 +31,7 @@ The characteriser runs one ngspice deck for each input, side state and input sle
 | slow_1p08V_125C | 31 | 6.2 s | 25.0 s on c448866, 26.4 s on 7da0b92, 33.4 s on ec9663a, 62.4 s on 21375d4, 65.6 s on bb7247e, 55.1 s on 16c9aa5 |
 | typ_1p20V_25C, both cells | 52 | not measured | 77.7 s on e931b9d |
 | slow_1p08V_125C, both cells | 52 | not measured | 67.3 s on e931b9d |
+| typ_1p20V_25C, three cells | 59 | not measured | 102.1 s on a8310a6 |
+| slow_1p08V_125C, three cells | 59 | not measured | 109.9 s on a8310a6 |
 
 Both corners together take 62 runs and 48.6 s on two cores in the run of c448866, against the target of 2 minutes for this cell. The budget for the whole library at both corners is 1,500 runs and 20 minutes on two cores.
