@@ -10,7 +10,8 @@ from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from hiward import bench, liberty, library, spice
+from hiward import bench, liberty, library, sequential, spice
+from hiward.edges import MEASURES, edge_figures, edge_measures
 from hiward.function import read_function
 from hiward.spice import SimulationError
 
@@ -69,6 +70,7 @@ class Cell:
     area: float
     state: tuple = ()
     filter: tuple = ()
+    flop: object = None
 
 
 @dataclass(frozen=True)
@@ -275,7 +277,19 @@ def load_cell(name, cells, netlist_pattern, gds_pattern):
         if table["name"] in inputs + outputs:
             raise CharacteriseError(f"{path}: state {table['name']} is named as a pin")
         state = (table["name"], Function(table["next"], inputs, f"{path}: state next", table["name"]))
-    function = Function(data["function"], inputs, f"{path}: function", state[0] if state else None)
+    # a flop names its clock, data and clear, and its output is the stored state
+    flop = None
+    if "flop" in data:
+        if state:
+            raise CharacteriseError(f"{path}: a cell has a [state] or a [flop], not both")
+        try:
+            flop = sequential.read_flop(data["flop"], inputs, str(path))
+        except sequential.SequentialError as error:
+            raise CharacteriseError(str(error)) from None
+        if data["function"] != "IQ":
+            raise CharacteriseError(f"{path}: the function of a flop is its state IQ, not '{data['function']}'")
+    stored = state[0] if state else "IQ" if flop else None
+    function = Function(data["function"], inputs, f"{path}: function", stored)
 
     # a filter names the deck that finds its pulse thresholds and the bench name its figures carry
     filter_bench = ()
@@ -302,7 +316,7 @@ def load_cell(name, cells, netlist_pattern, gds_pattern):
             raise CharacteriseError(f"{netlist}: {name} has no port {pin}")
 
     area = cell_area(gds_pattern.format(cell=name), name)
-    return Cell(name, inputs, outputs, function, netlist, ports, area, state, filter_bench)
+    return Cell(name, inputs, outputs, function, netlist, ports, area, state, filter_bench, flop)
 
 
 # decks
@@ -325,27 +339,6 @@ def edge_times(slew, load):
     settle = SETTLE + SETTLE_PER_PF * load
     fall = START + ramp + settle
     return ramp, START, fall, fall + ramp + settle
-
-
-MEASURES = ("d", "s", "qi", "qs", "ii", "is", "vb", "ve")
-
-
-def edge_measures(key, inp, out, source, in_edge, out_edge, levels, begin, end):
-    """Return the meas lines of one input edge: delay, output slew, pin and supply charge, end currents, levels."""
-    low, middle, high = levels
-    first_level, second_level = (low, high) if out_edge == "rise" else (high, low)
-    span = f"from={begin * 1e-9:.9g} to={end * 1e-9:.9g}"
-    return [
-        f"meas tran d{key} trig {inp} val={middle:.6g} {in_edge}=1 targ {out} val={middle:.6g} {out_edge}=1",
-        f"meas tran s{key} trig {out} val={first_level:.6g} {out_edge}=1 "
-        f"targ {out} val={second_level:.6g} {out_edge}=1",
-        f"meas tran qi{key} integ {source} {span}",
-        f"meas tran qs{key} integ i(vvdd) {span}",
-        f"meas tran ii{key} find {source} at={end * 1e-9:.9g}",
-        f"meas tran is{key} find i(vvdd) at={end * 1e-9:.9g}",
-        f"meas tran vb{key} find {out} at={begin * 1e-9:.9g}",
-        f"meas tran ve{key} find {out} at={end * 1e-9:.9g}",
-    ]
 
 
 def timing_deck(cell, corner, output, pin, state, slew, sense):
@@ -531,6 +524,10 @@ def arc_key(arc, name):
 def jobs_for(cell, corner, work):
     jobs = []
     output = cell.outputs[0]
+    if cell.flop:
+        def job(kind, pin, state, slew, folder, deck, names):
+            return Job(cell.name, kind, pin, state, slew, folder, deck, names)
+        return sequential.jobs(cell, cell.flop, corner, work, header, control, job)
     if cell.state:
         for pin in cell.inputs:
             arcs, _ = state_arcs(cell, pin)
@@ -600,25 +597,6 @@ def timing_point(values, index, corner, slew, load, sense):
     return point
 
 
-def edge_figures(values, key, vdd, load, length, out_rises, in_rises):
-    """Return delay and slew in ns, internal energy in pJ and pin charge over swing in pF of one edge."""
-    first, last = values[f"vb{key}"], values[f"ve{key}"]
-
-    # Internal energy is the charge drawn from VDD times VDD, less VDD's
-    # current after the edge taken over the whole window as leakage, and
-    # less the charge that VDD puts on the load where the output rises.
-    energy = vdd * (-values[f"qs{key}"] + values[f"is{key}"] * length)
-    if out_rises:
-        energy -= load * 1e-12 * vdd * (last - first)
-
-    # Pin charge comes from the input's own source, less its gate leakage
-    # the same way, since that leakage is a sizeable share at 125 C.
-    charge = -values[f"qi{key}"] + values[f"ii{key}"] * length
-    if not in_rises:
-        charge = -charge
-    return values[f"d{key}"] * 1e9, values[f"s{key}"] * 1e9, energy * 1e12, charge / vdd * 1e12
-
-
 def build_state_cell(cell, corner, results):
     output = cell.outputs[0]
     name = cell.state[0]
@@ -671,6 +649,11 @@ def build_state_cell(cell, corner, results):
 
 
 def build_cell(cell, corner, results):
+    if cell.flop:
+        try:
+            return sequential.build_cell(cell, cell.flop, corner, results)
+        except sequential.SequentialError as error:
+            raise CharacteriseError(str(error)) from None
     if cell.state:
         return build_state_cell(cell, corner, results)
     output = cell.outputs[0]
@@ -738,15 +721,22 @@ def characterise(args):
     with multiprocessing.Pool(args.jobs) as pool:
         for done, (job, values) in enumerate(pool.imap_unordered(run_job, jobs), 1):
             results[(job.cell, job.kind, job.pin, job.state, job.slew)] = (job.folder, values)
-            what = job.kind if job.kind in ("leakage", "pulse") else (
-                f"{job.pin} with {state_text(job.state)}, slew {SLEWS[job.slew]:g} ns")
+            if job.kind in ("leakage", "pulse", "power"):
+                what = job.kind
+            elif job.kind == "search":
+                what = f"{' '.join(job.state)} of {job.pin}"
+            elif job.kind in ("clock", "clear"):
+                what = f"{job.kind} arc of {job.pin}, slew {sequential.SLEWS[job.slew]:g} ns"
+            else:
+                what = f"{job.pin} with {state_text(job.state)}, slew {SLEWS[job.slew]:g} ns"
             print(f"  [{done}/{len(jobs)}] {job.cell} {what}", flush=True)
     seconds = time.monotonic() - start
 
     # write the whole library or nothing
+    grid = (sequential.SLEWS, sequential.LOADS) if any(cell.flop for cell in cells) else ()
     library = liberty.Library(
         name=f"hiward_{corner.name}", vdd=corner.vdd, temp=corner.temp, slews=SLEWS, loads=LOADS,
-        cells=[build_cell(cell, corner, results) for cell in cells])
+        cells=[build_cell(cell, corner, results) for cell in cells], sequential=grid)
     out.parent.mkdir(parents=True, exist_ok=True)
     temporary = out.with_name(out.name + ".tmp")
     temporary.write_text(liberty.write(library))

@@ -37,3 +37,6 @@ CROSSING_PAD_Y = 1.80
 METAL2_BANDS = [(0.59, 3.27), (4.29, 6.97)]
 
 GRID = 0.005
+
+# Copies' routes to the voter may differ by this much: at the kit's 0.1 fF/um it moves clock-to-Q by 0.03%.
+ROUTE_MATCH_TOLERANCE = 0.20

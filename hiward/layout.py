@@ -4,7 +4,7 @@ import argparse
 import importlib.util
 import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import klayout.db as db
@@ -35,9 +35,9 @@ RULE = {
     "Cnt.a": 0.16, "Cnt.b": 0.18, "Cnt.c": 0.07, "Cnt.d": 0.07, "Cnt.e": 0.14, "Cnt.f": 0.11,
     "M1.a": 0.16, "M1.b": 0.18, "M1.c1": 0.05,
     "V1.a": 0.19, "Mn.a": 0.20,
-    "pSD.a": 0.31, "pSD.c": 0.18, "pSD.c1": 0.03, "pSD.d": 0.18, "pSD.d1": 0.03,
+    "pSD.a": 0.31, "pSD.b": 0.31, "pSD.c": 0.18, "pSD.c1": 0.03, "pSD.d": 0.18, "pSD.d1": 0.03,
     "pSD.i": 0.30, "pSD.j": 0.30,
-    "NW.c": 0.31, "NW.e": 0.24, "NW.f": 0.24,
+    "NW.b": 0.62, "NW.c": 0.31, "NW.e": 0.24, "NW.f": 0.24,
 }
 
 # guard-ring columns, from the cell's side edges; the P+ substrate-tie ring's pSD
@@ -50,10 +50,15 @@ EDGE_PSD_X = PTIE_RING_X[0] - RULE["pSD.c1"] + RULE["pSD.a"] + 0.01
 # N+ NWell-tie ring column wide enough that the implants on both sides keep pSD.b
 NTIE_RING_X = (EDGE_PSD_X + RULE["pSD.d1"], EDGE_PSD_X + RULE["pSD.a"] - RULE["pSD.d1"])
 
+# NWell island edge at a slice edge between slices, NW.e outside the N+ ring column
+NWELL_SLICE_INSET = NTIE_RING_X[0] - RULE["NW.e"]
+
 # NMOS strips up to this width share one top edge and one row of gate pads
 NMOS_TOP_WIDTH = 0.44
 
 EPS = 1e-6
+SUPPLIES = ("VDD", "VSS")
+RULES_PATH = Path(__file__).resolve().parent.parent / "rules" / "hardening.toml"
 
 
 class LayoutError(Exception):
@@ -90,10 +95,51 @@ class Box:
 
 
 @dataclass
+class Slice:
+    name: str
+    width: float
+    strips: list
+    shared: list = field(default_factory=list)
+    output: str = ""
+    metal1: list = field(default_factory=list)
+    metal2: list = field(default_factory=list)
+    vias: list = field(default_factory=list)
+    crossings: list = field(default_factory=list)
+    tie_gaps: list = field(default_factory=list)
+    poly: list = field(default_factory=list)
+
+
+@dataclass
+class Place:
+    slice: Slice
+    x: float
+    suffix: str = ""
+
+
+@dataclass
+class Part:
+    x0: float
+    x1: float
+    place: Place = None
+
+    @property
+    def copy(self):
+        return self.place is not None and self.place.suffix != ""
+
+    @property
+    def title(self):
+        if self.place is None:
+            return "cell"
+        if self.copy:
+            return f"copy {self.place.suffix} of slice {self.place.slice.name}"
+        return f"slice {self.place.slice.name}"
+
+
+@dataclass
 class Cell:
     name: str
     sites: int
-    strips: list
+    strips: list = field(default_factory=list)
     metal1: list = field(default_factory=list)
     metal2: list = field(default_factory=list)
     vias: list = field(default_factory=list)
@@ -102,6 +148,7 @@ class Cell:
     crossings: list = field(default_factory=list)
     tie_gaps: list = field(default_factory=list)
     poly: list = field(default_factory=list)
+    slices: list = field(default_factory=list)
     source: str = ""
 
 
@@ -126,6 +173,120 @@ def on_grid(value, pitch, offset=0.0):
     return abs(k - round(k)) < 1e-6
 
 
+# slices and their copies
+def copy_net(net, place):
+    """Name a slice's net in one placement: supplies and shared nets keep their name, the rest take the suffix."""
+    if net in SUPPLIES or net in place.slice.shared:
+        return net
+    return f"{net}{place.suffix}"
+
+
+def placed_box(box, place):
+    return Box(copy_net(box.net, place), box.x0 + place.x, box.y0, box.x1 + place.x, box.y1)
+
+
+def flatten(cell, where):
+    """Return the cell with every slice placed in cell coordinates, its parts, and the part of each strip."""
+    width = snap(cell.sites * cv.SITE_WIDTH)
+    if not cell.slices:
+        return cell, [Part(0.0, width)], [0] * len(cell.strips)
+    if cell.strips:
+        raise LayoutError(f"{where}: a cell built from slices draws its strips in the slices, not in the cell")
+    flat = Cell(cell.name, cell.sites, metal1=list(cell.metal1), metal2=list(cell.metal2), vias=list(cell.vias),
+                pins=dict(cell.pins), tie_contacts=dict(cell.tie_contacts), crossings=list(cell.crossings),
+                tie_gaps=list(cell.tie_gaps), poly=list(cell.poly), source=cell.source)
+    parts, owners = [], []
+    for place in sorted(cell.slices, key=lambda p: p.x):
+        shape, x = place.slice, place.x
+        index = len(parts)
+        parts.append(Part(snap(x), snap(x + shape.width), place))
+        for strip in shape.strips:
+            flat.strips.append(replace(strip, gates=[g + x for g in strip.gates],
+                                       nets=[copy_net(n, place) for n in strip.nets]))
+            owners.append(index)
+        flat.metal1 += [placed_box(b, place) for b in shape.metal1]
+        flat.metal2 += [placed_box(b, place) for b in shape.metal2]
+        flat.poly += [placed_box(b, place) for b in shape.poly]
+        flat.vias += [(copy_net(net, place), vx + x, vy) for net, vx, vy in shape.vias]
+        flat.crossings += [Crossing(copy_net(c.net, place), c.x + x) for c in shape.crossings]
+        flat.tie_gaps += [(g0 + x, g1 + x) for g0, g1 in shape.tie_gaps]
+    return flat, parts, owners
+
+
+def least_gap():
+    """Return the least space between the edges of two slices and the rule that sets it."""
+    limits = {
+        "NW.b": RULE["NW.b"] - 2 * NWELL_SLICE_INSET,
+        "Act.b": RULE["Act.b"] - 2 * PTIE_RING_X[0],
+        "pSD.b": RULE["pSD.b"] - 2 * (PTIE_RING_X[0] - RULE["pSD.c1"]),
+    }
+    rule = max(limits, key=limits.get)
+    return snap_up(max(limits[rule], 0.0)), rule
+
+
+def snap_up(value, pitch=None):
+    pitch = pitch or cv.GRID
+    return round(math.ceil(value / pitch - 1e-6) * pitch, 6)
+
+
+def strip_rows(strip):
+    if strip.kind == "nmos":
+        # A narrower strip keeps the top of a 0.44 um one, so its contacts stay M1.b clear of the wide rail.
+        y0 = cv.TIE_PSD[0][1] + RULE["pSD.j"] + max(NMOS_TOP_WIDTH - strip.width, 0.0)
+        return y0, y0 + strip.width
+    if strip.kind == "pmos":
+        y1 = cv.PSD_EDGE[0][1] - RULE["pSD.i"]
+        return y1 - strip.width, y1
+    return None
+
+
+def strip_spans(strip):
+    """Return the x span of each source and drain region of a strip, from left to right."""
+    half = strip.length / 2
+    gates = strip.gates
+    spans = [(gates[0] - half - strip.end, gates[0] - half)]
+    spans += [(left + half, right - half) for left, right in zip(gates, gates[1:])]
+    spans.append((gates[-1] + half, gates[-1] + half + strip.end))
+    return spans
+
+
+def strip_junctions(strip):
+    """Return the source and drain regions of a strip's non-supply nets, as (net, x0, y0, x1, y1)."""
+    rows = strip_rows(strip)
+    if rows is None:
+        return []
+    y0, y1 = rows
+    if strip.half == "upper":
+        y0, y1 = cv.CELL_HEIGHT - y1, cv.CELL_HEIGHT - y0
+    return [(net, x0, y0, x1, y1) for net, (x0, x1) in zip(strip.nets[0::2], strip_spans(strip))
+            if net not in SUPPLIES]
+
+
+def box_distance(first, second):
+    dx = max(second[0] - first[2], first[0] - second[2], 0.0)
+    dy = max(second[1] - first[3], first[1] - second[3], 0.0)
+    return math.hypot(dx, dy)
+
+
+def least_pitch(shape, rules=None):
+    """Return the least pitch of copies of a slice, in whole tie-contact pitches, and the rule that sets it."""
+    gap, rule = least_gap()
+    pitch = shape.width + gap
+    limit = (rules or load_rules(RULES_PATH))["HW.SEP"].limit
+    junctions = [j[1:] for strip in shape.strips for j in strip_junctions(strip)]
+
+    # the copy to the right must clear every junction of the copy to the left by HW.SEP
+    for left in junctions:
+        for right in junctions:
+            rise = max(right[1] - left[3], left[1] - right[3], 0.0)
+            if rise >= limit:
+                continue
+            need = left[2] - right[0] + math.sqrt(limit ** 2 - rise ** 2)
+            if need > pitch + EPS:
+                pitch, rule = need, "HW.SEP"
+    return snap_up(pitch, cv.TIE_CONTACT_PITCH), rule
+
+
 @dataclass
 class Device:
     name: str
@@ -137,6 +298,7 @@ class Device:
     x1: float
     y0: float
     y1: float
+    part: int = 0
 
 
 @dataclass
@@ -148,11 +310,15 @@ class Diffusion:
     y0: float
     y1: float
     contacts: list
+    part: int = 0
 
 
 class Builder:
-    def __init__(self, cell):
-        self.cell = cell
+    def __init__(self, cell, rules=None):
+        self.where = cell.source or cell.name
+        self.stick = cell
+        self.rules = rules
+        self.cell, self.parts, self.owners = flatten(cell, self.where)
         self.width = snap(cell.sites * cv.SITE_WIDTH)
         self.height = cv.CELL_HEIGHT
         self.shapes = {name: [] for name in LAYERS}
@@ -165,7 +331,7 @@ class Builder:
         self.rings = []
         self.gaps = []
         self.flip = False
-        self.where = cell.source or cell.name
+        self.part = 0
 
     # shape helpers; the upper half row is drawn as the lower one, mirrored about the middle rail
     def oriented(self, y0, y1):
@@ -195,7 +361,7 @@ class Builder:
             self.add_metal("Metal1", net, m, y0, w - m, y1)
             self.add_metal("Metal1", net, 0, s0, w, s1)
             self.rail_pin(net, y0, y1, s0, s1)
-        self.gaps = self.crossing_gaps()
+        self.gaps = sorted(self.crossing_gaps() + self.slice_cuts())
         for index, (net, well, y0, y1) in enumerate(cv.TIES):
             pieces = self.tie_pieces(self.gaps if well == "nwell" else [])
             self.tie_strips[index] = (pieces, [])
@@ -225,11 +391,32 @@ class Builder:
                 self.tie_strips[index][1].append(x)
         for y0, y1 in cv.TIE_PSD:
             self.add("pSD", -cv.TIE_PSD_OVERHANG, y0, w + cv.TIE_PSD_OVERHANG, y1)
-        self.add("NWell", -cv.NWELL_SIDE_OVERHANG, cv.NWELL_BOTTOM, w + cv.NWELL_SIDE_OVERHANG, cv.NWELL_TOP)
+        for x0, x1 in self.islands():
+            self.add("NWell", x0, cv.NWELL_BOTTOM, x1, cv.NWELL_TOP)
         edge = EDGE_PSD_X
-        for y0, y1 in cv.PSD_EDGE:
-            self.add("pSD", -cv.PSD_EDGE_OVERHANG, y0, edge, y1)
-            self.add("pSD", w - edge, y0, w + cv.PSD_EDGE_OVERHANG, y1)
+        for part in self.parts:
+            for y0, y1 in cv.PSD_EDGE:
+                self.add("pSD", part.x0 - cv.PSD_EDGE_OVERHANG, y0, part.x0 + edge, y1)
+                self.add("pSD", part.x1 - edge, y0, part.x1 + cv.PSD_EDGE_OVERHANG, y1)
+
+        # fill the PMOS implant across the gap between slices, so the two edge pieces leave no space under pSD.b
+        for left, right in zip(self.parts, self.parts[1:]):
+            for y0, y1 in cv.PSD_EDGE:
+                self.add("pSD", left.x1 - edge, y0, right.x0 + edge, y1)
+
+    def islands(self):
+        """Return the NWell islands, one per part, reaching past the cell's side edges as the kit's band does."""
+        spans = []
+        for part in self.parts:
+            x0 = -cv.NWELL_SIDE_OVERHANG if part.x0 < EPS else part.x0 + NWELL_SLICE_INSET
+            x1 = self.width + cv.NWELL_SIDE_OVERHANG if part.x1 > self.width - EPS else part.x1 - NWELL_SLICE_INSET
+            spans.append((x0, x1))
+        return spans
+
+    def slice_cuts(self):
+        """Cut the NWell tie strip between slices, NW.e inside each island, since N+ Activ outside NWell is a diode."""
+        inset = NWELL_SLICE_INSET + RULE["NW.e"]
+        return [(left.x1 - inset, right.x0 + inset) for left, right in zip(self.parts, self.parts[1:])]
 
     def crossing_gaps(self):
         """Return the gaps of the NWell tie strip, each holding the crossings that pass it."""
@@ -239,14 +426,22 @@ class Builder:
                 raise LayoutError(f"{self.where}: tie strip gap from {g0} to {g1} is not inside the cell")
         half = RULE["Gat.a"] / 2 + RULE["Gat.d"]
         pad = RULE["Cnt.a"] / 2 + RULE["Cnt.d"]
+        cut = gaps + self.slice_cuts()
         for crossing in self.cell.crossings:
-            if crossing.x - pad < RULE["Gat.b"] / 2 - EPS or crossing.x + pad > self.width - RULE["Gat.b"] / 2 + EPS:
+            part = self.part_at(crossing.x)
+            edge = "cell edge" if part.place is None else f"edge of {part.title}"
+            if crossing.x - pad < part.x0 + RULE["Gat.b"] / 2 - EPS or \
+                    crossing.x + pad > part.x1 - RULE["Gat.b"] / 2 + EPS:
                 raise LayoutError(f"{self.where}: crossing of {crossing.net} at x = {crossing.x} puts its pad "
-                                  f"closer than Gat.b / 2 to the cell edge")
-            if not any(g0 - EPS <= crossing.x - half and crossing.x + half <= g1 + EPS for g0, g1 in gaps):
+                                  f"closer than Gat.b / 2 to the {edge}")
+            if not any(g0 - EPS <= crossing.x - half and crossing.x + half <= g1 + EPS for g0, g1 in cut):
                 raise LayoutError(f"{self.where}: crossing of {crossing.net} at x = {crossing.x} has no gap in the "
                                   f"tie strip from {crossing.x - half:.3f} to {crossing.x + half:.3f}")
         return gaps
+
+    def part_at(self, x):
+        """Return the part that holds x, or the nearest one."""
+        return min(self.parts, key=lambda p: max(p.x0 - x, x - p.x1, 0.0))
 
     def tie_pieces(self, gaps):
         """Cut the gaps out of a tie strip, dropping pieces under Act.a."""
@@ -264,14 +459,10 @@ class Builder:
 
     # device strips
     def strip_rows(self, strip):
-        if strip.kind == "nmos":
-            # A narrower strip keeps the top of a 0.44 um one, so its contacts stay M1.b clear of the wide rail.
-            y0 = cv.TIE_PSD[0][1] + RULE["pSD.j"] + max(NMOS_TOP_WIDTH - strip.width, 0.0)
-            return y0, y0 + strip.width
-        if strip.kind == "pmos":
-            y1 = cv.PSD_EDGE[0][1] - RULE["pSD.i"]
-            return y1 - strip.width, y1
-        raise LayoutError(f"{self.where}: strip kind {strip.kind!r} is neither nmos nor pmos")
+        rows = strip_rows(strip)
+        if rows is None:
+            raise LayoutError(f"{self.where}: strip kind {strip.kind!r} is neither nmos nor pmos")
+        return rows
 
     def draw_strip(self, strip):
         name = self.where
@@ -289,9 +480,11 @@ class Builder:
         for left, right in zip(gates, gates[1:]):
             if right - left < strip.length + RULE["Act.a"] - EPS:
                 raise LayoutError(f"{name}: gates at {left} and {right} are too close")
-        spans = [(gates[0] - half - strip.end, gates[0] - half)]
-        spans += [(left + half, right - half) for left, right in zip(gates, gates[1:])]
-        spans.append((gates[-1] + half, gates[-1] + half + strip.end))
+        spans = strip_spans(strip)
+        part = self.parts[self.part]
+        if part.place is not None and (spans[0][0] < part.x0 - EPS or spans[-1][1] > part.x1 + EPS):
+            raise LayoutError(f"{name}: {strip.kind} strip from x = {spans[0][0]:.3f} to {spans[-1][1]:.3f} "
+                              f"reaches out of {part.title}")
         self.add("Activ", spans[0][0], y0, spans[-1][1], y1)
 
         # source and drain regions
@@ -306,7 +499,7 @@ class Builder:
             number = len(self.devices)
             self.devices.append(Device(f"{strip.kind[0].upper()}{number}", strip.kind, nets[2 * index + 1],
                                        nets[2 * index], nets[2 * index + 2], x - half, x + half,
-                                       *self.oriented(y0, y1)))
+                                       *self.oriented(y0, y1), self.part))
         self.flip = False
 
     def draw_diffusion(self, strip, net, x0, x1, y0, y1, outer):
@@ -323,7 +516,7 @@ class Builder:
             if uses != 1 or net in self.cell.pins or net in ("VDD", "VSS"):
                 raise LayoutError(f"{name}: {strip.kind} diffusion of net {net} at x = {x0:.3f} "
                                   f"is too narrow for a contact but the net is not internal")
-            self.diffusions.append(Diffusion(strip.kind, net, x0, x1, *self.oriented(y0, y1), []))
+            self.diffusions.append(Diffusion(strip.kind, net, x0, x1, *self.oriented(y0, y1), [], self.part))
             return
         if rows >= 2:
             columns = 1
@@ -349,7 +542,7 @@ class Builder:
                 cy = cy0 + size / 2 + j * (size + space)
                 self.contact(cx, cy)
                 contacts.append((cx, self.oriented(cy, cy)[0]))
-        self.diffusions.append(Diffusion(strip.kind, net, x0, x1, *self.oriented(y0, y1), contacts))
+        self.diffusions.append(Diffusion(strip.kind, net, x0, x1, *self.oriented(y0, y1), contacts, self.part))
 
         # metal over the contacts
         cap, side = RULE["M1.c1"], 0.025
@@ -379,12 +572,14 @@ class Builder:
             pad0 = y1 + RULE["Gat.d"]
             pad1 = pad0 + 2 * pad_half
             self.add("GatPoly", x - half, y0 - RULE["Gat.c"], x + half, pad0)
-            self.pad_top[strip.half, "nmos"] = max(pad1, self.pad_top.get((strip.half, "nmos"), pad1))
+            key = self.part, strip.half, "nmos"
+            self.pad_top[key] = max(pad1, self.pad_top.get(key, pad1))
         else:
             pad1 = y0 - RULE["Gat.d"]
             pad0 = pad1 - 2 * pad_half
             self.add("GatPoly", x - half, pad1, x + half, y1 + RULE["Gat.c"])
-            self.pad_top[strip.half, "pmos"] = min(pad0, self.pad_top.get((strip.half, "pmos"), pad0))
+            key = self.part, strip.half, "pmos"
+            self.pad_top[key] = min(pad0, self.pad_top.get(key, pad0))
         wide = max(pad_half, half)
         self.add("GatPoly", x - wide, pad0, x + wide, pad1)
         cy = (pad0 + pad1) / 2
@@ -392,45 +587,49 @@ class Builder:
         self.add_metal("Metal1", net, x - RULE["Cnt.a"] / 2, cy - RULE["Cnt.a"] / 2 - RULE["M1.c1"],
                        x + RULE["Cnt.a"] / 2, cy + RULE["Cnt.a"] / 2 + RULE["M1.c1"])
 
-    # guard rings, each half row in its own
-    def draw_rings(self, half):
-        w = self.width
-        kinds = {s.kind for s in self.cell.strips if s.half == half}
+    # guard rings, each half row of each part in its own
+    def part_strips(self, index, half):
+        return [s for s, owner in zip(self.cell.strips, self.owners) if owner == index and s.half == half]
+
+    def draw_rings(self, index, half):
+        part = self.parts[index]
+        left, right = part.x0, part.x1
+        kinds = {s.kind for s in self.part_strips(index, half)}
         band = RULE["Act.a"]
         self.flip = half == "upper"
         if "nmos" in kinds:
-            top0 = self.pad_top[half, "nmos"] + RULE["Gat.d"]
+            top0 = self.pad_top[index, half, "nmos"] + RULE["Gat.d"]
             top1 = top0 + band
             bottom = cv.TIES[0][2]
             a, b = PTIE_RING_X
-            for x0, x1 in ((a, b), (w - b, w - a)):
+            for x0, x1 in ((left + a, left + b), (right - b, right - a)):
                 self.add("Activ", x0, bottom, x1, top1)
-            self.add("Activ", a, top0, w - a, top1)
+            self.add("Activ", left + a, top0, right - a, top1)
             # join the ring's pSD to the PMOS implant at the side edges, because a gap
             # between them would be narrower than pSD.b
             grow = RULE["pSD.c1"]
             psd_top = cv.PSD_EDGE[0][0]
             if psd_top - (top0 - grow) < RULE["pSD.a"] - EPS:
                 raise LayoutError(f"{self.where}: P+ ring at y = {top0:.3f} leaves pSD under pSD.a")
-            self.add("pSD", a - grow, top0 - grow, w - a + grow, psd_top)
-            for x0, x1 in ((a - grow, b + grow), (w - b - grow, w - a + grow)):
+            self.add("pSD", left + a - grow, top0 - grow, right - a + grow, psd_top)
+            for x0, x1 in ((left + a - grow, left + b + grow), (right - b - grow, right - a + grow)):
                 self.add("pSD", x0, bottom, x1, psd_top)
             y0, y1 = self.oriented(bottom, top1)
-            self.rings.append(("nmos", half, a, y0, w - a, y1))
+            self.rings.append(("nmos", half, left + a, y0, right - a, y1))
         if "pmos" in kinds:
-            bottom1 = self.pad_top[half, "pmos"] - RULE["Gat.d"]
+            bottom1 = self.pad_top[index, half, "pmos"] - RULE["Gat.d"]
             bottom0 = bottom1 - band
             top = cv.TIES[1][2]
             a, b = NTIE_RING_X
             if bottom0 - cv.NWELL_BOTTOM < RULE["NW.e"] - EPS:
                 raise LayoutError(f"{self.where}: N+ ring at y = {bottom0:.3f} is closer than NW.e to the NWell edge")
-            for x0, x1 in ((a, b), (w - b, w - a)):
+            for x0, x1 in ((left + a, left + b), (right - b, right - a)):
                 self.add("Activ", x0, bottom0, x1, top)
-            self.add("Activ", a, bottom0, w - a, bottom1)
+            self.add("Activ", left + a, bottom0, right - a, bottom1)
             grow = RULE["pSD.d1"]
-            self.add("pSD", b + grow, bottom1 + grow, w - b - grow, cv.PSD_EDGE[0][1])
+            self.add("pSD", left + b + grow, bottom1 + grow, right - b - grow, cv.PSD_EDGE[0][1])
             y0, y1 = self.oriented(bottom0, cv.TIES[1][3])
-            self.rings.append(("pmos", half, a, y0, w - a, y1))
+            self.rings.append(("pmos", half, left + a, y0, right - a, y1))
         self.flip = False
 
     # poly crossings of the middle rail
@@ -519,6 +718,67 @@ class Builder:
                 self.add("Metal1.pin", *b)
             self.labels.append((net, x, y))
 
+    # slices and their copies
+    def check_slices(self):
+        """Refuse overlapping slices, an open cell edge, copies off the tie-contact pitch and islands under NW.b."""
+        if not self.stick.slices:
+            return
+        name = self.where
+        seen = {}
+        for part in self.parts:
+            place = part.place
+            if not on_grid(place.x, cv.GRID) or not on_grid(place.slice.width, cv.GRID):
+                raise LayoutError(f"{name}: {part.title} at x = {place.x} is off the {cv.GRID} um grid")
+            key = place.slice.name, place.suffix
+            if key in seen:
+                raise LayoutError(f"{name}: {part.title} is placed twice, at x = {seen[key]} and {place.x}")
+            seen[key] = place.x
+        for left, right in zip(self.parts, self.parts[1:]):
+            if right.x0 < left.x1 - EPS:
+                raise LayoutError(f"{name}: {right.title} from x = {right.x0:.3f} to {right.x1:.3f} lies over "
+                                  f"{left.title} from x = {left.x0:.3f} to {left.x1:.3f}")
+        if self.parts[0].x0 > EPS or abs(self.parts[-1].x1 - self.width) > EPS:
+            raise LayoutError(f"{name}: slices span x = {self.parts[0].x0:.3f} to {self.parts[-1].x1:.3f}, "
+                              f"not the cell's 0 to {self.width:.3f}")
+
+        # copies of one slice see the same tie contacts only a whole tie-contact pitch apart
+        firsts = {}
+        for part in self.parts:
+            if not part.copy:
+                continue
+            first = firsts.setdefault(part.place.slice.name, part)
+            if not on_grid(part.x0 - first.x0, cv.TIE_CONTACT_PITCH):
+                raise LayoutError(f"{name}: {part.title} at x = {part.x0:.3f} is not a whole {cv.TIE_CONTACT_PITCH} um "
+                                  f"tie-contact pitch from {first.title} at x = {first.x0:.3f}, so their tie "
+                                  f"contacts would differ")
+
+        islands = self.islands()
+        for index, (left, right) in enumerate(zip(self.parts, self.parts[1:])):
+            space = islands[index + 1][0] - islands[index][1]
+            if space < RULE["NW.b"] - EPS:
+                raise LayoutError(f"{name}: NWell islands of {left.title} and {right.title} are {space:.3f} um "
+                                  f"apart, under NW.b {RULE['NW.b']} um")
+
+    def check_copies(self):
+        """Refuse junctions of different copies closer than HW.SEP and routes to the voter of unequal length."""
+        if not any(part.copy for part in self.parts):
+            return
+        rules = self.rules or load_rules(RULES_PATH)
+        limit = rules["HW.SEP"].limit
+        distance, first, second = copy_separation(self)
+        if distance < limit - EPS:
+            raise LayoutError(f"{self.where}: junctions of {first.net} and {second.net} in different copies are "
+                              f"{distance:.3f} um apart, under HW.SEP {limit:g} um")
+        for routes in route_lengths(self).values():
+            lengths = sorted(routes.values())
+            if lengths[-1] - lengths[0] <= cv.ROUTE_MATCH_TOLERANCE + EPS:
+                continue
+            middle = lengths[len(lengths) // 2]
+            net, length = max(routes.items(), key=lambda item: abs(item[1] - middle))
+            others = ", ".join(f"{n} {v:.3f}" for n, v in routes.items() if n != net)
+            raise LayoutError(f"{self.where}: route of {net} to the voter is {length:.3f} um against {others} um, "
+                              f"more than ROUTE_MATCH_TOLERANCE {cv.ROUTE_MATCH_TOLERANCE} um apart")
+
     def check_shorts(self):
         for layer, nets in self.metal.items():
             regions = {net: db.Region([db.Box(*[int(round(v * 1000)) for v in b]) for b in boxes]).merged()
@@ -534,17 +794,22 @@ class Builder:
 
     def build(self):
         self.labels = []
+        self.check_slices()
         self.draw_frame()
-        for strip in self.cell.strips:
+        for strip, owner in zip(self.cell.strips, self.owners):
+            self.part = owner
             self.draw_strip(strip)
-        for half in HALVES:
-            self.draw_rings(half)
+        self.part = 0
+        for index in range(len(self.parts)):
+            for half in HALVES:
+                self.draw_rings(index, half)
         self.check_crossings()
         self.draw_crossings()
         self.draw_poly()
         self.draw_wires()
         self.draw_pins()
         self.check_shorts()
+        self.check_copies()
         return self
 
     def write(self, path):
@@ -572,6 +837,11 @@ def nearest(points, x, y):
 def worst_tap(builder, diffusion):
     well = "sub" if diffusion.kind == "nmos" else "nwell"
     points = builder.tie_contacts[well]
+
+    # a PMOS is tapped only by the contacts of its own NWell island
+    if well == "nwell" and len(builder.parts) > 1:
+        part = builder.parts[diffusion.part]
+        points = [(x, y) for x, y in points if part.x0 <= x <= part.x1]
     half = RULE["Cnt.a"] / 2
     worst = 0.0
     steps = 12
@@ -596,8 +866,12 @@ def rail_width(builder, device):
 
 def ring_value(builder):
     """Return whether every device kind of each half row has its ring, and the least tie-contact count of a ring."""
-    closed = all({kind for kind, which, *_ in builder.rings if which == half} >=
-                 {s.kind for s in builder.cell.strips if s.half == half} for half in HALVES)
+    def inside(ring, part):
+        return part.x0 - EPS <= ring[2] and ring[4] <= part.x1 + EPS
+
+    closed = all({ring[0] for ring in builder.rings if ring[1] == half and inside(ring, part)} >=
+                 {s.kind for s in builder.part_strips(index, half)}
+                 for index, part in enumerate(builder.parts) for half in HALVES)
 
     # An N+ ring closes on the NWell tie strip, so a gap in the strip within its span opens it.
     if any(kind == "pmos" and g0 < x1 - EPS and g1 > x0 + EPS
@@ -622,7 +896,54 @@ def designed_values(builder):
         "HW.RING": ring_value(builder),
         "HW.STACK": max_stack(builder),
     }
+    separation = copy_separation(builder)[0]
+    if math.isfinite(separation):
+        values["HW.SEP"] = separation
     return values
+
+
+def copy_separation(builder):
+    """Return the least distance between junctions of different copies, and the two junctions."""
+    best = (math.inf, None, None)
+    junctions = [(builder.parts[d.part].place.suffix, d) for d in builder.diffusions
+                 if builder.parts[d.part].copy and d.net not in SUPPLIES]
+    for i, (suffix, first) in enumerate(junctions):
+        for other, second in junctions[i + 1:]:
+            if other == suffix:
+                continue
+            distance = box_distance((first.x0, first.y0, first.x1, first.y1),
+                                    (second.x0, second.y0, second.x1, second.y1))
+            if distance < best[0]:
+                best = (distance, first, second)
+    return best
+
+
+def route_lengths(builder):
+    """Return, per copied slice, the summed long sides of each copy's output Metal1 and Metal2 outside its slice."""
+    routes = {}
+    for part in builder.parts:
+        if not part.copy or not part.place.slice.output:
+            continue
+        net = copy_net(part.place.slice.output, part.place)
+        length = 0.0
+        for layer in ("Metal1", "Metal2"):
+            for x0, y0, x1, y1 in builder.metal[layer].get(net, []):
+                for a, b in ((x0, min(x1, part.x0)), (max(x0, part.x1), x1)):
+                    if b - a > EPS:
+                        length += max(b - a, y1 - y0)
+        routes.setdefault(part.place.slice.name, {})[net] = round(length, 6)
+    return {name: nets for name, nets in routes.items() if len(nets) > 1}
+
+
+def slice_values(builder):
+    """Return the least NWell space between slices, and the pitch of each copied slice against its least."""
+    islands = builder.islands()
+    spaces = [right[0] - left[1] for left, right in zip(islands, islands[1:])]
+    pitches = {}
+    for part in builder.parts:
+        if part.copy:
+            pitches.setdefault(part.place.slice.name, (part.place.slice, []))[1].append(part.x0)
+    return min(spaces, default=None), pitches
 
 
 def misses(values, rules):
@@ -653,8 +974,8 @@ def max_stack(builder):
     return deepest
 
 
-def load_stick(cell_name, root=Path(".")):
-    path = root / "cells" / cell_name / "stick.py"
+def load_stick(cell_name, root=Path("."), path=None):
+    path = Path(path) if path else root / "cells" / cell_name / "stick.py"
     if not path.is_file():
         raise LayoutError(f"{path}: stick diagram not found")
     spec = importlib.util.spec_from_file_location(f"stick_{cell_name}", path)
@@ -686,6 +1007,22 @@ def report(builder, rules):
     for name, value in values.items():
         rule = rules[name]
         lines.append(f"  {name:9s} {shown(value):>9s}   limit {rule.sense} {rule.limit:g}")
+    if not builder.stick.slices:
+        return lines, values
+
+    # slices, their NWell spaces, pitches and routes
+    space, pitches = slice_values(builder)
+    if space is not None:
+        lines.append(f"  {'NW.b':9s} {space:9.3f}   limit min {RULE['NW.b']:g}, NWell space between slices")
+    for name, (shape, xs) in pitches.items():
+        least, rule = least_pitch(shape, rules)
+        steps = sorted(round(b - a, 6) for a, b in zip(sorted(xs), sorted(xs)[1:]))
+        pitch = f"pitch {steps[0]:.2f} um" if steps else "one copy"
+        lines.append(f"  slice {name}: {len(xs)} copies, {pitch}, least pitch {least:.2f} um set by {rule}")
+    for name, routes in route_lengths(builder).items():
+        shown_routes = ", ".join(f"{net} {length:.3f}" for net, length in routes.items())
+        lines.append(f"  routes of slice {name} to the voter: {shown_routes} um, "
+                     f"tolerance {cv.ROUTE_MATCH_TOLERANCE} um")
     return lines, values
 
 
@@ -693,13 +1030,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="hiward.layout")
     parser.add_argument("cell")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--stick", help="stick diagram to draw instead of cells/CELL/stick.py")
     parser.add_argument("--rules", default="rules/hardening.toml")
     args = parser.parse_args(argv)
     try:
         rules = load_rules(args.rules)
-        cell, path = load_stick(args.cell)
+        cell, path = load_stick(args.cell, path=args.stick)
         print(f"hiward.layout: drawing {args.cell} from {path}")
-        builder = Builder(cell).build()
+        builder = Builder(cell, rules).build()
         lines, values = report(builder, rules)
         failed = misses(values, rules)
     except (LayoutError, RuleError) as error:

@@ -17,6 +17,12 @@ CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 PULSE_WIDTH = "min_pulse_width"
 DELAY_TEMPLATE = "hiward_delay_5x5"
 POWER_TEMPLATE = "hiward_power_5x5"
+SEQUENTIAL_DELAY_TEMPLATE = "hiward_delay_4x4"
+SEQUENTIAL_POWER_TEMPLATE = "hiward_power_4x4"
+CONSTRAINT_TEMPLATE = "hiward_constraint_1x1"
+CONSTRAINT_TYPES = tuple(f"{check}_{edge}" for check in ("setup", "hold", "recovery", "removal",
+                                                         "non_seq_setup", "non_seq_hold")
+                         for edge in ("rising", "falling"))
 
 
 @dataclass
@@ -25,6 +31,17 @@ class Arc:
     sense: str
     tables: dict
     when: str = ""
+    timing_type: str = "combinational"
+    index: tuple = ()
+
+
+@dataclass
+class Constraint:
+    related_pin: str
+    timing_type: str
+    rise: float | None
+    fall: float | None
+    index: tuple = ()
 
 
 @dataclass
@@ -39,6 +56,9 @@ class Pin:
     min_capacitance: float = 0.0
     max_capacitance: float = 0.0
     pulse_width: tuple = ()
+    constraints: list = field(default_factory=list)
+    clock: bool = False
+    power: tuple = ()
 
 
 @dataclass
@@ -48,6 +68,7 @@ class Cell:
     leakage: list
     pins: list
     statetable: tuple = ()
+    ff: tuple = ()
 
 
 @dataclass
@@ -58,6 +79,7 @@ class Library:
     slews: tuple
     loads: tuple
     cells: list
+    sequential: tuple = ()
 
 
 def number(value):
@@ -89,16 +111,49 @@ class Writer:
         self.line("}")
 
 
-def table(writer, name, template, library, values):
+def table(writer, name, template, axes, values):
     writer.open(f"{name} ({template})")
-    writer.line(f"index_1 ({numbers(library.slews)});")
-    writer.line(f"index_2 ({numbers(library.loads)});")
+    writer.line(f"index_1 ({numbers(axes[0])});")
+    writer.line(f"index_2 ({numbers(axes[1])});")
     writer.line("values ( \\")
     rows = [numbers(row) for row in values]
     for index, row in enumerate(rows):
         writer.line("  " + row + (", \\" if index < len(rows) - 1 else " \\"))
     writer.line(");")
     writer.close()
+
+
+def scalars(writer, names, values):
+    for name, value in zip(names, values):
+        if value is not None:
+            writer.open(f"{name} (scalar)")
+            writer.line(f'values ("{number(value)}");')
+            writer.close()
+
+
+def constraint_tables(writer, constraint):
+    """Write a constraint's values, as scalars or at one slew of the related and one of the constrained pin."""
+    if not constraint.index:
+        scalars(writer, CONSTRAINT_TABLES, (constraint.rise, constraint.fall))
+        return
+    related, constrained = constraint.index
+    for name, value in zip(CONSTRAINT_TABLES, (constraint.rise, constraint.fall)):
+        if value is not None:
+            writer.open(f"{name} ({CONSTRAINT_TEMPLATE})")
+            writer.line(f'index_1 ("{number(related)}");')
+            writer.line(f'index_2 ("{number(constrained)}");')
+            writer.line(f'values ("{number(value)}");')
+            writer.close()
+
+
+def arc_templates(library, arc):
+    """Return the delay template, the power template and the (slews, loads) index of an arc's tables."""
+    if not arc.index:
+        return DELAY_TEMPLATE, POWER_TEMPLATE, (library.slews, library.loads)
+    index = tuple(tuple(axis) for axis in arc.index)
+    if library.sequential and index == tuple(tuple(axis) for axis in library.sequential):
+        return SEQUENTIAL_DELAY_TEMPLATE, SEQUENTIAL_POWER_TEMPLATE, index
+    raise ValueError(f"arc from {arc.related_pin} has an index that is not the library's sequential one: {index}")
 
 
 def header(writer, library):
@@ -129,13 +184,29 @@ def header(writer, library):
     writer.attribute("voltage", number(library.vdd))
     writer.close()
     writer.attribute("default_operating_conditions", library.name)
-    for kind, name, first in (("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
-                              ("power_lut_template", POWER_TEMPLATE, "input_transition_time")):
-        writer.open(f"{kind} ({name})")
-        writer.attribute("variable_1", first)
-        writer.attribute("variable_2", "total_output_net_capacitance")
-        writer.line(f"index_1 ({numbers(library.slews)});")
-        writer.line(f"index_2 ({numbers(library.loads)});")
+    templates = [(DELAY_TEMPLATE, POWER_TEMPLATE, (library.slews, library.loads))]
+    if library.sequential:
+        if [len(axis) for axis in library.sequential] != [4, 4]:
+            raise ValueError(f"sequential index is not 4 slews and 4 loads: {library.sequential}")
+        templates.append((SEQUENTIAL_DELAY_TEMPLATE, SEQUENTIAL_POWER_TEMPLATE, library.sequential))
+    for delay, power, (slews, loads) in templates:
+        for kind, name, first in (("lu_table_template", delay, "input_net_transition"),
+                                  ("power_lut_template", power, "input_transition_time")):
+            writer.open(f"{kind} ({name})")
+            writer.attribute("variable_1", first)
+            writer.attribute("variable_2", "total_output_net_capacitance")
+            writer.line(f"index_1 ({numbers(slews)});")
+            writer.line(f"index_2 ({numbers(loads)});")
+            writer.close()
+
+    # constraints of a flop at one slew of each pin, the table point's
+    if library.sequential:
+        point = library.sequential[0][len(library.sequential[0]) // 2]
+        writer.open(f"lu_table_template ({CONSTRAINT_TEMPLATE})")
+        writer.attribute("variable_1", "related_pin_transition")
+        writer.attribute("variable_2", "constrained_pin_transition")
+        writer.line(f'index_1 ("{number(point)}");')
+        writer.line(f'index_2 ("{number(point)}");')
         writer.close()
 
 
@@ -149,28 +220,32 @@ def output_pin(writer, library, pin):
 
     # An arc of a state cell holds only the edges that its when lets through.
     for arc in pin.arcs:
+        delay, _, index = arc_templates(library, arc)
         writer.open("timing ()")
         writer.attribute("related_pin", f'"{arc.related_pin}"')
         if arc.when:
             writer.attribute("when", f'"{arc.when}"')
         writer.attribute("timing_sense", arc.sense)
-        writer.attribute("timing_type", "combinational")
+        writer.attribute("timing_type", arc.timing_type)
         for name in TABLES[:4]:
             if name in arc.tables:
-                table(writer, name, DELAY_TEMPLATE, library, arc.tables[name])
+                table(writer, name, delay, index, arc.tables[name])
         writer.close()
     for arc in pin.arcs:
+        _, power, index = arc_templates(library, arc)
         writer.open("internal_power ()")
         writer.attribute("related_pin", f'"{arc.related_pin}"')
         if arc.when:
             writer.attribute("when", f'"{arc.when}"')
         for name in TABLES[4:]:
             if name in arc.tables:
-                table(writer, name, POWER_TEMPLATE, library, arc.tables[name])
+                table(writer, name, power, index, arc.tables[name])
         writer.close()
 
 
 def input_pin(writer, pin):
+    if pin.clock:
+        writer.attribute("clock", "true")
     writer.attribute("max_transition", number(pin.max_transition))
     rise, fall = pin.capacitance["rise"], pin.capacitance["fall"]
     writer.attribute("capacitance", number((rise[0] + fall[0]) / 2))
@@ -178,15 +253,32 @@ def input_pin(writer, pin):
         writer.attribute(f"{edge}_capacitance", number(mean))
         writer.line(f"{edge}_capacitance_range ({number(least)}, {number(greatest)});")
 
+    # checks against the clock
+    for constraint in pin.constraints:
+        if constraint.timing_type not in CONSTRAINT_TYPES:
+            raise ValueError(f"pin {pin.name}: timing_type {constraint.timing_type} is not a constraint")
+        if constraint.rise is None and constraint.fall is None:
+            raise ValueError(f"pin {pin.name}: {constraint.timing_type} to {constraint.related_pin} has no value")
+        writer.open("timing ()")
+        writer.attribute("related_pin", f'"{constraint.related_pin}"')
+        writer.attribute("timing_type", constraint.timing_type)
+        constraint_tables(writer, constraint)
+        writer.close()
+
     # A high pulse starts on a rising edge, so it is the rise_constraint.
     if pin.pulse_width:
+        if all(value is None for value in pin.pulse_width):
+            raise ValueError(f"pin {pin.name}: min_pulse_width has no value")
         writer.open("timing ()")
         writer.attribute("related_pin", f'"{pin.name}"')
         writer.attribute("timing_type", PULSE_WIDTH)
-        for name, value in zip(CONSTRAINT_TABLES, pin.pulse_width):
-            writer.open(f"{name} (scalar)")
-            writer.line(f'values ("{number(value)}");')
-            writer.close()
+        scalars(writer, CONSTRAINT_TABLES, pin.pulse_width)
+        writer.close()
+
+    # energy of the pin toggling alone
+    if pin.power:
+        writer.open("internal_power ()")
+        scalars(writer, ("rise_power", "fall_power"), pin.power)
         writer.close()
 
 
@@ -218,6 +310,14 @@ def write(library):
             writer.open(f"pin ({state})")
             writer.attribute("direction", '"internal"')
             writer.attribute("internal_node", f'"{state}"')
+            writer.close()
+        if cell.ff:
+            state, inverted, clocked_on, next_state, clear = cell.ff
+            writer.open(f'ff ("{state}", "{inverted}")')
+            writer.attribute("clocked_on", f'"{clocked_on}"')
+            writer.attribute("next_state", f'"{next_state}"')
+            if clear:
+                writer.attribute("clear", f'"{clear}"')
             writer.close()
         for pin in cell.pins:
             writer.open(f"pin ({pin.name})")
@@ -294,6 +394,14 @@ class Timing:
 
 
 @dataclass
+class Power:
+    related_pins: list
+    when: str | None
+    tables: dict
+    line: int
+
+
+@dataclass
 class ParsedPin:
     name: str
     direction: str | None
@@ -302,6 +410,20 @@ class ParsedPin:
     timing: list
     line: int
     pulse_widths: list = field(default_factory=list)
+    constraints: list = field(default_factory=list)
+    power: list = field(default_factory=list)
+    clock: bool = False
+
+
+@dataclass
+class Flop:
+    state: str
+    inverted: str
+    clocked_on: str
+    next_state: str
+    clear: str | None
+    preset: str | None
+    line: int
 
 
 @dataclass
@@ -310,6 +432,7 @@ class ParsedCell:
     pins: dict
     group: Group
     line: int
+    ff: Flop | None = None
 
 
 @dataclass
@@ -323,6 +446,7 @@ class ParsedLibrary:
     templates: dict
     cells: dict
     group: Group
+    power_templates: dict = field(default_factory=dict)
 
 
 # Statement check on the package's own lexer
@@ -582,11 +706,11 @@ def _table(group, templates, path):
     return Table(group.kind, template_name, index_1, index_2, rows, group.line)
 
 
-def _templates(library, path):
+def _templates(library, path, kind="lu_table_template"):
     templates = {}
-    for group in library.children("lu_table_template"):
+    for group in library.children(kind):
         if len(group.args) != 1:
-            raise LibertyError(f"{path}:{group.line}: lu_table_template needs one name")
+            raise LibertyError(f"{path}:{group.line}: {kind} needs one name")
         templates[group.args[0]] = {
             "variable_1": group.attributes.get("variable_1"),
             "variable_2": group.attributes.get("variable_2"),
@@ -602,29 +726,66 @@ def _timing(group, templates, path):
         raise LibertyError(f"{path}:{group.line}: timing group has no related_pin")
     tables = {}
     kinds = TIMING_TABLES
-    if group.attributes.get("timing_type") == PULSE_WIDTH:
+    timing_type = group.attributes.get("timing_type")
+    if timing_type == PULSE_WIDTH or timing_type in CONSTRAINT_TYPES:
         kinds += CONSTRAINT_TABLES
     for child in group.groups:
         if child.kind in kinds:
             tables[child.kind] = _table(child, templates, path)
-    return Timing(related.split(), group.attributes.get("timing_sense"),
-                  group.attributes.get("timing_type"), group.attributes.get("when"), tables, group.line)
+    if timing_type in CONSTRAINT_TYPES and not tables:
+        raise LibertyError(f"{path}:{group.line}: {timing_type} group has neither a rise_constraint "
+                           f"nor a fall_constraint")
+    return Timing(related.split(), group.attributes.get("timing_sense"), timing_type,
+                  group.attributes.get("when"), tables, group.line)
 
 
-def _pins(cell, templates, path):
+def _input_power(group, power_templates, path):
+    tables = {}
+    for child in group.groups:
+        if child.kind in ("rise_power", "fall_power"):
+            tables[child.kind] = _table(child, power_templates, path)
+    related = group.attributes.get("related_pin")
+    return Power(related.split() if related else [], group.attributes.get("when"), tables, group.line)
+
+
+def _pins(cell, templates, power_templates, path):
     pins = {}
     for group in cell.children("pin"):
         if not group.args:
             raise LibertyError(f"{path}:{group.line}: pin group has no name")
         timing = [_timing(child, templates, path) for child in group.children("timing")]
 
-        # Keep pulse widths out of timing, which the summary and the models read as delay arcs only.
+        # Keep pulse widths and constraints out of timing, which the summary and the models read as delay arcs.
         pulse_widths = [entry for entry in timing if entry.timing_type == PULSE_WIDTH]
-        timing = [entry for entry in timing if entry.timing_type != PULSE_WIDTH]
+        constraints = [entry for entry in timing if entry.timing_type in CONSTRAINT_TYPES]
+        timing = [entry for entry in timing if entry.timing_type not in (PULSE_WIDTH,) + CONSTRAINT_TYPES]
+        power = []
+        if group.attributes.get("direction") == "input":
+            power = [_input_power(child, power_templates, path) for child in group.children("internal_power")]
+        clock = group.attributes.get("clock") == "true"
         for name in group.args:
             pins[name] = ParsedPin(name, group.attributes.get("direction"), group.attributes.get("function"),
-                                   _float(group, "capacitance", path), timing, group.line, pulse_widths)
+                                   _float(group, "capacitance", path), timing, group.line, pulse_widths,
+                                   constraints, power, clock)
     return pins
+
+
+def _flop(cell, path):
+    groups = cell.children("ff")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise LibertyError(f"{path}:{groups[1].line}: cell {cell.args[0]} has a second ff group")
+    group = groups[0]
+    attributes = group.attributes
+    where = f"{path}:{group.line}: ff group of cell {cell.args[0]}"
+    if len(group.args) != 2:
+        raise LibertyError(f"{where} needs a state and an inverted state name")
+    for name in ("clocked_on", "next_state"):
+        if not attributes.get(name):
+            raise LibertyError(f"{where} has no {name}")
+    return Flop(group.args[0], group.args[1], attributes["clocked_on"], attributes["next_state"],
+                attributes.get("clear"), attributes.get("preset"), group.line)
 
 
 def read_liberty(path):
@@ -664,6 +825,7 @@ def read_liberty(path):
 
     # cells
     templates = _templates(library, path)
+    power_templates = _templates(library, path, "power_lut_template")
     cells = {}
     for group in library.children("cell"):
         if len(group.args) != 1:
@@ -671,7 +833,8 @@ def read_liberty(path):
         name = group.args[0]
         if name in cells:
             raise LibertyError(f"{path}:{group.line}: cell {name} is given twice")
-        cells[name] = ParsedCell(name, _pins(group, templates, path), group, group.line)
+        cells[name] = ParsedCell(name, _pins(group, templates, power_templates, path), group, group.line,
+                                 _flop(group, path))
 
     return ParsedLibrary(library.args[0], path, time_unit, TIME_UNITS_NS[time_unit], "".join(load_unit),
-                         capacitance_pf, templates, cells, library)
+                         capacitance_pf, templates, cells, library, power_templates)

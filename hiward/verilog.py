@@ -10,8 +10,33 @@ from hiward.liberty import CONSTRAINT_TABLES, EVEN_AXIS, TABLE_POINT, LibertyErr
 
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
-UNMODELLED_GROUPS = ("ff", "latch", "bus", "bundle", "test_cell")
+UNMODELLED_GROUPS = ("latch", "bus", "bundle", "test_cell", "ff_bank")
 LEVELS = {"L": "0", "H": "1"}
+EDGES = {"rise": "posedge", "fall": "negedge"}
+
+# Rows of a rising-edge flop: clock, data, then the active-low clear where the flop has one.
+# The clear row is level-sensitive, so it outranks every edge row below, which need not exclude it.
+CLEARED_FLOP_ROWS = (
+    "? ? 0 : ? : 0;",
+    "r 0 ? : ? : 0;",
+    "r 1 1 : ? : 1;",
+    "p 0 ? : 0 : 0;",
+    "p 1 1 : 1 : 1;",
+    "n ? ? : ? : -;",
+    "? * ? : ? : -;",
+    "? ? (?1) : ? : -;",
+    "? ? (?x) : 0 : 0;",
+)
+FLOP_ROWS = (
+    "r 0 : ? : 0;",
+    "r 1 : ? : 1;",
+    "p 0 : 0 : 0;",
+    "p 1 : 1 : 1;",
+    "n ? : ? : -;",
+    "? * : ? : -;",
+)
+CHECKS = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery",
+          "removal_rising": "removal"}
 
 
 class VerilogError(Exception):
@@ -52,10 +77,21 @@ def arc_delays(timing, library, where):
     return delays[0], delays[1], points
 
 
-# Pulse rejection
+# Scalar limits
 
-def pulse_limit(pin, cell, library):
-    """Return the narrower of a pin's high and low min_pulse_width in ns."""
+def scalar_time(table, what, cell, library, signed=False):
+    """Return a scalar constraint in ns."""
+    where = f"{library.path}:{table.line}: cell {cell.name}, {what}"
+    if len(table.index_1) > 1 or len(table.index_2) > 1:
+        raise VerilogError(f"{where} is indexed; only a scalar or a single entry is modelled")
+    value = table.values[0][0] * library.time_ns
+    if value < 0 and not signed:
+        raise VerilogError(f"{where} is negative ({value} ns)")
+    return value
+
+
+def pulse_sides(pin, cell, library):
+    """Return a pin's high and low min_pulse_width in ns, None for a side it lacks, and where it is."""
     path = library.path
     if len(pin.pulse_widths) > 1:
         raise VerilogError(f"{path}:{pin.pulse_widths[1].line}: cell {cell.name}, a second min_pulse_width "
@@ -71,16 +107,16 @@ def pulse_limit(pin, cell, library):
     widths = []
     for name in CONSTRAINT_TABLES:
         table = timing.tables.get(name)
-        if table is None:
+        widths.append(None if table is None else scalar_time(table, f"{name} of {pin.name}", cell, library))
+    return widths, where
+
+
+def pulse_limit(pin, cell, library):
+    """Return the narrower of a pin's high and low min_pulse_width in ns."""
+    widths, where = pulse_sides(pin, cell, library)
+    for name, width in zip(CONSTRAINT_TABLES, widths):
+        if width is None:
             raise VerilogError(f"{where}: has no {name}")
-        if table.index_1 or table.index_2:
-            raise VerilogError(f"{path}:{table.line}: cell {cell.name}, {name} of {pin.name} is indexed; "
-                               f"only a scalar is modelled")
-        width = table.values[0][0] * library.time_ns
-        if width < 0:
-            raise VerilogError(f"{path}:{table.line}: cell {cell.name}, {name} of {pin.name} is negative "
-                               f"({width} ns)")
-        widths.append(width)
     return min(widths)
 
 
@@ -134,6 +170,131 @@ def udp(name, inputs, state, rows):
     return head + [f"\t{row}" for row in table] + ["\tendtable", "endprimitive", ""]
 
 
+# Flip-flops
+
+def flop_pins(cell, inputs, path):
+    """Return the state, clock, data and clear pin of a flop cell, the clear None where it has none."""
+    flop = cell.ff
+    where = f"{path}:{flop.line}: cell {cell.name}, ff"
+    if flop.preset is not None:
+        raise VerilogError(f"{where}: a preset is not modelled")
+
+    # plain input pins only; an enable or a scan mux comes as an expression
+    pins = []
+    for name, text, inverted in (("clocked_on", flop.clocked_on, False), ("next_state", flop.next_state, False),
+                                 ("clear", flop.clear, True)):
+        if text is None:
+            pins.append(None)
+            continue
+        tree = read_function(text, f"{where} {name}", VerilogError).tree
+        if inverted:
+            tree = tree[1][0] if tree[0] == "not" else None
+        if not tree or tree[0] != "pin" or tree[1] not in inputs:
+            form = "the inverse of an input pin" if inverted else "an input pin"
+            raise VerilogError(f"{where} {name} '{text}' is not {form}")
+        pins.append(tree[1])
+    return [flop.state] + pins
+
+
+def flop_udp(name, state, inputs):
+    """Return the edge-sensitive UDP of a rising-edge flop, whose third input, if any, is its active-low clear."""
+    rows = CLEARED_FLOP_ROWS if len(inputs) == 3 else FLOP_ROWS
+    head = [f"primitive {name} ({state}, {', '.join(inputs)});", f"\toutput {state};", f"\treg {state};",
+            f"\tinput {', '.join(inputs)};", "\ttable", f"\t// {' '.join(inputs)} : {state} : next"]
+    return head + [f"\t{row}" for row in rows] + ["\tendtable", "endprimitive", ""]
+
+
+def flop_paths(cell, pin, pins, library, points):
+    """Return the clock and clear paths of a flop output, delays at the table point."""
+    path = library.path
+    _, clock, data, clear = pins
+    found = {}
+    for timing in pin.timing:
+        where = f"{path}:{timing.line}: cell {cell.name}, arc {' '.join(timing.related_pins)} to {pin.name}"
+        source = {"rising_edge": clock, "clear": clear}.get(timing.timing_type)
+        if source is None:
+            raise VerilogError(f"{where}: timing_type {timing.timing_type} is not modelled")
+        if timing.related_pins != [source]:
+            raise VerilogError(f"{where}: a {timing.timing_type} arc comes from {source}")
+        if timing.when is not None:
+            raise VerilogError(f"{where}: a when on a flop arc is not modelled")
+        if timing.timing_type in found:
+            raise VerilogError(f"{where}: a second {timing.timing_type} arc")
+
+        # A clear only ever takes Q low, so its arc holds a fall alone.
+        if timing.timing_type == "rising_edge":
+            rise, fall, arc_points = arc_delays(timing, library, where)
+            points |= arc_points
+            found["rising_edge"] = f"(posedge {clock} => ({pin.name} +: {data})) = ({number(rise)}, {number(fall)});"
+            continue
+        if "cell_rise" in timing.tables:
+            raise VerilogError(f"{where}: a clear arc has a cell_rise")
+        if "cell_fall" not in timing.tables:
+            raise VerilogError(f"{where}: arc has no cell_fall table")
+        fall, point = table_point(timing.tables["cell_fall"], library, where)
+        points.add(point)
+        found["clear"] = f"(negedge {clear} => ({pin.name} +: 1'b0)) = ({number(fall)}, {number(fall)});"
+
+    wanted = ["rising_edge"] + (["clear"] if clear else [])
+    missing = [kind for kind in wanted if kind not in found]
+    if missing:
+        raise VerilogError(f"{path}:{pin.line}: cell {cell.name} has no {' or '.join(missing)} arc to {pin.name}")
+    return [found[kind] for kind in wanted]
+
+
+def flop_checks(cell, pins, library):
+    """Return the setup, hold, recovery, removal and width checks of a flop."""
+    path = library.path
+    _, clock, data, clear = pins
+    limits = {}
+    for pin in cell.pins.values():
+        for timing in pin.constraints:
+            where = f"{path}:{timing.line}: cell {cell.name}, {timing.timing_type} of {pin.name}"
+            check = CHECKS.get(timing.timing_type)
+            owner = data if check in ("setup", "hold") else clear
+            if check is None or pin.name != owner:
+                raise VerilogError(f"{where}: is not modelled")
+            if timing.related_pins != [clock]:
+                raise VerilogError(f"{where}: related_pin is {' '.join(timing.related_pins)}, not {clock}")
+            for edge, name in zip(EDGES, CONSTRAINT_TABLES):
+                table = timing.tables.get(name)
+                if table is None:
+                    continue
+                if owner == clear and edge == "fall":
+                    raise VerilogError(f"{where}: has a {name}, but an active-low clear is released on a rise")
+                if (check, edge) in limits:
+                    raise VerilogError(f"{where}: a second {check} for {pin.name} on a {edge}")
+                limits[check, edge] = scalar_time(table, f"{timing.timing_type} {name} of {pin.name}", cell,
+                                                  library, signed=True)
+
+    # paired limits, each pair whole or absent
+    lines = []
+    pairs = [("setup", "hold", edge, f"$setuphold(posedge {clock}, {EDGES[edge]} {data}") for edge in EDGES]
+    if clear:
+        pairs.append(("recovery", "removal", "rise", f"$recrem(posedge {clear}, posedge {clock}"))
+    for first, second, edge, head in pairs:
+        pair = [limits.get((first, edge)), limits.get((second, edge))]
+        if pair == [None, None]:
+            continue
+        if None in pair:
+            given, lacking = (first, second) if pair[1] is None else (second, first)
+            raise VerilogError(f"{path}:{cell.line}: cell {cell.name} has a {given} but no {lacking} "
+                               f"on a {edge} of {data if first == 'setup' else clear}")
+        lines.append(f"{head}, {number(pair[0])}, {number(pair[1])});")
+
+    # one width check per side that has a min_pulse_width
+    for pin in cell.pins.values():
+        if not pin.pulse_widths:
+            continue
+        widths, where = pulse_sides(pin, cell, library)
+        if widths == [None, None]:
+            raise VerilogError(f"{where}: has neither a rise_constraint nor a fall_constraint")
+        for edge, width in zip(EDGES.values(), widths):
+            if width is not None:
+                lines.append(f"$width({edge} {pin.name}, {number(width)});")
+    return lines
+
+
 # One cell
 
 def cell_model(cell, library):
@@ -145,6 +306,8 @@ def cell_model(cell, library):
             raise VerilogError(f"{where}: {kind} groups are not modelled")
     table = statetable(cell, where)
     state = table[1] if table else None
+    if cell.ff and table:
+        raise VerilogError(f"{where}: a cell with both an ff and a statetable is not modelled")
 
     # ports
     directions = {"output": [], "input": [], "inout": []}
@@ -161,6 +324,16 @@ def cell_model(cell, library):
         if unknown:
             raise VerilogError(f"{where}: statetable reads {', '.join(unknown)}, which are not inputs")
         drivers.add(state)
+    flop = flop_pins(cell, directions["input"], path) if cell.ff else None
+    if flop:
+        state = flop[0]
+        drivers.add(state)
+    else:
+        for pin in cell.pins.values():
+            if pin.constraints:
+                first = pin.constraints[0]
+                raise VerilogError(f"{path}:{first.line}: cell {cell.name}, {first.timing_type} of {pin.name} "
+                                   f"outside a flip-flop is not modelled")
 
     # function and paths of each output
     body = []
@@ -183,10 +356,17 @@ def cell_model(cell, library):
         if unknown:
             raise VerilogError(f"{path}:{pin.line}: function of {cell.name}/{name} reads {', '.join(unknown)}, "
                                f"which are not inputs")
+        if flop and text.strip() != state:
+            raise VerilogError(f"{path}:{pin.line}: function of {cell.name}/{name} is '{text}'; only the flop's "
+                               f"state {state} is modelled")
         body += function.gates(name, wires)
-        taken = sorted(set(wires) & set(cell.pins))
+        taken = sorted(set(wires + ([state] if flop else [])) & set(cell.pins))
         if taken:
             raise VerilogError(f"{where}: inner wire {taken[0]} has the name of a pin")
+
+        if flop:
+            paths += flop_paths(cell, pin, flop, library, points)
+            continue
 
         # A state cell's arcs each hold one edge, so each input's rise and fall come from two groups.
         if table:
@@ -245,10 +425,13 @@ def cell_model(cell, library):
                     paths.append(f"if ({when}) ({related} => {name}) = ({number(rise)}, {number(fall)});")
             paths.append(f"ifnone ({related} => {name}) = ({number(plain[0][1])}, {number(plain[0][2])});")
 
+    # A flop's limits become timing checks; it rejects no pulses.
+    checks = flop_checks(cell, flop, library) if flop else []
+
     # The model rejects on both edges at the narrower width, so no pulse the cell passes is lost.
     pulses = []
     for pin in cell.pins.values():
-        if not pin.pulse_widths:
+        if flop or not pin.pulse_widths:
             continue
         width = pulse_limit(pin, cell, library)
         outputs = [output for related, output in sources if related == pin.name]
@@ -259,14 +442,20 @@ def cell_model(cell, library):
             pulses.append(f"specparam PATHPULSE${pin.name}${output} = ({number(width)}, {number(width)});")
 
     # module text, after the state's primitive
-    lines = udp(f"{cell.name}_state", table[0], state, table[2]) if table else []
+    lines = []
+    if table:
+        inputs = table[0]
+        lines = udp(f"{cell.name}_state", inputs, state, table[2])
+    elif flop:
+        inputs = [name for name in flop[1:] if name]
+        lines = flop_udp(f"{cell.name}_state", state, inputs)
     lines += ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
     for direction, names in directions.items():
         if names:
             lines.append(f"\t{direction} {', '.join(names)};")
-    if table:
+    if table or flop:
         wires = [state] + wires
-        body = [f"{cell.name}_state state ({state}, {', '.join(table[0])});"] + body
+        body = [f"{cell.name}_state state ({state}, {', '.join(inputs)});"] + body
     if wires:
         lines += ["", f"\twire {', '.join(wires)};"]
     if body:
@@ -274,7 +463,7 @@ def cell_model(cell, library):
     if paths:
         lines.append("")
         lines += [f"\t// delays at {describe(point)}" for point in sorted(points)]
-        lines += ["\tspecify"] + [f"\t\t{line}" for line in paths + pulses] + ["\tendspecify"]
+        lines += ["\tspecify"] + [f"\t\t{line}" for line in paths + pulses + checks] + ["\tendspecify"]
     lines += ["endmodule", "`endcelldefine", ""]
     return lines, points, len(paths)
 

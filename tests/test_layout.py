@@ -2,6 +2,7 @@
 
 import copy
 import json
+import math
 import shutil
 import subprocess
 import sys
@@ -320,3 +321,152 @@ def test_bad_stick_names_the_file(case, tmp_path):
     assert result.returncode == 2
     assert "cells/hiward_broken_1/stick.py" in result.stderr
     assert not (tmp_path / "out.gds").exists()
+
+
+# cells built from slices
+SLICES = CASES / "layout_slices_stick.py"
+
+
+def sliced():
+    cell, _ = load_stick("layout_slices", path=SLICES)
+    return cell
+
+
+def copies(width, pitch, nets=("VSS", "in", "b"), end=0.68, sites=None):
+    """Place two copies of a one-NMOS slice at 0 and pitch, and without sites a spacer slice to the cell edge."""
+    from hiward.layout import Cell, Place, Slice, Strip
+    shape = Slice("one", width, [Strip("nmos", 0.44, 0.13, [1.68], list(nets), end)])
+    places = [Place(shape, 0.0, "0"), Place(shape, pitch, "1")]
+    if sites is None:
+        sites = math.floor((pitch + width) / cv.SITE_WIDTH) + 2
+        places.append(Place(Slice("spacer", cv.SITE_WIDTH, []), (sites - 1) * cv.SITE_WIDTH))
+    return Cell("copies", sites, slices=places, source="copies_stick.py")
+
+
+def test_copies_take_the_suffix_and_shared_nets_keep_their_name():
+    from hiward.layout import Place, copy_net
+    cell = sliced()
+    pair = cell.slices[0].slice
+    assert pair.shared == ["D"]
+    place = Place(pair, 0.0, "2")
+    assert [copy_net(net, place) for net in ("ma", "sb", "D", "VDD", "VSS")] == ["ma2", "sb2", "D", "VDD", "VSS"]
+
+    builder = Builder(cell).build()
+    nets = {net for d in builder.devices for net in (d.gate, d.source, d.drain)}
+    print(f"device nets: {sorted(nets)}")
+    assert {"ma0", "ma1", "ma2", "sb0", "sb1", "sb2", "D", "Y", "Q", "VDD", "VSS"} <= nets
+    assert not nets & {"ma", "sb", "D0", "D1", "D2"}
+
+    # each copy drives its own voter inputs, and its gates sit in its own slice
+    for part in builder.parts[:3]:
+        suffix = part.place.suffix
+        inside = [d for d in builder.devices if part.x0 <= d.x0 and d.x1 <= part.x1]
+        assert {d.gate for d in inside} == {"D", f"ma{suffix}"}
+        assert {d.source for d in inside} | {d.drain for d in inside} == {f"ma{suffix}", f"sb{suffix}", "VDD", "VSS"}
+
+
+def test_slices_have_their_own_islands_rings_and_tie_pieces(tmp_path):
+    from hiward.layout import NTIE_RING_X, RULE, designed_values, misses
+    from hiward.rules import load_rules
+    builder = Builder(sliced()).build()
+    path = tmp_path / "layout_slices.gds"
+    builder.write(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("layout_slices")
+    nwell = db.Region(top.begin_shapes_rec(layout.find_layer(31, 0))).merged()
+    activ = db.Region(top.begin_shapes_rec(layout.find_layer(1, 0))).merged()
+    print(f"NWell islands: {[(p.bbox().left / DBU, p.bbox().right / DBU) for p in nwell.each()]}")
+    assert nwell.count() == 4
+    assert nwell.space_check(um(RULE["NW.b"])).is_empty(), "NWell islands closer than NW.b"
+
+    # the NWell tie strip stops NW.e inside each island, flush with the slice's N+ ring column
+    _, _, y0, y1 = cv.TIES[1]
+    for left, right in zip(builder.parts, builder.parts[1:]):
+        cut = box(left.x1 - NTIE_RING_X[0], y0, right.x0 + NTIE_RING_X[0], y1)
+        assert (activ & cut).is_empty(), f"tie strip runs on between x = {left.x1} and {right.x0}"
+    assert len([r for r in builder.rings if r[0] == "pmos"]) == 8
+
+    values = designed_values(builder)
+    print(f"designed values: {values}")
+    assert values["HW.RING"] == (True, 4)
+    assert values["HW.SEP"] == pytest.approx(2.594, abs=0.001)
+    assert misses(values, load_rules(ROOT / "rules" / "hardening.toml")) == []
+
+
+def test_least_pitch_comes_from_the_rules():
+    from hiward.layout import least_gap, least_pitch
+    cell = sliced()
+    gap, rule = least_gap()
+    print(f"least gap {gap} um set by {rule}")
+    assert (gap, rule) == (pytest.approx(0.09), "NW.b")
+    assert least_pitch(cell.slices[0].slice) == (pytest.approx(3.36), "HW.SEP")
+    assert least_pitch(cell.slices[3].slice) == (pytest.approx(6.72), "NW.b")
+
+
+def test_copy_just_over_another_is_refused():
+    with pytest.raises(LayoutError, match=r"copies_stick.py: copy 1 of slice one from x = 3.355 to 6.715 lies over "
+                                          r"copy 0 of slice one from x = 0.000 to 3.360"):
+        Builder(copies(3.36, 3.355, sites=14)).build()
+    with pytest.raises(LayoutError, match=r"NWell islands of copy 0 of slice one and copy 1 of slice one are 0.530"):
+        Builder(copies(3.36, 3.36, sites=14)).build()
+
+
+def test_copy_off_the_tie_contact_pitch_is_refused():
+    with pytest.raises(LayoutError, match="copy 1 of slice one at x = 3.845 is not a whole 0.48 um tie-contact pitch"):
+        Builder(copies(3.36, 3.845)).build()
+
+
+def test_islands_just_under_nw_b_are_refused():
+    with pytest.raises(LayoutError, match=r"copies_stick.py: NWell islands of copy 0 of slice one and copy 1 of "
+                                          r"slice one are 0.615 um apart, under NW.b 0.62 um"):
+        Builder(copies(3.755, 3.84)).build()
+    builder = Builder(copies(3.75, 3.84)).build()
+    print(f"islands {builder.islands()}")
+
+    # the voter of the case sits 0.62 um of NWell from copy 2; 5 nm closer is refused
+    Builder(sliced()).build()
+    cell = sliced()
+    voter = cell.slices[3]
+    voter.x, voter.slice.width = 9.685, 6.635
+    with pytest.raises(LayoutError, match=r"layout_slices_stick.py: NWell islands of copy 2 of slice pair and slice "
+                                          r"voter are 0.615 um apart"):
+        Builder(cell).build()
+
+
+def test_junctions_just_under_hw_sep_are_refused():
+    with pytest.raises(LayoutError, match=r"copies_stick.py: junctions of b0 and a1 in different copies are "
+                                          r"2.490 um apart, under HW.SEP 2.5 um"):
+        Builder(copies(3.36, 4.32, nets=("a", "in", "b"), end=0.85, sites=16)).build()
+    from hiward.layout import designed_values
+    builder = Builder(copies(3.36, 4.32, nets=("a", "in", "b"), end=0.84, sites=16)).build()
+    assert designed_values(builder)["HW.SEP"] == pytest.approx(2.51)
+
+
+@pytest.mark.parametrize("longer, refused", [(0.195, False), (0.205, True)])
+def test_route_past_the_match_tolerance_is_refused(longer, refused):
+    from hiward.layout import route_lengths
+    cell = sliced()
+    route = next(b for b in cell.metal2 if b.net == "sb0")
+    route.x1 += longer
+    if refused:
+        with pytest.raises(LayoutError, match=r"layout_slices_stick.py: route of sb0 to the voter is 14.040 um "
+                                              r"against sb1 13.835, sb2 13.835 um, more than ROUTE_MATCH_TOLERANCE"):
+            Builder(cell).build()
+        return
+    routes = route_lengths(Builder(cell).build())["pair"]
+    print(f"routes {routes}")
+    assert routes["sb0"] - routes["sb1"] == pytest.approx(longer)
+
+
+def test_sliced_stick_prints_its_slice_values(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "hiward.layout", "layout_slices", "--stick", str(SLICES),
+                             "--out", str(tmp_path / "out.gds")],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    assert "  HW.SEP        2.594   limit min 2.5" in lines
+    assert "  NW.b          0.620   limit min 0.62, NWell space between slices" in lines
+    assert "  slice pair: 3 copies, pitch 3.36 um, least pitch 3.36 um set by HW.SEP" in lines
+    assert "  routes of slice pair to the voter: sb0 13.835, sb1 13.835, sb2 13.835 um, tolerance 0.2 um" in lines

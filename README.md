@@ -55,6 +55,14 @@ The characteriser runs the same deck at each corner and writes the two threshold
 
 The filter's datasheet compares it with filters of kit cells, each a kit delay gate (sg13g2_dlygate4sd1_1, sd2_1 or sd3_1) feeding the kit C-element that the guard gate's datasheet uses, with the thresholds from the same bench on the kit's SPICE netlists.
 
+## Flip-flops
+
+hiward_tmrdfrq_1 holds three copies of a rising-edge D flip-flop, each with its own clock buffers (cn, cp) and reset inverter (r), so a strike on a buffer upsets one copy only. Each copy is a master and a slave latch of clocked inverters, each latch closed through a NOR with r, and the voter is the stack arrangement of hiward_maj3_1 (AB, BC and CA) on the three slaves' outputs sb0, sb1 and sb2, with the kit's X1 output stage on Q. No stack is higher than two. Its schematic is in cells/hiward_tmrdfrq_1, and its stick diagram is not drawn yet, so the cell is not in the library and signoff/pending still lists plan:cell:hiward_tmrdfrq_1.
+
+A cell.toml with a [flop] table (clocked_on, next_state and clear) is characterised by hiward/sequential.py. Clock-to-Q and clear-to-Q are 4 by 4 tables, whose third slew and load are the table point of the other cells. Setup, hold, recovery and removal are searched at that slew: a reference transient with 2 ns of margin gives the clock-to-Q delay, and five bisection steps then find the least margin at which Q still reaches its value within 10% more than that delay, six transients in all. They are written as tables of one entry at the table point's slew of both pins, so that signoff's arcs check uses the same edges. The minimum pulse widths of CLK (high and low) and RESET_B (low) are searched the same way with the fastest slew of the grid, because a pulse cannot be narrower than its own edges, and are written as scalars. Each input also gets the energy of toggling alone, and leakage is given for each of the 12 held states. The Verilog model is a sequential primitive with the clear row first, specify delays for CLK and RESET_B, and $setuphold, $recrem and $width checks, which Icarus reads but does not run.
+
+The layout generator places slices, each with its own rings in both halves and its own NWell island, and places one slice several times as copies whose nets take the copy's suffix. It refuses copies placed over one another, NWell islands closer than NW.b, junctions of different copies closer than the HW.SEP limit and copy-to-voter routes that differ by more than 0.2 um, and prints the least distance between junctions of different copies among the designed values.
+
 ## Hardening deck
 
 `bin/hiward harden CELL.gds [--top NAME]` runs decks/hardening.lvs in KLayout on a cell GDS drawn with the SG13G2 layer numbers, from this library or any other. The deck extracts the sg13_lv and sg13_hv MOS with their nets and measures the rules below on each of them. The limits come from rules/hardening.toml, which the driver passes to the deck, and the driver applies the same table again to the measured values. Without --top, every top cell of the GDS is checked in one run.

@@ -59,6 +59,23 @@ A signal passes from one half to the other in GatPoly under the middle rail. The
 
 Signal Metal1 keeps M1.b from the wide part of every rail, and Metal2 stays in its bands, because the power grid draws its own Metal1 along every rail and drops via stacks onto them. The crossing therefore lies below all the metal of the grid.
 
+## Slices and copies
+
+A cell with redundant copies is built from slices. A slice is a vertical section of the cell over both half rows, with its own strips, its own P+ and N+ rings in each half, its own NWell island and its own crossings. Its rings are drawn as a cell's would be, with the slice edges in place of the cell edges, and its crossings keep to its own edge zones. A copy is one slice placed several times, each time with a suffix. Every net of the slice takes the suffix (ma becomes ma0, ma1 and ma2), except VDD, VSS and the nets that the slice lists as shared, such as D and CLK. A slice placed once without a suffix, such as the voter, keeps its net names.
+
+Between two slices the generator cuts the NWell band and the NWell tie strip, and the Metal1 rails and the substrate tie strips run on. The gap holds the following.
+
+| Layer | At a slice edge inside the cell | Set by |
+|---|---|---|
+| NWell | island edge 0.265 inside the slice edge (NWELL_SLICE_INSET in hiward/layout.py) | NW.e from the N+ ring column at 0.505 |
+| NWell tie strip | ends 0.505 inside the slice edge, flush with the N+ ring column | NW.e; N+ Activ outside NWell would be a diode to the substrate |
+| pSD for PMOS | one piece across the gap, from 0.475 inside one slice to 0.475 inside the next | pSD.b between the two slices' edge pieces |
+| Rings | as at a cell edge | the existing ring columns |
+
+The kit's DRC confirms each row. NWell islands 0.615 apart give NW.b, a tie strip that runs on gives NW.d, NW.e and pSD.d, edge implants 0.16 apart give pSD.b, and an island edge 0.27 inside the slice edge gives NW.e. The least space between two slice edges is therefore 0.09, set by NW.b (0.62 less twice 0.265), and the generator works it out from the rules it keeps rather than from a fixed number. The least pitch of copies is the slice width plus that space, or the pitch at which the junctions of neighbouring copies keep HW.SEP, whichever is larger, rounded up to whole tie-contact pitches (0.48). Copies must be placed a whole number of tie-contact pitches apart, so that each copy sees the same tie contacts.
+
+The slices must cover the cell from one side edge to the other. The generator refuses a slice placed over another, NWell islands closer than NW.b, and junctions of different copies closer than HW.SEP in rules/hardening.toml. A junction is the source or drain of any net other than VDD and VSS. The routes from the copies' outputs to the voter must match in length. A route is the Metal1 and Metal2 of the copy's output net that lie outside the copy's slice, and its length is the sum of the long sides of its boxes. Routes may differ by at most 0.20 um (ROUTE_MATCH_TOLERANCE), which is about 0.02 fF at the kit's 0.1 fF per um of Metal1 or Metal2. This moves a copy's clock-to-Q by some 0.03%, against 1.4% per fF. The generator prints the least junction distance between copies as HW.SEP, the least NWell space between slices as NW.b, each copied slice's pitch with its least pitch, and the copies' route lengths.
+
 ## Taps
 
 Every cell is tapped by itself. Each NMOS is placed inside a closed P+ substrate-tie ring and each PMOS inside a closed N+ NWell-tie ring, and each ring holds at least two contacts. HW.TAP bounds the distance from every source and drain to the nearest tie contact of its own well, well inside the kit's latch-up rules LU.a and LU.b. No tap cells are therefore needed for latch-up. hiward_tap_1 is placed only to widen a guard band between blocks and to tap kit cells that sit beside hiward cells.
