@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
@@ -80,3 +81,12 @@ def test_markers_open_with_one_item_per_finding(tmp_path):
     assert categories == {"HW.TAP"}
     edges = [value for item in items for value in item.each_value() if value.is_edge()]
     assert len(edges) == len(items)
+
+
+@pytest.mark.parametrize("patch", sorted(path.name for path in FAULTS.glob("*.patch")))
+def test_every_fault_patch_applies_without_fuzz(patch):
+    # signoff applies them with patch, which takes a shifted context that git would refuse
+    done = subprocess.run(["git", "apply", "--check", str(FAULTS / patch)], cwd=FAULTS.parent.parent,
+                          capture_output=True, text=True)
+    print(f"{patch}: {done.stderr.strip() or 'applies'}")
+    assert done.returncode == 0

@@ -92,3 +92,21 @@ def test_search_deck_is_bounded_by_its_count():
     assert names == ("setup_rise", "setup_rise_fail")
     assert deck.count("tran 1e-12") == 2 and f"repeat {sequential.SEARCH_STEPS}" in deck
     assert sequential.SEARCH_STEPS + 1 <= 6
+
+
+def edge_values(first, last):
+    return {"dr0": 3e-10, "sr0": 1e-10, "qir0": -1e-15, "qsr0": -2e-14, "iir0": 0.0, "isr0": 0.0,
+            "vbr0": first, "ver0": last}
+
+
+def test_edge_figures_of_a_full_swing():
+    delay, slew, energy, charge = sequential.edge_figures(edge_values(0.0, 1.2), "r0", 1.2, 0.001, 5e-9, True, True)
+    print(delay, slew, energy, charge)
+    assert (round(delay, 6), round(slew, 6)) == (0.3, 0.1)
+    assert abs(energy - (1.2 * 2e-14 - 1e-15 * 1.2 * 1.2) * 1e12) < 1e-9
+
+
+@pytest.mark.parametrize("first, last", [(0.02, 1.2), (0.0, 1.18), (1.2, 0.0)])
+def test_edge_that_does_not_swing_rail_to_rail_fails(first, last):
+    with pytest.raises(SequentialError, match="not from the other rail"):
+        sequential.edge_figures(edge_values(first, last), "r0", 1.2, 0.001, 5e-9, True, True)
