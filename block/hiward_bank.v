@@ -8,7 +8,8 @@ module hiward_bank (
     input  wire       en,
     input  wire [7:0] d,
     output wire [7:0] q,
-    output wire [7:0] qg
+    output wire [7:0] qg,
+    output wire [7:0] qt
 );
 
     wire [7:0] d_filtered;
@@ -20,6 +21,10 @@ module hiward_bank (
 
     hiward_bank_voted #(.WIDTH(8)) voted (
         .clk(clk), .rst_n(rst_n), .en(en), .d(d_filtered[7:0]), .q(q[7:0]), .q_second(q_second[7:0])
+    );
+
+    hiward_bank_tmr #(.WIDTH(8)) tmr (
+        .clk(clk), .rst_n(rst_n), .d(d_filtered[7:0]), .q(qt[7:0])
     );
 
     hiward_bank_guarded #(.WIDTH(8)) guarded (
@@ -40,6 +45,25 @@ module hiward_bank_filtered #(
     generate
         for (i = 0; i < WIDTH; i = i + 1) begin : bits
             hiward_filter1_1 filter (.A(a[i]), .X(x[i]));
+        end
+    endgenerate
+
+endmodule
+
+// TMR flip-flops of hiward_tmrdfrq_1 on the filtered data, loading every cycle
+module hiward_bank_tmr #(
+    parameter WIDTH = 8
+) (
+    input  wire             clk,
+    input  wire             rst_n,
+    input  wire [WIDTH-1:0] d,
+    output wire [WIDTH-1:0] q
+);
+
+    genvar i;
+    generate
+        for (i = 0; i < WIDTH; i = i + 1) begin : bits
+            hiward_tmrdfrq_1 flop (.D(d[i]), .CLK(clk), .RESET_B(rst_n), .Q(q[i]));
         end
     endgenerate
 

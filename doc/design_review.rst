@@ -21,7 +21,7 @@ The plan of the first release was reviewed before design work began and was read
      - In hiward_tmredfrq_1 a trace from a voter input runs through the voted feedback into every copy, and clocked feedback hides the storage loop of a flip-flop, so copies and sensitive nodes are found wrong.
      - high
      - The netlist is reduced to gates by merging channel-connected devices, copies are what remains connected once supplies, cell inputs, voters and voter outputs are removed, and a voter input with no storage loop behind it makes QA exit 2.
-     - The gate reduction and the loop search: tests/test_qa.py, test_clocked_feedback_latch_loop_is_found (latches closed by a clocked inverter and by a transmission gate), test_merging_stops_at_cell_inputs and test_kit_flip_flop_loops_are_its_latches (sg13g2_dfrbp_1 against its CDL). Netlist QA on both TMR flip-flops and the tied-input fault are not built yet: plan:qa:qa_iso, plan:qa:qa_vote, plan:fault:qa_vote, plan:cell:hiward_tmrdfrq_1, plan:cell:hiward_tmredfrq_1.
+     - The gate reduction and the loop search: tests/test_qa.py, test_clocked_feedback_latch_loop_is_found (latches closed by a clocked inverter and by a transmission gate), test_merging_stops_at_cell_inputs and test_kit_flip_flop_loops_are_its_latches (sg13g2_dfrbp_1 against its CDL). ``make`` runs netlist QA on hiward_tmrdfrq_1, which reports its six storage loops and no HW.STACK finding. QA.ISO, QA.VOTE, the enable variant and the tied-input fault are not built yet: plan:qa:qa_iso, plan:qa:qa_vote, plan:fault:qa_vote, plan:cell:hiward_tmredfrq_1.
    * - D3
      - A strike on one voted net that feeds all three multiplexers of hiward_tmredfrq_1 just before a clock edge loads the wrong value into every copy.
      - high
@@ -76,7 +76,7 @@ The plan of the first release was reviewed before design work began and was read
      - Two TMR copies at the same x in different halves share one NWell band and one ring side, and their PMOS drains lie 0.96 um apart.
      - high
      - Each copy is a vertical slice over both halves in its own NWell island, and slices keep 0.62 um between islands and 2.5 um between junctions.
-     - HW.NWELL, HW.BAND and HW.SEP on hiward_tmrdfrq_1 and the NWell-merge fault. Not built yet: plan:cell:hiward_tmrdfrq_1, plan:fault:hw_nwell.
+     - The layout generator draws each copy of hiward_tmrdfrq_1 as a vertical slice with its own rings and NWell island, refuses copies over one another, islands closer than NW.b and junctions of different copies closer than 2.5 um (tests/test_layout.py), and prints the least distance, 2.530 um. HW.NWELL, HW.BAND and HW.SEP in the layout deck and the NWell-merge fault are not built yet: plan:deck:hw_band, plan:deck:hw_nwell, plan:deck:hw_sep_buffer_nets, plan:fault:hw_nwell.
    * - D14
      - A poly channel between a PMOS ring and the rail band does not fit in a half row built from the kit's minimum values.
      - medium
@@ -121,7 +121,7 @@ The plan of the first release was reviewed before design work began and was read
      - A TMR area target of 3.5 times sg13g2_dfrbp_1 lies below an unhardened TMR register built from kit cells. Counted with the generator's rules, a lean copy needs about 16 sites and the cell about 66 sites.
      - high
      - The target is at most 4.5 times sg13g2_dfrbp_1, and wider NMOS that hold two stacked contacts are the first lever.
-     - The area row of the TMR datasheet with its ratio and run. Not built yet: plan:cell:hiward_tmrdfrq_1.
+     - The area row of the TMR datasheet with its ratio and run. hiward_tmrdfrq_1 takes 83 sites, 5.72 times sg13g2_dfrbp_1, and misses the target: miss:tmrdfrq_1_area, held by tests/test_tmr_targets.py.
    * - D23
      - After channel-connected merging, the mirror voter is a minority gate and an inverter, a transmission gate on D joins the copies, and the Q buffer becomes a fourth part, so QA finds no voter or the wrong copies on a correct cell.
      - high
@@ -136,7 +136,7 @@ The plan of the first release was reviewed before design work began and was read
      - Two by two constraint tables on the TMR cells take the library's characterisation past its time budget on two cores.
      - medium
      - TMR constraints are scalars at the table point, and tables stay two by two for cells without copies.
-     - The characteriser's printed run count and reports/ci_time.md. Not built yet: plan:cell:hiward_tmrdfrq_1, plan:cell:hiward_tmredfrq_1.
+     - The characteriser's printed run count and reports/ci_time.md, where hiward_tmrdfrq_1 takes 19 runs per corner. Not built yet: plan:cell:hiward_tmredfrq_1.
    * - D26
      - Strike benches with one strike per run on every node of both TMR cells at two corners take CI past 60 minutes once extracted.
      - medium

@@ -2,6 +2,7 @@
 
 import argparse
 import itertools
+import math
 import multiprocessing
 import os
 import re
@@ -9,13 +10,14 @@ import sys
 import time
 import tomllib
 from bisect import bisect_right
+from functools import partial
 from pathlib import Path
 
 from hiward import bench, spice
 from hiward.function import read_function
 from hiward.gds import open_cell
 from hiward.library import read_toml
-from hiward.liberty import EVEN_AXIS, TABLE_POINT, LibertyError, middle_entry, read_liberty
+from hiward.liberty import EVEN_AXIS, TABLE_POINT, LibertyError, middle, middle_entry, read_liberty
 from hiward.runs import RunError, run_name
 from hiward.spice import SimulationError
 
@@ -39,6 +41,15 @@ KIT_VOTER = [
 KIT_VOTER_INPUTS = ("A", "B", "C")
 EXTRACTED = "build/extracted/{cell}.spice"
 KIT_VOTER_OUTPUT = "X"
+
+# TMR registers of three kit flip-flops and a voter
+KIT_FLOP = "sg13g2_dfrbp_1"
+KIT_FLOP_CLOCK = "CLK"
+KIT_FLOP_OUTPUT = "Q"
+VOTER_CELL = "hiward_maj3_1"
+VOTER_LIB = "lib/hiward_{corner}.lib"
+AREA_TARGET = 4.5
+ORDINALS = ("first", "second", "third", "fourth", "fifth", "sixth", "seventh")
 
 # filter of kit cells: a delay gate from A into B of the voter, whose X is fed back to C
 KIT_DELAY_GATES = ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")
@@ -162,19 +173,8 @@ def corner_figures(library, cell_name, inputs, outputs):
         if pin not in cell.pins:
             raise DatasheetError(f"{where}: cell {cell_name} has no pin {pin}")
 
-    time_ps = library.time_ns * 1000
-    capacitance_ff = library.capacitance_pf * 1000
-    volt = _unit(library, "voltage_unit", VOLTAGE_UNITS_V)
-    energy_fj = library.capacitance_pf * volt * volt * 1000
-    leakage_pw = _unit(library, "leakage_power_unit", LEAKAGE_UNITS_PW)
-
-    # pin capacitance
-    capacitance = {}
-    for pin in inputs:
-        value = cell.pins[pin].capacitance
-        if value is None:
-            raise DatasheetError(f"{where}:{cell.pins[pin].line}: input {pin} of {cell_name} has no capacitance")
-        capacitance[pin] = value * capacitance_ff
+    time_ps, energy_fj = _scales(library)
+    capacitance = _capacitance(library, cell, inputs)
 
     # delays, the slowest timing group of each input
     delays = []
@@ -222,24 +222,220 @@ def corner_figures(library, cell_name, inputs, outputs):
                 figure["load_pf"] *= library.capacitance_pf
             energy.append(figure)
 
-    # leakage
-    total = cell.group.attributes.get("cell_leakage_power")
-    if total is None:
-        raise DatasheetError(f"{where}:{cell.line}: {cell_name} has no cell_leakage_power")
-    states = [group.attributes.get("value") for group in cell.group.children("leakage_power")]
-    if not states or None in states:
-        raise DatasheetError(f"{where}:{cell.line}: {cell_name} has no leakage_power per state")
-    try:
-        total = float(total) * leakage_pw
-        states = [float(value) * leakage_pw for value in states]
-    except ValueError:
-        raise DatasheetError(f"{where}:{cell.line}: leakage of {cell_name} is not a number") from None
-
     return {
         "capacitance_ff": capacitance,
         "delays": delays,
         "energy": energy,
-        "leakage_pw": {"cell": total, "lowest": min(states), "highest": max(states), "states": len(states)},
+        "leakage_pw": _leakage(library, cell),
+    }
+
+
+def _scales(library):
+    """Return the factors from the library's time to ps and from its internal power to fJ."""
+    volt = _unit(library, "voltage_unit", VOLTAGE_UNITS_V)
+    return library.time_ns * 1000, library.capacitance_pf * volt * volt * 1000
+
+
+def _capacitance(library, cell, inputs):
+    capacitance = {}
+    for pin in inputs:
+        value = cell.pins[pin].capacitance
+        if value is None:
+            raise DatasheetError(f"{library.path}:{cell.pins[pin].line}: input {pin} of {cell.name} "
+                                 f"has no capacitance")
+        capacitance[pin] = value * library.capacitance_pf * 1000
+    return capacitance
+
+
+def _leakage(library, cell):
+    """Return cell_leakage_power and the lowest and highest leakage_power state, in pW."""
+    where = f"{library.path}:{cell.line}"
+    unit = _unit(library, "leakage_power_unit", LEAKAGE_UNITS_PW)
+    total = cell.group.attributes.get("cell_leakage_power")
+    if total is None:
+        raise DatasheetError(f"{where}: {cell.name} has no cell_leakage_power")
+    states = [group.attributes.get("value") for group in cell.group.children("leakage_power")]
+    if not states or None in states:
+        raise DatasheetError(f"{where}: {cell.name} has no leakage_power per state")
+    try:
+        total = float(total) * unit
+        states = [float(value) * unit for value in states]
+    except ValueError:
+        raise DatasheetError(f"{where}: leakage of {cell.name} is not a number") from None
+    return {"cell": total, "lowest": min(states), "highest": max(states), "states": len(states)}
+
+
+# Liberty figures of a flip-flop at one corner
+
+def flop_pins(flop, inputs, where):
+    """Return the clock, data and clear pins of a [flop] table, and the level of the clear pin that clears."""
+    for key in ("clocked_on", "next_state", "clear"):
+        if not isinstance(flop.get(key), str):
+            raise DatasheetError(f"{where}: [flop] has no {key}")
+    clock, data = flop["clocked_on"].strip(), flop["next_state"].strip()
+    clear = read_function(flop["clear"], f"{where} clear", DatasheetError)
+    names = sorted(clear.variables())
+    if len(names) != 1:
+        raise DatasheetError(f"{where}: clear '{flop['clear']}' names {len(names)} pins, not one")
+    for name in (clock, data, names[0]):
+        if name not in inputs:
+            raise DatasheetError(f"{where}: {name} of [flop] is not one of the inputs {', '.join(inputs)}")
+    level = clear.value({names[0]: 1})
+    if level == clear.value({names[0]: 0}):
+        raise DatasheetError(f"{where}: clear '{flop['clear']}' does not depend on {names[0]}")
+    return {"clock": clock, "data": data, "clear": names[0], "clear_level": level}
+
+
+def _scalar(table, what, where):
+    if table.index_1 or table.index_2:
+        raise DatasheetError(f"{where}:{table.line}: {what} is indexed, not a scalar")
+    return table.values[0][0]
+
+
+def _constraint(library, table, what, where):
+    """Return a one-entry constraint in ns and the related and constrained pin slews that it is stated at."""
+    if len(table.index_1) != 1 or len(table.index_2) != 1:
+        raise DatasheetError(f"{where}:{table.line}: {what} has {len(table.index_1)} by {len(table.index_2)} "
+                             f"entries, not one at a stated slew of each pin")
+    variables = library.templates.get(table.template, {})
+    related, constrained = table.index_1[0], table.index_2[0]
+    if variables.get("variable_1") == "constrained_pin_transition":
+        related, constrained = constrained, related
+    return table.values[0][0] * library.time_ns, related * library.time_ns, constrained * library.time_ns
+
+
+def flop_figures(library, cell_name, inputs, outputs, flop, toml_path):
+    """Read a flip-flop's delays, constraints, pulse widths, energy, capacitance and leakage at the table point."""
+    where = f"{library.path}"
+    cell = library.cells.get(cell_name)
+    if cell is None:
+        raise DatasheetError(f"{where}: has no cell {cell_name}")
+    for pin in inputs + outputs:
+        if pin not in cell.pins:
+            raise DatasheetError(f"{where}: cell {cell_name} has no pin {pin}")
+    if len(outputs) != 1:
+        raise DatasheetError(f"{toml_path}: a flip-flop has one output, not {len(outputs)}")
+    output = outputs[0]
+    pins = flop_pins(flop, inputs, toml_path)
+    clock, data, clear = pins["clock"], pins["data"], pins["clear"]
+
+    # ff group against cell.toml
+    if cell.ff is None:
+        raise DatasheetError(f"{where}:{cell.line}: {cell_name} has no ff group")
+    for key in ("clocked_on", "next_state", "clear"):
+        found, wanted = getattr(cell.ff, key) or "", flop[key]
+        if found.replace(" ", "") != wanted.replace(" ", ""):
+            raise DatasheetError(f"{where}:{cell.ff.line}: ff of {cell_name} has {key} '{found}', "
+                                 f"and {toml_path} gives '{wanted}'")
+
+    time_ps, energy_fj = _scales(library)
+    capacitance = _capacitance(library, cell, inputs)
+
+    # Q is cleared to 0, so the clear arc has only its falling edge.
+    arcs = ((clock, "rising_edge", ("rise", "fall")), (clear, "clear", ("fall",)))
+    delays = []
+    for pin, timing_type, edges in arcs:
+        groups = [timing for timing in cell.pins[output].timing
+                  if pin in timing.related_pins and timing.timing_type == timing_type]
+        if not groups:
+            raise DatasheetError(f"{where}: {cell_name} has no {timing_type} arc from {pin} to {output}")
+        figure = {"input": pin, "output": output, "type": timing_type, "rise": None, "fall": None}
+        for edge in edges:
+            name = f"cell_{edge}"
+            points = [_at_middle(timing.tables[name], time_ps, f"{where}:{timing.tables[name].line}")
+                      for timing in groups if name in timing.tables]
+            if not points:
+                raise DatasheetError(f"{where}:{groups[0].line}: {timing_type} arc from {pin} to {output} of "
+                                     f"{cell_name} has no {name}")
+            figure[edge], slew, load = max(points)
+            figure["slew_ns"], figure["load_pf"] = slew * library.time_ns, load * library.capacitance_pf
+        table = next(timing.tables[f"cell_{edges[0]}"] for timing in groups if f"cell_{edges[0]}" in timing.tables)
+        figure["size"] = (len(table.index_1), len(table.index_2))
+        delays.append(figure)
+
+    # checks against the clock, the clear pin's at its release
+    release = "fall" if pins["clear_level"] else "rise"
+    checks = ((data, "setup", ("rise", "fall")), (data, "hold", ("rise", "fall")),
+              (clear, "recovery", (release,)), (clear, "removal", (release,)))
+    constraints = []
+    for pin, check, edges in checks:
+        timing_type = f"{check}_rising"
+        groups = [timing for timing in cell.pins[pin].constraints
+                  if timing.timing_type == timing_type and clock in timing.related_pins]
+        if len(groups) != 1:
+            raise DatasheetError(f"{where}:{cell.pins[pin].line}: {pin} of {cell_name} has {len(groups)} "
+                                 f"{timing_type} groups against {clock}, not one")
+        for edge in edges:
+            name = f"{edge}_constraint"
+            table = groups[0].tables.get(name)
+            if table is None:
+                raise DatasheetError(f"{where}:{groups[0].line}: {timing_type} of {pin} has no {name}")
+            value, clock_slew, pin_slew = _constraint(library, table, f"{name} of {timing_type} of {pin}", where)
+            constraints.append({"pin": pin, "check": check, "edge": edge, "value": value * 1000,
+                                "clock_slew_ns": clock_slew, "pin_slew_ns": pin_slew})
+
+    # A high pulse starts on a rising edge, so it is the rise_constraint.
+    pulse_widths = []
+    for pin, needed in ((clock, ("rise", "fall")), (clear, ("fall" if pins["clear_level"] == 0 else "rise",))):
+        groups = cell.pins[pin].pulse_widths
+        if len(groups) != 1:
+            raise DatasheetError(f"{where}:{cell.pins[pin].line}: {pin} of {cell_name} has {len(groups)} "
+                                 f"min_pulse_width groups, not one")
+        figure = {"pin": pin}
+        for edge, level in (("rise", "high"), ("fall", "low")):
+            table = groups[0].tables.get(f"{edge}_constraint")
+            if table is None and edge in needed:
+                raise DatasheetError(f"{where}:{groups[0].line}: min_pulse_width of {pin} has no {edge}_constraint")
+            figure[level] = None if table is None else \
+                _scalar(table, f"min_pulse_width of {pin}", where) * time_ps
+        pulse_widths.append(figure)
+
+    # internal energy of the two arcs
+    templates = _power_templates(library)
+    output_group = next(group for group in cell.group.children("pin") if output in group.args)
+    energy = []
+    for pin, timing_type, edges in arcs:
+        groups = [group for group in output_group.children("internal_power")
+                  if pin in group.attributes.get("related_pin", "").split()]
+        if not groups:
+            raise DatasheetError(f"{where}: {cell_name} has no internal_power from {pin} to {output}")
+        figure = {"input": pin, "output": output, "rise": None, "fall": None}
+        for edge in edges:
+            name = f"{edge}_power"
+            tables = [group.children(name)[0] for group in groups if group.children(name)]
+            points = [_at_middle(PowerTable(table, templates, f"{where}:{table.line}"), energy_fj,
+                                 f"{where}:{table.line}") for table in tables]
+            if not points:
+                raise DatasheetError(f"{where}:{groups[0].line}: internal_power from {pin} of {cell_name} "
+                                     f"has no {name}")
+            figure[edge], slew, load = max(points)
+            figure["slew_ns"], figure["load_pf"] = slew * library.time_ns, load * library.capacitance_pf
+        energy.append(figure)
+
+    # energy of each input toggling alone
+    toggles = []
+    for pin in inputs:
+        groups = [group for group in cell.pins[pin].power if not group.related_pins]
+        if len(groups) != 1:
+            raise DatasheetError(f"{where}:{cell.pins[pin].line}: input {pin} of {cell_name} has "
+                                 f"{len(groups)} internal_power groups of its own, not one")
+        figure = {"pin": pin}
+        for edge in ("rise", "fall"):
+            table = groups[0].tables.get(f"{edge}_power")
+            if table is None:
+                raise DatasheetError(f"{where}:{groups[0].line}: internal_power of {pin} has no {edge}_power")
+            figure[edge] = _scalar(table, f"{edge}_power of {pin}", where) * energy_fj
+        toggles.append(figure)
+
+    return {
+        "pins": pins,
+        "capacitance_ff": capacitance,
+        "delays": delays,
+        "constraints": constraints,
+        "pulse_widths": pulse_widths,
+        "energy": energy,
+        "toggles": toggles,
+        "leakage_pw": _leakage(library, cell),
     }
 
 
@@ -423,6 +619,131 @@ def kit_voter_area(library):
             raise DatasheetError(f"{library.path}: {cell_name} has no area")
         total += float(area)
     return total
+
+
+# TMR registers of kit flip-flops
+
+def cell_area(library, cell_name):
+    cell = library.cells.get(cell_name)
+    if cell is None:
+        raise DatasheetError(f"{library.path}: has no cell {cell_name}")
+    area = cell.group.attributes.get("area")
+    if area is None:
+        raise DatasheetError(f"{library.path}:{cell.line}: {cell_name} has no area")
+    return float(area)
+
+
+def kit_flop_arc(library):
+    """Return the one rising_edge timing group from CLK to Q of the kit flip-flop."""
+    cell_area(library, KIT_FLOP)
+    output = library.cells[KIT_FLOP].pins.get(KIT_FLOP_OUTPUT)
+    groups = [] if output is None else [timing for timing in output.timing if KIT_FLOP_CLOCK in timing.related_pins
+                                        and timing.timing_type == "rising_edge"]
+    if len(groups) != 1:
+        raise DatasheetError(f"{library.path}: {KIT_FLOP} has {len(groups)} rising_edge arcs from "
+                             f"{KIT_FLOP_CLOCK} to {KIT_FLOP_OUTPUT}, not one")
+    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        if name not in groups[0].tables:
+            raise DatasheetError(f"{library.path}:{groups[0].line}: {KIT_FLOP} arc from {KIT_FLOP_CLOCK} has no {name}")
+    return groups[0]
+
+
+def kit_voter_slowest(library, pin, edge, slew_ns, load_pf):
+    """Return the delay in ns from one kit voter input to X, the slowest over the side states."""
+    others = [name for name in KIT_VOTER_INPUTS if name != pin]
+    delays = [kit_voter_delay(library, pin, edge, slew_ns, load_pf, dict(zip(others, bits)))
+              for bits in itertools.product((0, 1), repeat=len(others))]
+    delays = [delay for delay in delays if delay is not None]
+    if not delays:
+        raise DatasheetError(f"{library.path}: no side state makes {pin} reach {KIT_VOTER_OUTPUT}")
+    return max(delays)
+
+
+def voter_cell_inputs(library, cell_name):
+    """Return the input capacitance in pF of each input of a voter cell, in the order of its Liberty."""
+    cell_area(library, cell_name)
+    capacitance = {}
+    for name, pin in library.cells[cell_name].pins.items():
+        if pin.direction == "input":
+            if pin.capacitance is None:
+                raise DatasheetError(f"{library.path}:{pin.line}: input {name} of {cell_name} has no capacitance")
+            capacitance[name] = pin.capacitance * library.capacitance_pf
+    return capacitance
+
+
+def voter_cell_delay(library, cell_name, pin, edge, slew_ns, load_pf):
+    """Return the delay in ns from an input of a voter cell to its output, the slowest of its timing groups."""
+    outputs = [output for output in library.cells[cell_name].pins.values() if output.direction == "output"]
+    groups = [timing for output in outputs for timing in output.timing if pin in timing.related_pins]
+    if not groups:
+        raise DatasheetError(f"{library.path}: {cell_name} has no arc from {pin}")
+    delays = []
+    for timing in groups:
+        where = f"{library.path}:{timing.line}"
+        if timing.timing_sense != "positive_unate":
+            raise DatasheetError(f"{where}: {cell_name} arc from {pin} is {timing.timing_sense}, "
+                                 f"and only positive_unate arcs are followed")
+        if f"cell_{edge}" not in timing.tables:
+            raise DatasheetError(f"{where}: arc from {pin} of {cell_name} has no cell_{edge}")
+        delays.append(interpolate(timing.tables[f"cell_{edge}"], slew_ns / library.time_ns,
+                                  load_pf / library.capacitance_pf, where) * library.time_ns)
+    return max(delays)
+
+
+def register_walk(kit, voter_inputs, voter_delay, slew_ns, load_pf):
+    """Return the slowest CLK to voted Q in ps of three kit flip-flops into a voter, for each edge.
+
+    Each flip-flop sees the clock slew and drives the capacitance of one voter input, and the voter switches
+    from that input at the flip-flop's output slew into the load. voter_delay(pin, edge, slew_ns, load_pf)
+    gives the voter's delay in ns. The input of the largest sum is taken.
+    """
+    arc = kit_flop_arc(kit)
+    where = f"{kit.path}:{arc.line}"
+    figures = {}
+    for edge in ("rise", "fall"):
+        walks = []
+        for pin, capacitance in voter_inputs.items():
+            delay, out_slew = (interpolate(arc.tables[name], slew_ns / kit.time_ns, capacitance / kit.capacitance_pf,
+                                           where) * kit.time_ns for name in (f"cell_{edge}", f"{edge}_transition"))
+            voter = voter_delay(pin, edge, out_slew, load_pf)
+            walks.append((delay + voter, pin, capacitance, delay, out_slew, voter))
+        total, pin, capacitance, delay, out_slew, voter = max(walks)
+        figures[edge] = {"input": pin, "load_pf": capacitance, "flop": delay * 1000, "slew_ns": out_slew,
+                         "voter": voter * 1000, "total": total * 1000}
+    return figures
+
+
+def kit_registers(corners, cell_name, kit_dir, voter_libraries):
+    """Return the area and CLK to voted Q of the kit register and of kit flip-flops with the voter cell."""
+    found = {}
+    for corner, data in corners.items():
+        kit_path = expand(Path(kit_dir) / KIT_LIB_NAME.format(corner=corner))
+        kit, _ = read_kit(kit_path)
+        voter_path = voter_libraries.get(corner)
+        if voter_path is None:
+            raise DatasheetError(f"no Liberty of {VOTER_CELL} is given for {corner}")
+        voter, _ = read_kit(voter_path)
+        slew_ns, load_pf = table_point(data, cell_name, "register")
+        flop_area = cell_area(kit, KIT_FLOP)
+        capacitance = voter_cell_inputs(voter, VOTER_CELL)
+        registers = {
+            "kit": {"area": 3 * flop_area + kit_voter_area(kit),
+                    **register_walk(kit, kit_input_capacitance(kit), partial(kit_voter_slowest, kit), slew_ns,
+                                    load_pf)},
+            "cell": {"area": 3 * flop_area + cell_area(voter, VOTER_CELL),
+                     **register_walk(kit, capacitance, partial(voter_cell_delay, voter, VOTER_CELL), slew_ns,
+                                     load_pf)},
+        }
+
+        # table point of the voter cell's own delay tables
+        first = next(timing for pin in voter.cells[VOTER_CELL].pins.values() for timing in pin.timing
+                     if "cell_rise" in timing.tables).tables["cell_rise"]
+        _, voter_slew, voter_load = middle_entry(first)
+        found[corner] = {"kit_path": shown(kit_path), "voter_path": shown(voter_path), "slew_ns": slew_ns,
+                         "load_pf": load_pf, "flop_area": flop_area, "registers": registers,
+                         "voter_point": (voter_slew * voter.time_ns, voter_load * voter.capacitance_pf,
+                                         len(first.index_1), len(first.index_2))}
+    return found
 
 
 # Filter thresholds of the Liberty
@@ -669,13 +990,17 @@ def number(value, digits=1):
     return f"{value:.{digits}f}"
 
 
-def page(cell_name, cell, corners, gds, width, height, kit, sources, run=None, filters=None):
+def page(cell_name, cell, corners, gds, width, height, kit, sources, run=None, filters=None, registers=None):
+    behaviour = f"The output follows {' '.join(cell['outputs'])} = {cell['function']}"
+    if registers:
+        pins = next(iter(corners.values()))["figures"]["pins"]
+        behaviour += (f", the state that takes {pins['data']} on each rising edge of {pins['clock']} and is "
+                      f"cleared while {pins['clear']} is {'high' if pins['clear_level'] else 'low'}")
     lines = [
         f"<!-- generated by hiward.datasheet from {', '.join(sources)} -->",
         f"# {cell_name}",
         "",
-        f"{cell['about'][0].upper()}{cell['about'][1:]}. The output follows "
-        f"{' '.join(cell['outputs'])} = {cell['function']}.",
+        f"{cell['about'][0].upper()}{cell['about'][1:]}. {behaviour}.",
         "",
         "## Sources",
         "",
@@ -709,6 +1034,10 @@ def page(cell_name, cell, corners, gds, width, height, kit, sources, run=None, f
     lines += ["", "## Area", ""]
     lines += table(("Width (um)", "Height (um)", "Area (um2)"),
                    [(number(width, 2), number(height, 2), number(width * height, 2))])
+    if registers:
+        lines += flop_sections(cell_name, corners, registers)
+        lines += register_section(cell_name, corners, width * height, registers)
+        return "\n".join(lines) + "\n"
 
     # delays
     lines += ["", "## Delays", "",
@@ -736,16 +1065,7 @@ def page(cell_name, cell, corners, gds, width, height, kit, sources, run=None, f
     lines += table(("Corner", "Arc", "Input slew (ns)", "Load (pF)",
                     "Output rising (fJ)", "Output falling (fJ)"), rows)
 
-    # leakage
-    lines += ["", "## Leakage", ""]
-    rows = []
-    for name, data in corners.items():
-        leakage = data["figures"]["leakage_pw"]
-        rows.append((name, number(leakage["cell"]), number(leakage["lowest"]), number(leakage["highest"]),
-                     leakage["states"]))
-    lines += table(("Corner", "cell_leakage_power (pW)", "Lowest state (pW)", "Highest state (pW)",
-                    "States"), rows)
-
+    lines += leakage_lines(corners)
     if kit:
         lines += kit_section(cell, corners, width * height, kit)
     if filters:
@@ -761,6 +1081,174 @@ def arc_rows(corners, kind, digits):
                          number(figure["load_pf"], 4), number(figure["rise"], digits),
                          number(figure["fall"], digits)))
     return rows
+
+
+def leakage_lines(corners):
+    lines = ["", "## Leakage", ""]
+    rows = []
+    for name, data in corners.items():
+        leakage = data["figures"]["leakage_pw"]
+        rows.append((name, number(leakage["cell"]), number(leakage["lowest"]), number(leakage["highest"]),
+                     leakage["states"]))
+    return lines + table(("Corner", "cell_leakage_power (pW)", "Lowest state (pW)", "Highest state (pW)",
+                          "States"), rows)
+
+
+def blank(value, digits=1):
+    return "" if value is None else number(value, digits)
+
+
+def ordinal(index):
+    return ORDINALS[index] if index < len(ORDINALS) else f"entry {index + 1}"
+
+
+def point_sentence(cell_name, corners, registers):
+    """Say which entry of the flip-flop's tables is read and whether the voter cell's table point is the same."""
+    sizes = {figure["size"] for data in corners.values() for figure in data["figures"]["delays"]}
+    if len(sizes) != 1:
+        return ""
+    rows, columns = sizes.pop()
+    if rows == columns:
+        where = f"the {ordinal(middle(rows))} entry of each index"
+    else:
+        where = f"the {ordinal(middle(rows))} entry of index_1 and the {ordinal(middle(columns))} of index_2"
+    sentence = f" The tables of {cell_name} are {rows} by {columns}, so the point is {where}"
+    same = all(math.isclose(data["voter_point"][0], data["slew_ns"]) and
+               math.isclose(data["voter_point"][1], data["load_pf"]) for data in registers.values())
+    sizes = {data["voter_point"][2:] for data in registers.values()}
+    if same and len(sizes) == 1:
+        voter_rows, voter_columns = sizes.pop()
+        return sentence + (f", the same input slew and load as the middle entry of the {voter_rows} by "
+                           f"{voter_columns} tables of {VOTER_CELL}.")
+    return sentence + f", and the middle entry of the tables of {VOTER_CELL} lies at another input slew or load."
+
+
+def flop_sections(cell_name, corners, registers):
+    pins = next(iter(corners.values()))["figures"]["pins"]
+    clock, clear = pins["clock"], pins["clear"]
+    release = "falling" if pins["clear_level"] else "rising"
+
+    # delays
+    lines = ["", "## Delays", "",
+             f"Each delay is cell_rise or cell_fall read at {TABLE_POINT}, and each row gives that input slew "
+             f"and load. {EVEN_AXIS}" + point_sentence(cell_name, corners, registers) +
+             f" The clear arc from {clear} only falls.", ""]
+    rows = []
+    for name, data in corners.items():
+        for figure in data["figures"]["delays"]:
+            rows.append((name, f"{figure['input']} to {figure['output']}", figure["type"],
+                         number(figure["slew_ns"], 4), number(figure["load_pf"], 4), blank(figure["rise"]),
+                         blank(figure["fall"])))
+    lines += table(("Corner", "Arc", "Timing type", "Input slew (ns)", "Load (pF)", "Rise (ps)", "Fall (ps)"), rows)
+
+    # constraints
+    lines += ["", "## Constraints", "",
+              f"Each check is the rise_constraint (the pin rising) or fall_constraint (the pin falling) of the "
+              f"pin's timing group against the rising edge of {clock}, a table of one entry, and each row gives "
+              f"the {clock} slew and the pin slew that it is stated at. Recovery and removal are given for "
+              f"{clear} {release}, which ends the clear.", ""]
+    rows = []
+    for name, data in corners.items():
+        for figure in data["figures"]["constraints"]:
+            rows.append((name, figure["check"], figure["pin"], "rising" if figure["edge"] == "rise" else "falling",
+                         number(figure["clock_slew_ns"], 4), number(figure["pin_slew_ns"], 4),
+                         number(figure["value"])))
+    lines += table(("Corner", "Check", "Pin", "Pin edge", f"{clock} slew (ns)", "Pin slew (ns)", "Value (ps)"), rows)
+
+    # pulse widths
+    lines += ["", "## Minimum pulse widths", "",
+              "Each width is the rise_constraint (high pulse) or fall_constraint (low pulse) of the pin's "
+              "min_pulse_width group, and a blank has none.", ""]
+    rows = []
+    for name, data in corners.items():
+        for figure in data["figures"]["pulse_widths"]:
+            rows.append((name, figure["pin"], blank(figure["high"]), blank(figure["low"])))
+    lines += table(("Corner", "Pin", "High pulse (ps)", "Low pulse (ps)"), rows)
+
+    # energy of the arcs and of each input alone
+    lines += ["", "## Internal energy", "",
+              f"Each arc's energy is rise_power or fall_power of the output read at {TABLE_POINT}, as for the "
+              "delays. Where an arc has several internal_power groups, the largest is given.", ""]
+    rows = []
+    for name, data in corners.items():
+        for figure in data["figures"]["energy"]:
+            rows.append((name, f"{figure['input']} to {figure['output']}", number(figure["slew_ns"], 4),
+                         number(figure["load_pf"], 4), blank(figure["rise"], 2), blank(figure["fall"], 2)))
+    lines += table(("Corner", "Arc", "Input slew (ns)", "Load (pF)", "Output rising (fJ)", "Output falling (fJ)"),
+                   rows)
+    lines += ["", "Each input's energy is the rise_power or fall_power of its own internal_power group, drawn "
+              "when that input rises or falls alone and the output holds.", ""]
+    rows = []
+    for name, data in corners.items():
+        for figure in data["figures"]["toggles"]:
+            rows.append((name, figure["pin"], number(figure["rise"], 2), number(figure["fall"], 2)))
+    lines += table(("Corner", "Pin", "Rising (fJ)", "Falling (fJ)"), rows)
+
+    return lines + leakage_lines(corners)
+
+
+def register_section(cell_name, corners, area, registers):
+    shorts = {"kit": "(a)", "cell": "(b)"}
+    labels = {"kit": f"(a) three {KIT_FLOP} and the kit voter", "cell": f"(b) three {KIT_FLOP} and {VOTER_CELL}"}
+    lines = [
+        "", "## Against TMR registers of kit cells", "",
+        f"Each register is three {KIT_FLOP} whose {KIT_FLOP_OUTPUT} outputs drive the three inputs of one "
+        "voter, either (a) the kit voter, sg13g2_or2_1 and sg13g2_and2_1 on A and B, whose outputs drive A1 and "
+        f"B1 of sg13g2_a21o_1, with C on A2, or (b) {VOTER_CELL}. A register's area is the sum of its cells' "
+        f"Liberty areas, and that of {cell_name} is its prBoundary. The area target is at most "
+        f"{AREA_TARGET:g} times one {KIT_FLOP}, and the delay target at most that of (a).",
+        "",
+        "The delays are computed by hiward.datasheet from the kit's Liberty of the same corner, and for (b) from "
+        f"the Liberty of {VOTER_CELL}, at the table point of {cell_name}. Each {KIT_FLOP} switches from "
+        f"{KIT_FLOP_CLOCK} at the table point's input slew into the input capacitance of the voter pin that it "
+        "drives, and the voter switches from that pin at the flip-flop's output slew into the table point's "
+        "load. The kit voter is walked stage by stage, and of the voter inputs and the side states of the "
+        "other two, the slowest sum is given for each edge. The walk switches one voter input at a time, so it "
+        "leaves out the other copies switching at the same edge. The tables are interpolated bilinearly, and "
+        f"the wiring and the load on {KIT_FLOP_OUTPUT}_N are left out.",
+        "",
+    ]
+    rows = [(name, f"`{data['kit_path']}`", f"`{data['voter_path']}`", number(data["slew_ns"], 4),
+             number(data["load_pf"], 4)) for name, data in registers.items()]
+    lines += table(("Corner", "Kit Liberty", f"Liberty of {VOTER_CELL}", "Input slew (ns)", "Load (pF)"), rows)
+
+    # area against one kit flip-flop
+    lines += [""]
+    first = next(iter(registers.values()))
+    flop_area = first["flop_area"]
+    rows = [(cell_name, number(area, 2), number(area / flop_area, 2))]
+    rows += [(labels[kind], number(first["registers"][kind]["area"], 2),
+              number(first["registers"][kind]["area"] / flop_area, 2)) for kind in labels]
+    lines += table(("Register", "Area (um2)", f"Over one {KIT_FLOP}"), rows)
+
+    # CLK to voted Q against (a)
+    lines += [""]
+    rows = []
+    for name, data in registers.items():
+        own = next(figure for figure in corners[name]["figures"]["delays"] if figure["type"] == "rising_edge")
+        kit = data["registers"]["kit"]
+        entries = [(cell_name, own["rise"], own["fall"])]
+        entries += [(labels[kind], data["registers"][kind]["rise"]["total"], data["registers"][kind]["fall"]["total"])
+                    for kind in labels]
+        for label, rise, fall in entries:
+            rows.append((name, label, number(rise), number(fall), number(rise / kit["rise"]["total"], 3),
+                         number(fall / kit["fall"]["total"], 3)))
+    lines += table(("Corner", "Register", f"{KIT_FLOP_CLOCK} to Q rise (ps)", f"{KIT_FLOP_CLOCK} to Q fall (ps)",
+                    "Rise over (a)", "Fall over (a)"), rows)
+
+    # the walk behind each register's delay
+    lines += ["", "The slowest walk of each edge is broken down below.", ""]
+    rows = []
+    for name, data in registers.items():
+        for kind in labels:
+            for edge in ("rise", "fall"):
+                walk = data["registers"][kind][edge]
+                rows.append((name, shorts[kind], edge, walk["input"], number(walk["load_pf"] * 1000, 2),
+                             number(walk["flop"]), number(walk["slew_ns"], 4), number(walk["voter"]),
+                             number(walk["total"])))
+    lines += table(("Corner", "Register", "Edge", "Voter input", f"{KIT_FLOP} load (fF)", f"{KIT_FLOP} delay (ps)",
+                    f"{KIT_FLOP} output slew (ns)", "Voter delay (ps)", "Sum (ps)"), rows)
+    return lines
 
 
 def kit_section(cell, corners, area, kit):
@@ -940,19 +1428,32 @@ def kit_filters(cell_name, cell, cell_path, corners, kit_dir, kit_spice, limits,
 
 
 def build(cell_name, libraries, gds, cell_path, kit_dir, run=None, kit_spice=KIT_SPICE, limits=LIMITS,
-          bench_dir=BENCH_DIR):
+          bench_dir=BENCH_DIR, voter_libraries=None):
     """Read every input and return the datasheet text."""
     cell = read_cell(cell_path)
     if cell["name"] != cell_name:
         raise DatasheetError(f"{cell_path}: names {cell['name']}, not {cell_name}")
     inputs, outputs = list(cell["inputs"]), list(cell["outputs"])
+    is_flop = "flop" in cell
+    if is_flop and not isinstance(cell["flop"], dict):
+        raise DatasheetError(f"{cell_path}: flop is not a table")
 
     corners = {}
     for corner, path in libraries.items():
         library, header = read_library(path)
-        corners[corner] = {"path": shown(path), "header": header, "library": library,
-                           "figures": corner_figures(library, cell_name, inputs, outputs)}
+        figures = flop_figures(library, cell_name, inputs, outputs, cell["flop"], cell_path) if is_flop \
+            else corner_figures(library, cell_name, inputs, outputs)
+        corners[corner] = {"path": shown(path), "header": header, "library": library, "figures": figures}
     width, height = read_boundary(gds, cell_name)
+
+    # registers of kit flip-flops beside a flip-flop
+    if is_flop:
+        voter_libraries = voter_libraries or {corner: VOTER_LIB.format(corner=corner) for corner in corners}
+        registers = kit_registers(corners, cell_name, kit_dir, voter_libraries)
+        sources = [data["path"] for data in corners.values()]
+        sources += [data["voter_path"] for data in registers.values() if data["voter_path"] not in sources]
+        sources += [shown(gds), shown(cell_path)]
+        return page(cell_name, cell, corners, shown(gds), width, height, {}, sources, run, registers=registers)
 
     # thresholds of a filter, whose bench drives A and watches X
     is_filter = "filter" in cell
@@ -1006,6 +1507,8 @@ def main(argv=None):
     parser.add_argument("--kit-spice", default=KIT_SPICE, help="kit netlists that a filter's bench runs on")
     parser.add_argument("--limits", default=LIMITS, help="corners of a filter's bench")
     parser.add_argument("--bench-dir", default=BENCH_DIR, help="folder of a filter's bench runs")
+    parser.add_argument("--voter-lib", nargs=2, action="append", metavar=("CORNER", "PATH"),
+                        help=f"Liberty of {VOTER_CELL} beside a flip-flop (default: lib/hiward_CORNER.lib)")
     parser.add_argument("--run-name", help="name of the run (default: the commit and today's date)")
     args = parser.parse_args(argv)
 
@@ -1015,7 +1518,7 @@ def main(argv=None):
     print(f"datasheet: {args.cell} from {', '.join(libraries.values())}, {gds} and {cell_path}")
     try:
         text = build(args.cell, libraries, gds, cell_path, args.kit_lib_dir, args.run_name or run_name(),
-                     args.kit_spice, args.limits, args.bench_dir)
+                     args.kit_spice, args.limits, args.bench_dir, dict(args.voter_lib) if args.voter_lib else None)
     except (DatasheetError, RunError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

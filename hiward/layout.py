@@ -244,10 +244,18 @@ def strip_spans(strip):
     """Return the x span of each source and drain region of a strip, from left to right."""
     half = strip.length / 2
     gates = strip.gates
-    spans = [(gates[0] - half - strip.end, gates[0] - half)]
+    left_end, right_end = strip_ends(strip)
+    spans = [(gates[0] - half - left_end, gates[0] - half)]
     spans += [(left + half, right - half) for left, right in zip(gates, gates[1:])]
-    spans.append((gates[-1] + half, gates[-1] + half + strip.end))
+    spans.append((gates[-1] + half, gates[-1] + half + right_end))
     return spans
+
+
+def strip_ends(strip):
+    """Return the lengths of a strip's left and right end diffusions; a single end serves both."""
+    if isinstance(strip.end, (tuple, list)):
+        return tuple(strip.end)
+    return strip.end, strip.end
 
 
 def strip_junctions(strip):

@@ -31,8 +31,8 @@ AMPLE = 2.0
 BRACKETS = {
     "setup": (-0.10, 0.50),
     "hold": (-0.40, 0.40),
-    "recovery": (-0.30, 0.50),
-    "removal": (-0.40, 0.40),
+    "recovery": (-0.20, 1.00),
+    "removal": (-1.00, 0.40),
     "clock_high": (0.04, 0.80),
     "clock_low": (0.04, 0.80),
     "clear_low": (0.04, 0.80),

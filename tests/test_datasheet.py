@@ -464,3 +464,213 @@ def test_missing_extracted_filter_stops_the_page(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="absent.spice: cannot be read"):
         datasheet.kit_filter_benches(ROOT / "benches" / "filter1.sp", "filter1", TYP_CONDITIONS, datasheet.KIT_SPICE,
                                      tmp_path, FILTER, (), own=absent)
+
+
+# the TMR flip-flop against TMR registers of kit cells
+FLOP = "hiward_tmrdfrq_1"
+FLOP_TOML = CASES / "datasheet_tmr.toml"
+FLOP_LIBS = {"typ_1p20V_25C": CASES / "datasheet_tmr_typ.lib", "slow_1p08V_125C": CASES / "datasheet_tmr_slow.lib"}
+VOTER_LIBS = {corner: ROOT / "lib" / f"hiward_{corner}.lib" for corner in CORNERS}
+SLEW, LOAD = 0.3294, 0.0648
+LIBRARIES = {}
+
+
+def cached_liberty(path):
+    """Read each Liberty once, since the kit's takes seconds."""
+    key = str(path)
+    if key not in LIBRARIES:
+        print(f"reading {Path(path).name}", flush=True)
+        LIBRARIES[key] = read_liberty(path)
+    return LIBRARIES[key]
+
+
+def kit_library(corner):
+    return cached_liberty(KIT_LIB / f"sg13g2_stdcell_{corner}.lib")
+
+
+@pytest.fixture
+def cached_kit(monkeypatch):
+    monkeypatch.setattr(datasheet, "read_kit", lambda path: (cached_liberty(path), None))
+
+
+@pytest.fixture
+def flop_gds(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(FLOP)
+    cell.shapes(layout.layer(189, 4)).insert(db.DBox(0, 0, 31.68, 7.56))
+    path = tmp_path / f"{FLOP}.gds"
+    layout.write(str(path))
+    return path
+
+
+def flop_figures(path):
+    cell = datasheet.read_cell(FLOP_TOML)
+    return datasheet.flop_figures(read_liberty(path), FLOP, cell["inputs"], cell["outputs"], cell["flop"], FLOP_TOML)
+
+
+def kit_flop_lookup(library, edge, load):
+    arc = next(timing for timing in library.cells["sg13g2_dfrbp_1"].pins["Q"].timing
+               if timing.related_pins == ["CLK"] and timing.timing_type == "rising_edge")
+    delay = datasheet.interpolate(arc.tables[f"cell_{edge}"], SLEW, load, edge)
+    slew = datasheet.interpolate(arc.tables[f"{edge}_transition"], SLEW, load, edge)
+    return delay, slew
+
+
+def test_kit_register_walk_is_the_flop_lookup_plus_the_slowest_voter():
+    library = kit_library("typ_1p20V_25C")
+    pins = {name: library.cells[name].pins for name in ("sg13g2_or2_1", "sg13g2_and2_1", "sg13g2_a21o_1")}
+    loads = {"A": pins["sg13g2_or2_1"]["A"].capacitance + pins["sg13g2_and2_1"]["A"].capacitance,
+             "B": pins["sg13g2_or2_1"]["B"].capacitance + pins["sg13g2_and2_1"]["B"].capacitance,
+             "C": pins["sg13g2_a21o_1"]["A2"].capacitance}
+    found = datasheet.register_walk(library, datasheet.kit_input_capacitance(library),
+                                    lambda *args: datasheet.kit_voter_slowest(library, *args), SLEW, LOAD)
+    for edge in ("rise", "fall"):
+        sums = {}
+        for pin, load in loads.items():
+            delay, slew = kit_flop_lookup(library, edge, load)
+            others = [other for other in "ABC" if other != pin]
+            sides = [dict(zip(others, bits)) for bits in ((0, 0), (0, 1), (1, 0), (1, 1))]
+            delays = [datasheet.kit_voter_delay(library, pin, edge, slew, LOAD, side) for side in sides]
+            voter = max(delay for delay in delays if delay is not None)
+            sums[pin] = 1000 * (delay + voter)
+        slowest = max(sums, key=sums.get)
+        print(f"{edge}: by hand {', '.join(f'{pin} {value:.1f} ps' for pin, value in sums.items())}; "
+              f"walk {found[edge]['input']} {found[edge]['total']:.1f} ps")
+        assert found[edge]["input"] == slowest
+        assert found[edge]["total"] == pytest.approx(sums[slowest])
+        assert found[edge]["flop"] + found[edge]["voter"] == pytest.approx(found[edge]["total"])
+
+
+def test_kit_register_through_c_is_two_kit_table_lookups():
+    # C reaches X through A2 of the a21o alone, with A1 high and B1 low whichever of A and B is high
+    library = kit_library("typ_1p20V_25C")
+    load = library.cells["sg13g2_a21o_1"].pins["A2"].capacitance
+    a21o = next(timing for timing in library.cells["sg13g2_a21o_1"].pins["X"].timing
+                if timing.related_pins == ["A2"] and timing.when == "!B1")
+    found = datasheet.register_walk(library, {"C": load},
+                                    lambda *args: datasheet.kit_voter_slowest(library, *args), SLEW, LOAD)
+    for edge in ("rise", "fall"):
+        delay, slew = kit_flop_lookup(library, edge, load)
+        voter = datasheet.interpolate(a21o.tables[f"cell_{edge}"], slew, LOAD, edge)
+        print(f"{edge}: dfrbp_1 {1000 * delay:.1f} ps at {1000 * load:.2f} fF, a21o {1000 * voter:.1f} ps "
+              f"at {1000 * slew:.1f} ps, walk {found[edge]['total']:.1f} ps")
+        assert found[edge]["total"] == pytest.approx(1000 * (delay + voter))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_kit_register_areas_and_delays(corner, cached_kit):
+    corners = {corner: {"path": "case", "figures": {"delays": [{"slew_ns": SLEW, "load_pf": LOAD}]}}}
+    found = datasheet.kit_registers(corners, FLOP, KIT_LIB, VOTER_LIBS)[corner]
+    for kind, register in found["registers"].items():
+        print(f"{corner} {kind}: {register['area']:.2f} um2, rise {register['rise']['total']:.1f} ps "
+              f"from {register['rise']['input']}, fall {register['fall']['total']:.1f} ps "
+              f"from {register['fall']['input']}")
+    assert found["registers"]["kit"]["area"] == pytest.approx(188.7, abs=0.005)
+    voter_area = float(cached_liberty(VOTER_LIBS[corner]).cells["hiward_maj3_1"].group.attributes["area"])
+    assert found["registers"]["cell"]["area"] == pytest.approx(3 * found["flop_area"] + voter_area)
+    assert found["voter_point"] == (SLEW, LOAD, 5, 5)
+
+
+# The slowest voter alone is C when falling, yet A's larger flip-flop load makes its sum the slowest.
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_register_walk_takes_the_slowest_sum_in_both_orders(order):
+    library = kit_library("typ_1p20V_25C")
+    voter = {("A", "rise"): 100.0, ("B", "rise"): 100.0, ("C", "rise"): 130.0,
+             ("A", "fall"): 100.0, ("B", "fall"): 98.0, ("C", "fall"): 102.0}
+    inputs = list(datasheet.kit_input_capacitance(library).items())
+    if order == "reversed":
+        inputs.reverse()
+    found = datasheet.register_walk(library, dict(inputs), lambda pin, edge, slew, load: voter[pin, edge] / 1000,
+                                    SLEW, LOAD)
+    print({edge: (walk["input"], round(walk["total"], 1)) for edge, walk in found.items()})
+    assert (found["rise"]["input"], found["fall"]["input"]) == ("C", "A")
+    for edge in ("rise", "fall"):
+        walk = found[edge]
+        delay, _ = kit_flop_lookup(library, edge, walk["load_pf"])
+        assert walk["total"] == pytest.approx(1000 * delay + voter[walk["input"], edge])
+
+
+def test_flop_page_holds_each_row(tmp_path, flop_gds, cached_kit, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "sheet" / f"{FLOP}.md"
+    options = [FLOP, "--out", str(out), "--gds", str(flop_gds), "--cell-toml", str(FLOP_TOML),
+               "--run-name", "the test run"]
+    for corner in CORNERS:
+        options += ["--lib", corner, str(FLOP_LIBS[corner]), "--voter-lib", corner, str(VOTER_LIBS[corner])]
+    assert datasheet.main(options) == 0
+    text = out.read_text()
+    print(text[text.index("## Delays"):])
+
+    assert "`tests/cases/datasheet_tmr_typ.lib` | written by hiward.characterise from the schematic netlist" in text
+    assert "takes D on each rising edge of CLK and is cleared while RESET_B is low." in text
+    assert "the point is the third entry of each index, the same input slew and load as the middle entry " \
+           "of the 5 by 5 tables of hiward_maj3_1." in text
+    rows = [
+        "| D | input | 6.50 | 6.11 |",
+        "| 31.68 | 7.56 | 239.50 |",
+        "| typ_1p20V_25C | CLK to Q | rising_edge | 0.3294 | 0.0648 | 571.9 | 478.0 |",
+        "| slow_1p08V_125C | RESET_B to Q | clear | 0.3294 | 0.0648 |  | 610.5 |",
+        "| typ_1p20V_25C | setup | D | rising | 0.3294 | 0.3294 | 125.0 |",
+        "| typ_1p20V_25C | setup | D | falling | 0.3294 | 0.3294 | 50.0 |",
+        "| slow_1p08V_125C | hold | D | rising | 0.3294 | 0.3294 | -125.0 |",
+        "| slow_1p08V_125C | hold | D | falling | 0.3294 | 0.3294 | 0.0 |",
+        "| typ_1p20V_25C | recovery | RESET_B | rising | 0.3294 | 0.3294 | 50.0 |",
+        "| typ_1p20V_25C | removal | RESET_B | rising | 0.3294 | 0.3294 | -25.0 |",
+        "| slow_1p08V_125C | CLK | 206.2 | 182.5 |",
+        "| typ_1p20V_25C | RESET_B |  | 111.2 |",
+        "| typ_1p20V_25C | CLK to Q | 0.3294 | 0.0648 | 61.03 | 57.35 |",
+        "| slow_1p08V_125C | RESET_B to Q | 0.3294 | 0.0648 |  | 59.87 |",
+        "| typ_1p20V_25C | D | 20.81 | 30.25 |",
+        "| slow_1p08V_125C | RESET_B | 4.82 | 11.34 |",
+        "| typ_1p20V_25C | 1201.4 | 984.9 | 1356.6 | 12 |",
+        "| slow_1p08V_125C | 5421.5 | 3450.5 | 7227.3 | 12 |",
+        "| hiward_tmrdfrq_1 | 239.50 | 4.55 |",
+        "| (a) three sg13g2_dfrbp_1 and the kit voter | 188.70 | 3.59 |",
+        "| typ_1p20V_25C | hiward_tmrdfrq_1 | 571.9 | 478.0 |",
+        "| slow_1p08V_125C | (a) three sg13g2_dfrbp_1 and the kit voter |",
+        "| slow_1p08V_125C | (b) three sg13g2_dfrbp_1 and hiward_maj3_1 |",
+        "| `lib/hiward_slow_1p08V_125C.lib` | 0.3294 | 0.0648 |",
+    ]
+    voter_area = float(cached_liberty(VOTER_LIBS[CORNERS[0]]).cells["hiward_maj3_1"].group.attributes["area"])
+    flop_area = float(kit_library(CORNERS[0]).cells["sg13g2_dfrbp_1"].group.attributes["area"])
+    rows.append(f"| (b) three sg13g2_dfrbp_1 and hiward_maj3_1 | {3 * flop_area + voter_area:.2f} | "
+                f"{3 + voter_area / flop_area:.2f} |")
+    missing = [row for row in rows if row not in text]
+    assert not missing, f"rows not on the page: {missing}"
+    for corner in CORNERS:
+        assert f"| {corner} | (a) three sg13g2_dfrbp_1 and the kit voter |" in text
+        assert text.count(f"| {corner} | (a) | ") == 2 and text.count(f"| {corner} | (b) | ") == 2
+    assert "| 1.000 | 1.000 |" in text
+    assert "/work" not in text.replace(str(flop_gds), "")
+
+
+def drop_group(text, start):
+    """Remove the group that opens at start, up to its closing brace and line end."""
+    depth, index = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        if depth == 0:
+            return text[:start] + text[index + 2:]
+        index += 1
+
+
+@pytest.mark.parametrize("case, opening, message", [
+    pytest.param("no_clear", '      timing () {\n        related_pin : "RESET_B";\n        timing_sense : '
+                 'positive_unate;', "no_clear.lib: hiward_tmrdfrq_1 has no clear arc from RESET_B to Q", id="clear"),
+    pytest.param("no_hold", '      timing () {\n        related_pin : "CLK";\n        timing_type : hold_rising;',
+                 r"no_hold.lib:\d+: D of hiward_tmrdfrq_1 has 0 hold_rising groups against CLK, not one", id="hold"),
+    pytest.param("no_recovery", '      timing () {\n        related_pin : "CLK";\n        timing_type : '
+                 'recovery_rising;',
+                 r"no_recovery.lib:\d+: RESET_B of hiward_tmrdfrq_1 has 0 recovery_rising groups against CLK",
+                 id="recovery"),
+    pytest.param("no_setup_fall", '        fall_constraint (hiward_constraint_1x1) {',
+                 r"no_setup_fall.lib:\d+: setup_rising of D has no fall_constraint", id="setup_falling"),
+])
+def test_flop_liberty_without_a_part_fails_naming_the_file(tmp_path, case, opening, message):
+    text = FLOP_LIBS["typ_1p20V_25C"].read_text()
+    path = tmp_path / f"{case}.lib"
+    path.write_text(drop_group(text, text.index(opening)))
+    with pytest.raises(DatasheetError, match=message) as failure:
+        flop_figures(path)
+    print(failure.value)

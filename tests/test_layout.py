@@ -176,6 +176,29 @@ def test_device_with_one_contact_is_refused():
         Builder(cell).build()
 
 
+def test_strip_ends_may_differ():
+    from hiward.layout import Strip, strip_spans
+    strip = Strip("pmos", 0.72, 0.13, [1.44, 2.40], ["VDD", "A", "p", "B", "Y"], (0.36, 0.48))
+    spans = strip_spans(strip)
+    print(f"spans with ends (0.36, 0.48): {spans}")
+    assert spans[0] == pytest.approx((1.015, 1.375))
+    assert spans[-1] == pytest.approx((2.465, 2.945))
+
+    # a single end serves both sides, as before
+    strip.end = 0.41
+    assert strip_spans(strip)[0] == pytest.approx((0.965, 1.375))
+    assert strip_spans(strip)[-1] == pytest.approx((2.465, 2.875))
+
+
+@pytest.mark.parametrize("end, x", [((0.68, 0.675), 4.865), ((0.675, 0.68), 0.70)])
+def test_one_end_short_of_two_contacts_is_refused(end, x):
+    cell = voter()
+    strip = cell.strips[0]
+    strip.end = end
+    with pytest.raises(LayoutError, match=f"at x = {x:.3f} holds 1 contact"):
+        Builder(cell).build()
+
+
 def test_metal2_in_a_rail_band_is_refused():
     from hiward.layout import hline
     cell = voter()

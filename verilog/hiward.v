@@ -79,3 +79,45 @@ module hiward_filter1_1 (X, A);
 	endspecify
 endmodule
 `endcelldefine
+
+primitive hiward_tmrdfrq_1_state (IQ, CLK, D, RESET_B);
+	output IQ;
+	reg IQ;
+	input CLK, D, RESET_B;
+	table
+	// CLK D RESET_B : IQ : next
+	? ? 0 : ? : 0;
+	r 0 ? : ? : 0;
+	r 1 1 : ? : 1;
+	p 0 ? : 0 : 0;
+	p 1 1 : 1 : 1;
+	n ? ? : ? : -;
+	? * ? : ? : -;
+	? ? (?1) : ? : -;
+	? ? (?x) : 0 : 0;
+	endtable
+endprimitive
+
+`celldefine
+module hiward_tmrdfrq_1 (Q, D, CLK, RESET_B);
+	output Q;
+	input D, CLK, RESET_B;
+
+	wire IQ;
+
+	hiward_tmrdfrq_1_state state (IQ, CLK, D, RESET_B);
+	buf (Q, IQ);
+
+	// delays at input slew 0.3294 ns and load 0.0648 pF
+	specify
+		(posedge CLK => (Q +: D)) = (0.729329, 0.657255);
+		(negedge RESET_B => (Q +: 1'b0)) = (0.704229, 0.704229);
+		$setuphold(posedge CLK, posedge D, 0.05, 0);
+		$setuphold(posedge CLK, negedge D, -0.00625, 0.075);
+		$recrem(posedge RESET_B, posedge CLK, 0.5875, -0.51875);
+		$width(posedge CLK, 0.15875);
+		$width(negedge CLK, 0.3725);
+		$width(negedge RESET_B, 0.20625);
+	endspecify
+endmodule
+`endcelldefine

@@ -51,16 +51,21 @@ def nor(name, copy, first, reset, drain):
 
 
 # Each copy buffers CLK and RESET_B itself, so a strike on a buffer upsets one copy only. The master is
-# transparent while CLK is low and the slave while it is high, and each latch clears through its NOR.
+# transparent while CLK is low and the slave while it is high. Only mb and cn pass between the copy's
+# half rows, so the slave half makes its own clock phase cs from cn and has no reset input.
 for copy in range(COPIES):
-    clock_n, clock_p, reset = signal(f"cn{copy}"), signal(f"cp{copy}"), signal(f"r{copy}")
+    clock_n, clock_p, clock_s, reset = signal(f"cn{copy}"), signal(f"cp{copy}"), signal(f"cs{copy}"), signal(f"r{copy}")
     master_a, master_b = signal(f"ma{copy}"), signal(f"mb{copy}")
     slave_a, slave_b = signal(f"sa{copy}"), signal(f"sb{copy}")
 
-    # clock and reset buffers
-    inverter(f"clock_n{copy}", cell.CLK, clock_n)
-    inverter(f"clock_p{copy}", clock_n, clock_p)
+    # reset and clock buffers
     inverter(f"reset{copy}", cell.RESET_B, reset)
+    inverter(f"clock_p{copy}", clock_n, clock_p)
+    inverter(f"clock_s{copy}", clock_n, clock_s)
+
+    # Gate the clock with the reset: cn stays low while RESET_B is low, which holds the slave transparent,
+    # so the slave clears from the master's cleared mb.
+    nor("clock_n", copy, cell.CLK, reset, clock_n)
 
     # master latch
     clocked_inverter("master_in", copy, cell.D, master_a, on=clock_n, off=clock_p)
@@ -68,9 +73,9 @@ for copy in range(COPIES):
     clocked_inverter("master_keep", copy, master_b, master_a, on=clock_p, off=clock_n)
 
     # slave latch
-    clocked_inverter("slave_in", copy, master_b, slave_a, on=clock_p, off=clock_n)
-    nor("slave", copy, slave_a, reset, slave_b)
-    clocked_inverter("slave_keep", copy, slave_b, slave_a, on=clock_n, off=clock_p)
+    clocked_inverter("slave_in", copy, master_b, slave_a, on=clock_s, off=clock_n)
+    inverter(f"slave{copy}", slave_a, slave_b)
+    clocked_inverter("slave_keep", copy, slave_b, slave_a, on=clock_n, off=clock_s)
 
 # Voter: the stacks AB, BC and CA pull Y to the minority, each copy driving the same gates, and the
 # output inverter gives the majority at the kit's X1 drive, two fingers each.

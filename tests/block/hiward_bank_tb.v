@@ -20,24 +20,31 @@ module hiward_bank_tb;
     reg [WIDTH-1:0] d = {WIDTH{1'b0}};
     wire [WIDTH-1:0] q;
     wire [WIDTH-1:0] qg;
+    wire [WIDTH-1:0] qt;
 
     reg [WIDTH-1:0] expected = {WIDTH{1'b0}};
+    reg [WIDTH-1:0] expected_tmr = {WIDTH{1'b0}};
     integer seed = 1;
     integer checks = 0;
     integer i;
     integer k;
     integer cycle;
 
-    hiward_bank dut (.clk(clk), .rst_n(rst_n), .en(en), .d(d), .q(q), .qg(qg));
+    hiward_bank dut (.clk(clk), .rst_n(rst_n), .en(en), .d(d), .q(q), .qg(qg), .qt(qt));
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // Compare q with the model away from the clock edge
+    // Compare q and the TMR flip-flops' qt with the model away from the clock edge
     task check(input [8*40-1:0] what);
         begin
             checks = checks + 1;
             if (q !== expected) begin
                 $display("bench: FAIL %0s at %0.3f ns: q %b, expected %b", what, $realtime, q, expected);
+                $fatal(1, "bench: mismatch");
+            end
+            checks = checks + 1;
+            if (qt !== expected_tmr) begin
+                $display("bench: FAIL %0s at %0.3f ns: qt %b, expected %b", what, $realtime, qt, expected_tmr);
                 $fatal(1, "bench: mismatch");
             end
         end
@@ -52,6 +59,8 @@ module hiward_bank_tb;
             @(posedge clk);
             if (load)
                 expected = data;
+            if (rst_n)
+                expected_tmr = data;
             #(PERIOD / 4);
         end
     endtask
@@ -110,6 +119,7 @@ module hiward_bank_tb;
             @(posedge clk);
             if (passes)
                 expected[bit_index] = ~expected[bit_index];
+            expected_tmr = expected;
             #(PERIOD / 4);
             checks = checks + 1;
             if (filtered_edges !== (passes ? 2 : 0)) begin
@@ -160,6 +170,17 @@ module hiward_bank_tb;
             check("load or hold");
         end
         $display("bench: 64 cycles of random load and hold pass");
+
+        // The TMR flip-flops hold while d moves between clock edges
+        for (cycle = 0; cycle < 8; cycle = cycle + 1) begin
+            step($random(seed) & 1, $random(seed));
+            @(negedge clk);
+            d = ~d;
+            #(PERIOD / 4);
+            check("hold while d moves");
+            d = ~d;
+        end
+        $display("bench: qt loads d on every clock edge and holds while d moves between edges");
 
         // A single wrong copy never reaches q, with or without a load
         for (i = 0; i < WIDTH; i = i + 1) begin
@@ -242,6 +263,7 @@ module hiward_bank_tb;
         // Clear again on reset
         rst_n = 1'b0;
         expected = {WIDTH{1'b0}};
+        expected_tmr = {WIDTH{1'b0}};
         #1;
         check("second reset");
         $display("bench: PASS, %0d checks", checks);

@@ -2,7 +2,7 @@
 
 hiward is a library of radiation-hardened standard cells for the IHP SG13G2 process. Every cell is double height and abuts the kit's sg13g2_stdcell cells in a pair of rows. The cells are built from Python source: the netlists are written with Hdl21 and ihp-hdl21, the layouts are expanded from stick diagrams with klayout.db, and the Liberty comes from the project's own ngspice runs on the extracted netlists.
 
-The first cell, the majority voter hiward_maj3_1, is built and passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt checks. It is folded over both half rows in 13 sites, with its three two-high stacks in the lower half, the kit's X1 output stage or wider in the upper half, and Y crossing between them in GatPoly under the middle rail. The transition guard gate hiward_tgg_1, a Muller C-element with a weak keeper and the same output stage, is built in 13 sites with its stacks and keeper in the lower half, and both Yb and the stored Q cross the middle rail. The class 1 delay filter hiward_filter1_1 is built in 17 sites. Its lower half holds a delay line of two inverters and a C-element of two pairs of two-high stacks that compares A with the line's output Ad, and its upper half holds the C-element's keeper, its storage inverter and the output stage, with Yb alone crossing the middle rail. All three cells are placed and routed among kit cells in the register bank of block/, whose GDS passes signoff's routed check (the kit's DRC and LVS). The hardening deck measures the tap, contact, rail and ring rules on every MOS of a cell GDS and reports no finding on any cell. The netlist QA checks series stacks and finds storage loops, and reports no finding on the schematic or the extracted netlist of any cell. The rules that need redundant copies, the TMR flip-flops and the class 2 and 3 filters are not written yet. Each of them has a row in signoff/pending, and `make` prints that list.
+The first cell, the majority voter hiward_maj3_1, is built and passes signoff's drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt checks. It is folded over both half rows in 13 sites, with its three two-high stacks in the lower half, the kit's X1 output stage or wider in the upper half, and Y crossing between them in GatPoly under the middle rail. The transition guard gate hiward_tgg_1, a Muller C-element with a weak keeper and the same output stage, is built in 13 sites with its stacks and keeper in the lower half, and both Yb and the stored Q cross the middle rail. The class 1 delay filter hiward_filter1_1 is built in 17 sites. Its lower half holds a delay line of two inverters and a C-element of two pairs of two-high stacks that compares A with the line's output Ad, and its upper half holds the C-element's keeper, its storage inverter and the output stage, with Yb alone crossing the middle rail. The TMR flip-flop hiward_tmrdfrq_1 is built in 83 sites from three copies of one vertical slice and a voter slice (see Flip-flops). All four cells are placed and routed among kit cells in the register bank of block/, whose GDS passes signoff's routed check (the kit's DRC and LVS). The hardening deck measures the tap, contact, rail and ring rules on every MOS of a cell GDS and reports no finding on any cell. The netlist QA checks series stacks and finds storage loops, and reports no finding on the schematic or the extracted netlist of any cell. The rules that need redundant copies (HW.BAND, HW.NWELL, HW.SEP, QA.ISO and QA.VOTE), the TMR flip-flop with enable and the class 2 and 3 filters are not written yet. Each of them has a row in signoff/pending, and `make` prints that list.
 
 ## Building and testing
 
@@ -42,8 +42,9 @@ block/hiward_bank.v is a bank of eight bits. Each bit of d passes a hiward_filte
 | d[7:0] | input | data |
 | q[7:0] | output | voted data |
 | qg[7:0] | output | voted data through the guard gates |
+| qt[7:0] | output | filtered data through the TMR flip-flops, loaded on every clock edge |
 
-The testbench tests/block/hiward_bank_tb.v runs on the kit's Verilog models and verilog/hiward.v. It checks reset, load and hold, forces each copy of each bit to the wrong value and expects q to stay right, and forces two copies together and expects q to follow them. It then forces the second voter of each bit to the wrong value between clock edges, with each bit holding 0 once and 1 once, and expects qg to hold its value. Last, it sends a high and a low pulse on each bit of d across a loading clock edge, 0.7 times the filter's threshold and 0.8 ns wide. The short pulse must leave q and the filter's output unchanged, and the long one must be registered. The long pulse is longer than the model's path delay, because Icarus rejects every pulse shorter than the path delay (see Delay filters). reports/block.md holds the figures of a run.
+The testbench tests/block/hiward_bank_tb.v runs on the kit's Verilog models and verilog/hiward.v. It checks reset, load and hold, forces each copy of each bit to the wrong value and expects q to stay right, and forces two copies together and expects q to follow them. It then forces the second voter of each bit to the wrong value between clock edges, with each bit holding 0 once and 1 once, and expects qg to hold its value. It checks that qt loads d on every clock edge and holds while d moves between edges. Last, it sends a high and a low pulse on each bit of d across a loading clock edge, 0.7 times the filter's threshold and 0.8 ns wide. The short pulse must leave q and the filter's output unchanged, and the long one must be registered. The long pulse is longer than the model's path delay, because Icarus rejects every pulse shorter than the path delay (see Delay filters). reports/block.md holds the figures of a run.
 
 ## Delay filters
 
@@ -57,7 +58,11 @@ The filter's datasheet compares it with filters of kit cells, each a kit delay g
 
 ## Flip-flops
 
-hiward_tmrdfrq_1 holds three copies of a rising-edge D flip-flop, each with its own clock buffers (cn, cp) and reset inverter (r), so a strike on a buffer upsets one copy only. Each copy is a master and a slave latch of clocked inverters, each latch closed through a NOR with r, and the voter is the stack arrangement of hiward_maj3_1 (AB, BC and CA) on the three slaves' outputs sb0, sb1 and sb2, with the kit's X1 output stage on Q. No stack is higher than two. Its schematic is in cells/hiward_tmrdfrq_1, and its stick diagram is not drawn yet, so the cell is not in the library and signoff/pending still lists plan:cell:hiward_tmrdfrq_1.
+hiward_tmrdfrq_1 holds three copies of a rising-edge D flip-flop, each with its own clock and reset buffers, so a strike on a buffer upsets one copy only. Each copy is a master and a slave latch of clocked inverters. Its reset inverter gives r, a NOR of CLK and r gives the clock phase cn, and two inverters give cp for the master and cs for the slave, so cn stays low during a reset and the slave passes the master's cleared value. The master latch closes through a NOR with r. The voter is the stack arrangement of hiward_maj3_1 (AB, BC and CA) on the three slaves' outputs sb0, sb1 and sb2, with the kit's X1 output stage on Q. No stack is higher than two.
+
+Each copy is one vertical slice over both half rows, in its own rings and NWell island, placed three times, with the voter's slice between copies 1 and 2. A slice can pass only two nets between its halves, one in each edge zone, so the clock buffers and the master sit in the upper half and the slave in the lower half, and only cn and mb cross. D, CLK and RESET_B run in Metal2 along the upper half row to every copy, and the routes of sb0, sb1 and sb2 to the voter are 19.345 um each. The copies' PMOS diffusions of cn and cp at the slice edges set the copy pitch at 11.52 um by HW.SEP (2.530 um between the nearest junctions of two copies), and the cell takes 83 sites, 5.72 times sg13g2_dfrbp_1 against the target of 4.5 (miss:tmrdfrq_1_area). Its CLK to Q at the table point is 1.14 times that of three sg13g2_dfrbp_1 and the kit-built voter through the kit's Liberty at both corners (miss:tmrdfrq_1_delay). doc/datasheets/hiward_tmrdfrq_1.md gives both comparisons with the run that made them.
+
+The register bank's lane hiward_bank_tmr holds eight hiward_tmrdfrq_1 on the filtered data, loading on every clock edge and cleared by rst_n, and drives the output qt.
 
 A cell.toml with a [flop] table (clocked_on, next_state and clear) is characterised by hiward/sequential.py. Clock-to-Q and clear-to-Q are 4 by 4 tables, whose third slew and load are the table point of the other cells. Setup, hold, recovery and removal are searched at that slew: a reference transient with 2 ns of margin gives the clock-to-Q delay, and five bisection steps then find the least margin at which Q still reaches its value within 10% more than that delay, six transients in all. They are written as tables of one entry at the table point's slew of both pins, so that signoff's arcs check uses the same edges. The minimum pulse widths of CLK (high and low) and RESET_B (low) are searched the same way with the fastest slew of the grid, because a pulse cannot be narrower than its own edges, and are written as scalars. Each input also gets the energy of toggling alone, and leakage is given for each of the 12 held states. The Verilog model is a sequential primitive with the clear row first, specify delays for CLK and RESET_B, and $setuphold, $recrem and $width checks, which Icarus reads but does not run.
 
