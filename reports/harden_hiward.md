@@ -22,14 +22,16 @@ Each column gives the worst MOS of the cell: the largest HW.TAP in um, the least
 | hiward_maj3_1 | 16 | 1.131 | 2 | 0.600 | closed, 12 contacts | 0 |
 | hiward_tgg_1 | 12 | 1.131 | 2 | 0.600 | closed, 11 contacts | 0 |
 | hiward_filter1_1 | 21 | 1.131 | 2 | 0.600 | closed, 16 contacts | 0 |
+| hiward_tmrdfrq_1 | 112 | 1.131 | 2 | 0.600 | closed, 9 contacts | 0 |
 
 ## Run
 
 | Item | Value |
 |---|---|
-| Run | `make harden-report` on commit 27f67ab, 2026-12-23 |
-| Deck time on hiward_maj3_1 | 6.0 s |
-| Deck time on hiward_tgg_1 | 4.3 s |
-| Deck time on hiward_filter1_1 | 4.2 s |
+| Run | `make harden-report` on commit e0edfd6, 2026-12-23 |
+| Deck time on hiward_maj3_1 | 4.3 s |
+| Deck time on hiward_tgg_1 | 4.2 s |
+| Deck time on hiward_filter1_1 | 4.7 s |
+| Deck time on hiward_tmrdfrq_1 | 5.4 s |
 
 The deck times are wall times of single runs, each including KLayout's start, and are benchmark figures, not timed tests. The budgets are 10 s on one cell and 5 minutes on all of sg13g2_stdcell.
