@@ -716,6 +716,8 @@ def characterise(args):
     # run every deck, each in its own folder
     print(f"{corner.name}: {len(jobs)} ngspice runs for {', '.join(args.cell)} on {args.jobs} workers",
           flush=True)
+    for cell in cells:
+        print(f"  {cell.name}: {sum(job.cell == cell.name for job in jobs)} runs", flush=True)
     start = time.monotonic()
     results = {}
     with multiprocessing.Pool(args.jobs) as pool:

@@ -13,6 +13,7 @@ import pytest
 
 from hiward import spice
 from hiward.liberty import read_liberty
+from test_second_sims import LEAKAGE_UNITS_W, NUMBER, energy_unit, measured, unit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -42,15 +43,12 @@ LEAKAGE_TOLERANCE = 0.10
 RAIL_SHARE = 0.01
 SETTLED_SHARE = 0.01
 
-# The two CLK edges draw some 60 and 57 fJ, closer than the 10% of the energy
+# The two CLK edges draw about 112 and 107 fJ, closer than the 10% of the energy
 # tests, so a swap is judged by which edge each Liberty figure lies nearer.
 # Below a 1% split the nearer edge is noise and a swap cannot show.
 SWAP_RESOLUTION = 0.01
 
 RUN_SECONDS = 120
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-VOLTAGE_UNITS_V = {"1V": 1.0, "1mV": 1e-3}
-LEAKAGE_UNITS_W = {"1pW": 1e-12, "1nW": 1e-9, "1uW": 1e-6, "1mW": 1e-3}
 
 
 def kit_file(*parts):
@@ -128,24 +126,6 @@ def finish_deck(run):
     assert not errors, f"{run.name}: ngspice reported: {errors[0]}"
     return {key.lower(): float(value)
             for key, value in re.findall(rf"^(\w+)\s*=\s*({NUMBER})(?:\s|$)", output, re.MULTILINE)}
-
-
-def measured(values, name):
-    assert name in values, f"the deck printed no {name}"
-    return values[name]
-
-
-# Liberty figures
-
-def unit(library, name, units):
-    text = library.group.attributes.get(name)
-    assert text in units, f"{library.path}: {name} is {text!r}, not one of {', '.join(units)}"
-    return units[text]
-
-
-def energy_unit(library):
-    """Return the Liberty energy unit in J, capacitive_load_unit times voltage_unit squared."""
-    return library.capacitance_pf * 1e-12 * unit(library, "voltage_unit", VOLTAGE_UNITS_V) ** 2
 
 
 def internal_energy(library, pin, edge):
