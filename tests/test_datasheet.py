@@ -535,7 +535,7 @@ def test_kit_register_walk_is_the_flop_lookup_plus_the_slowest_voter():
             voter = max(delay for delay in delays if delay is not None)
             sums[pin] = 1000 * (delay + voter)
         slowest = max(sums, key=sums.get)
-        print(f"{edge}: by hand {', '.join(f'{pin} {value:.1f} ps' for pin, value in sums.items())}; "
+        print(f"{edge}: summed in the test {', '.join(f'{pin} {value:.1f} ps' for pin, value in sums.items())}; "
               f"walk {found[edge]['input']} {found[edge]['total']:.1f} ps")
         assert found[edge]["input"] == slowest
         assert found[edge]["total"] == pytest.approx(sums[slowest])
