@@ -11,7 +11,7 @@ from itertools import product
 from pathlib import Path
 
 from hiward import bench, liberty, library, sequential, spice
-from hiward.edges import MEASURES, edge_figures, edge_measures
+from hiward.edges import MEASURES, edge_figures, edge_measures, swing_error
 from hiward.function import read_function
 from hiward.spice import SimulationError
 
@@ -430,11 +430,9 @@ def state_point(values, index, corner, slew, load, in_edge, out_edge):
     ramp = slew / SLEW_SHARE
     length = (ramp + SETTLE + SETTLE_PER_PF * load) * 1e-9
     key = f"e{index}"
-    first, last = values[f"vb{key}"], values[f"ve{key}"]
-    target = vdd if out_edge == "rise" else 0.0
-    if abs(last - target) > SETTLED_SHARE * vdd or abs(first - (vdd - target)) > SETTLED_SHARE * vdd:
-        raise CharacteriseError(f"output from {first:.4g} V to {last:.4g} V, not from the other rail to {target:g} V "
-                                f"in edge {key}")
+    error = swing_error(values, key, vdd, out_edge == "rise", SETTLED_SHARE)
+    if error:
+        raise CharacteriseError(error)
     return edge_figures(values, key, vdd, load, length, out_edge == "rise", in_edge == "rise")
 
 

@@ -38,9 +38,25 @@ def edge_figures(values, key, vdd, load, length, out_rises, in_rises):
     if out_rises:
         energy -= load * 1e-12 * vdd * (last - first)
 
-    # Pin charge comes from the input's own source, less its gate leakage
-    # the same way, since that leakage is a sizeable share at 125 C.
+    charge = pin_charge(values, key, vdd, length, in_rises)
+    return values[f"d{key}"] * 1e9, values[f"s{key}"] * 1e9, energy * 1e12, charge
+
+
+def pin_charge(values, key, vdd, length, in_rises):
+    """Return the charge over swing in pF that an input's own source gives on one edge.
+
+    Its gate leakage is taken off the same way as the supply's, since that leakage is a sizeable share at 125 C.
+    """
     charge = -values[f"qi{key}"] + values[f"ii{key}"] * length
     if not in_rises:
         charge = -charge
-    return values[f"d{key}"] * 1e9, values[f"s{key}"] * 1e9, energy * 1e12, charge / vdd * 1e12
+    return charge / vdd * 1e12
+
+
+def swing_error(values, key, vdd, out_rises, share):
+    """Return why an edge's output did not go from one rail to the other within share of the supply, or None."""
+    first, last = values[f"vb{key}"], values[f"ve{key}"]
+    target = vdd if out_rises else 0.0
+    if abs(last - target) > share * vdd or abs(first - (vdd - target)) > share * vdd:
+        return f"output from {first:.4g} V to {last:.4g} V, not from the other rail to {target:g} V in edge {key}"
+    return None

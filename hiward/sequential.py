@@ -207,17 +207,10 @@ def instance(cell):
 
 def edge_figures(values, key, vdd, load, length, out_rises, in_rises):
     """Return an edge's figures, as the other cells' edges, once its output went from rail to rail."""
-    first, last = values[f"vb{key}"], values[f"ve{key}"]
-    target = vdd if out_rises else 0.0
-    if abs(last - target) > SETTLED_SHARE * vdd or abs(first - (vdd - target)) > SETTLED_SHARE * vdd:
-        raise SequentialError(f"output from {first:.4g} V to {last:.4g} V, not from the other rail to {target:g} V "
-                              f"in edge {key}")
+    error = edges.swing_error(values, key, vdd, out_rises, SETTLED_SHARE)
+    if error:
+        raise SequentialError(error)
     return edges.edge_figures(values, key, vdd, load, length, out_rises, in_rises)
-
-
-def edge_charge(values, key, vdd, length, in_rises):
-    charge = -values[f"qi{key}"] + values[f"ii{key}"] * length
-    return (charge if in_rises else -charge) / vdd * 1e12
 
 
 # constraint searches
@@ -388,7 +381,7 @@ def power_deck(header, control, cell, flop, corner):
     vdd = corner.vdd
     lines = header(cell, corner, f"{cell.name} inputs toggling alone, {corner.name}")
     ramp = ramp_of(SLEWS[TABLE_POINT[0]])
-    edges = [(flop.data, "rise", 2.0), (flop.data, "fall", 4.0), (flop.clock, "rise", 6.0),
+    toggles = [(flop.data, "rise", 2.0), (flop.data, "fall", 4.0), (flop.clock, "rise", 6.0),
              (flop.clock, "fall", 8.0), (flop.clear, "fall", 10.0), (flop.clear, "rise", 12.0)]
     stop = 14.0
     lines.append(f".param load={LOADS[0] * 1e-12:.6g}")
@@ -400,7 +393,7 @@ def power_deck(header, control, cell, flop, corner):
     steps = [f"tran 1e-12 {stop * 1e-9:.9g} 0 {MAX_STEP * 1e-9:.6g}"]
     names = []
     out = f"v({cell.outputs[0].lower()})"
-    for pin, edge, time in edges:
+    for pin, edge, time in toggles:
         key = f"{pin.lower()}_{edge}"
         begin, end = time - ramp / 2, time - ramp / 2 + POWER_WINDOW
         span = f"from={begin * 1e-9:.9g} to={end * 1e-9:.9g}"
@@ -409,7 +402,7 @@ def power_deck(header, control, cell, flop, corner):
                   f"meas tran qi{key} integ {source} {span}", f"meas tran ii{key} find {source} at={end * 1e-9:.9g}",
                   f"meas tran ve{key} max {out} {span}"]
         names += [f"{prefix}{key}" for prefix in ("qs", "is", "qi", "ii", "ve")]
-    return "\n".join(lines + control(steps)), tuple(names), tuple(edges)
+    return "\n".join(lines + control(steps)), tuple(names), tuple(toggles)
 
 
 def leakage_states(flop):
@@ -519,7 +512,7 @@ def build_cell(cell, flop, corner, results):
                 raise SequentialError(f"{folder}: {error}") from None
             data_fall = fall + ramp + 1.0
             length = ((data_fall - 0.5) - (fall - ramp / 2)) * 1e-9
-            clock_charges["fall"].append(edge_charge(values, f"c{load_index}", vdd, length, False))
+            clock_charges["fall"].append(edges.pin_charge(values, f"c{load_index}", vdd, length, False))
         for name, row in rows.items():
             tables[name].append(row)
     arcs = [liberty.Arc(flop.clock, "non_unate", tables, timing_type="rising_edge", index=index)]
@@ -543,7 +536,7 @@ def build_cell(cell, flop, corner, results):
             rows["fall_power"].append(energy)
             clear_charges["fall"].append(charge)
             length = (stop - release + ramp / 2) * 1e-9
-            clear_charges["rise"].append(edge_charge(values, f"c{load_index}", vdd, length, True))
+            clear_charges["rise"].append(edges.pin_charge(values, f"c{load_index}", vdd, length, True))
         for name, row in rows.items():
             tables[name].append(row)
     arcs.append(liberty.Arc(flop.clear, "positive_unate", tables, timing_type="clear", index=index))
@@ -569,18 +562,18 @@ def build_cell(cell, flop, corner, results):
 
     # input energy and the data pin's charge, each input toggling alone
     folder, values = results[(cell.name, "power", "", (), -1)]
-    _, _, edges = power_deck(lambda *args: [], lambda steps: [], cell, flop, corner)
+    _, _, toggles = power_deck(lambda *args: [], lambda steps: [], cell, flop, corner)
     power = {pin: {} for pin in cell.inputs}
     data_charges = {"rise": [], "fall": []}
     length = POWER_WINDOW * 1e-9
-    for pin, edge, _ in edges:
+    for pin, edge, _ in toggles:
         key = f"{pin.lower()}_{edge}"
         if values[f"ve{key}"] > SETTLED_SHARE * vdd:
             raise SequentialError(f"{folder}: {cell.outputs[0]} moved to {values[f've{key}']:.4g} V while {pin} "
                                   f"toggled alone")
         power[pin][edge] = vdd * (-values[f"qs{key}"] + values[f"is{key}"] * length) * 1e12
         if pin == flop.data:
-            data_charges[edge].append(edge_charge(values, key, vdd, length, edge == "rise"))
+            data_charges[edge].append(edges.pin_charge(values, key, vdd, length, edge == "rise"))
 
     # leakage per held state
     folder, values = results[(cell.name, "leakage", "", (), -1)]
