@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the first release was reviewed before design work began and was read a second time against the specification. A third round followed the change to both half rows. Every fault that these rounds found is listed below with the case that fails, the fix now in the plan and the test or run that covers it. Rows D1 to D9 come from the first round, D10 and D11 from the second, D12 from the layout of the first cell and D13 and D14 from the review of the half-row change. Rows D15 to D21 come from a round on the hardening deck, which read its issue and the plan and ran probe layouts through the built deck. Rows D22 to D26 come from a review of the TMR flip-flop and the copy rules, which worked their budgets and geometric limits with numbers from the kit's LEF and CDL, the generator's constants and Magic's SG13G2 capacitances. Where the part that a row covers is not built yet, the row names its entry in signoff/pending, which stays there until the part is built and passes.
+The plan of the first release was reviewed before design work began and was read a second time against the specification. A third round followed the change to both half rows. Every fault that these rounds found is listed below with the case that fails, the fix now in the plan and the test or run that covers it. Rows D1 to D9 come from the first round, D10 and D11 from the second, D12 from the layout of the first cell and D13 and D14 from the review of the half-row change. Rows D15 to D21 come from a round on the hardening deck, which read its issue and the plan and ran probe layouts through the built deck. Rows D22 to D26 come from a review of the TMR flip-flop and the copy rules, which worked their budgets and geometric limits with numbers from the kit's LEF and CDL, the generator's constants and Magic's SG13G2 capacitances. Row D27 comes from the characterised TMR flip-flop. Where the part that a row covers is not built yet, the row names its entry in signoff/pending, which stays there until the part is built and passes.
 
 .. list-table::
    :header-rows: 1
@@ -135,10 +135,15 @@ The plan of the first release was reviewed before design work began and was read
    * - D25
      - Two by two constraint tables on the TMR cells take the library's characterisation past its time budget on two cores.
      - medium
-     - TMR constraints are scalars at the table point, and tables stay two by two for cells without copies.
-     - The characteriser's printed run count and reports/ci_time.md, where hiward_tmrdfrq_1 takes 19 runs per corner. Not built yet: plan:cell:hiward_tmredfrq_1.
+     - Each TMR constraint table is searched in one deck on a picosecond lattice from predictions (D27), and tables stay two by two for cells without copies.
+     - The characteriser's printed run and transient counts and reports/ci_time.md, where hiward_tmrdfrq_1 takes 19 runs per corner. Not built yet: plan:cell:hiward_tmredfrq_1.
    * - D26
      - Strike benches with one strike per run on every node of both TMR cells at two corners take CI past 60 minutes once extracted.
      - medium
      - Each run holds four strikes, each after the cell has settled, and the full map stays in ``make study``.
      - reports/ci_time.md with the study benches' run count and time on two cores. Not built yet: plan:study:strike_tmrdfrq, plan:study:strike_tmredfrq, plan:study:critical_charge_map.
+   * - D27
+     - One-entry TMR constraints held at every slew: at a 0.6 ns clock, the 75 ps hold of D falling let Q take the new value.
+     - high
+     - 5 by 5 tables to a 0.3294 ns max_transition, searched to 1 ps.
+     - tests/test_constraint_slews.py

@@ -711,6 +711,10 @@ def characterise(args):
         shutil.rmtree(work / cell.name, ignore_errors=True)
     jobs = [job for cell in cells for job in jobs_for(cell, corner, work)]
 
+    # Start the constraint searches first, since each runs some hundred transients and would otherwise
+    # finish alone at the end.
+    jobs.sort(key=lambda job: job.kind != "table")
+
     # run every deck, each in its own folder
     print(f"{corner.name}: {len(jobs)} ngspice runs for {', '.join(args.cell)} on {args.jobs} workers",
           flush=True)
@@ -723,8 +727,8 @@ def characterise(args):
             results[(job.cell, job.kind, job.pin, job.state, job.slew)] = (job.folder, values)
             if job.kind in ("leakage", "pulse", "power"):
                 what = job.kind
-            elif job.kind == "search":
-                what = f"{' '.join(job.state)} of {job.pin}"
+            elif job.kind == "table":
+                what = f"{' '.join(job.state)} of {job.pin}, {values['transients']:g} transients"
             elif job.kind in ("clock", "clear"):
                 what = f"{job.kind} arc of {job.pin}, slew {sequential.SLEWS[job.slew]:g} ns"
             else:
@@ -732,16 +736,21 @@ def characterise(args):
             print(f"  [{done}/{len(jobs)}] {job.cell} {what}", flush=True)
     seconds = time.monotonic() - start
 
+    searched = sum(values["transients"] for key, (_, values) in results.items() if key[1] == "table")
+
     # write the whole library or nothing
-    grid = (sequential.SLEWS, sequential.LOADS) if any(cell.flop for cell in cells) else ()
+    flops = any(cell.flop for cell in cells)
     library = liberty.Library(
         name=f"hiward_{corner.name}", vdd=corner.vdd, temp=corner.temp, slews=SLEWS, loads=LOADS,
-        cells=[build_cell(cell, corner, results) for cell in cells], sequential=grid)
+        cells=[build_cell(cell, corner, results) for cell in cells],
+        sequential=(sequential.SLEWS, sequential.LOADS) if flops else (),
+        constraint_grid=(sequential.CONSTRAINT_SLEWS, sequential.CONSTRAINT_SLEWS) if flops else ())
     out.parent.mkdir(parents=True, exist_ok=True)
     temporary = out.with_name(out.name + ".tmp")
     temporary.write_text(liberty.write(library))
     os.replace(temporary, out)
-    print(f"{corner.name}: {len(jobs)} ngspice runs, {seconds:.1f} s wall time, wrote {out}", flush=True)
+    print(f"{corner.name}: {len(jobs)} ngspice runs, {searched:g} transients in the constraint searches, "
+          f"{seconds:.1f} s wall time, wrote {out}", flush=True)
 
 
 def main(argv=None):

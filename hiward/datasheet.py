@@ -293,15 +293,17 @@ def _scalar(table, what, where):
 
 
 def _constraint(library, table, what, where):
-    """Return a one-entry constraint in ns and the related and constrained pin slews that it is stated at."""
-    if len(table.index_1) != 1 or len(table.index_2) != 1:
-        raise DatasheetError(f"{where}:{table.line}: {what} has {len(table.index_1)} by {len(table.index_2)} "
-                             f"entries, not one at a stated slew of each pin")
+    """Return a constraint table's middle entry in ns, the related and constrained pin slews there, and its
+    least and greatest entries in ns."""
+    if not table.index_1 or not table.index_2:
+        raise DatasheetError(f"{where}:{table.line}: {what} is not indexed by the slew of both pins")
     variables = library.templates.get(table.template, {})
-    related, constrained = table.index_1[0], table.index_2[0]
+    value, related, constrained = middle_entry(table)
     if variables.get("variable_1") == "constrained_pin_transition":
         related, constrained = constrained, related
-    return table.values[0][0] * library.time_ns, related * library.time_ns, constrained * library.time_ns
+    entries = [entry for row in table.values for entry in row]
+    unit = library.time_ns
+    return value * unit, related * unit, constrained * unit, min(entries) * unit, max(entries) * unit
 
 
 def flop_figures(library, cell_name, inputs, outputs, flop, toml_path):
@@ -370,9 +372,11 @@ def flop_figures(library, cell_name, inputs, outputs, flop, toml_path):
             table = groups[0].tables.get(name)
             if table is None:
                 raise DatasheetError(f"{where}:{groups[0].line}: {timing_type} of {pin} has no {name}")
-            value, clock_slew, pin_slew = _constraint(library, table, f"{name} of {timing_type} of {pin}", where)
+            value, clock_slew, pin_slew, least, greatest = _constraint(library, table,
+                                                                       f"{name} of {timing_type} of {pin}", where)
             constraints.append({"pin": pin, "check": check, "edge": edge, "value": value * 1000,
-                                "clock_slew_ns": clock_slew, "pin_slew_ns": pin_slew})
+                                "clock_slew_ns": clock_slew, "pin_slew_ns": pin_slew, "least": least * 1000,
+                                "greatest": greatest * 1000})
 
     # A high pulse starts on a rising edge, so it is the rise_constraint.
     pulse_widths = []
@@ -427,9 +431,21 @@ def flop_figures(library, cell_name, inputs, outputs, flop, toml_path):
             figure[edge] = _scalar(table, f"{edge}_power of {pin}", where) * energy_fj
         toggles.append(figure)
 
+    # the slew that STA allows on each input
+    max_transition = {}
+    for group in cell.group.children("pin"):
+        for pin in group.args:
+            if pin in inputs:
+                value = group.attributes.get("max_transition")
+                found = _numbers(str(value), f"{where}:{group.line}") if value is not None else []
+                if len(found) != 1:
+                    raise DatasheetError(f"{where}:{group.line}: input {pin} of {cell_name} has no max_transition")
+                max_transition[pin] = found[0] * library.time_ns
+
     return {
         "pins": pins,
         "capacitance_ff": capacitance,
+        "max_transition_ns": max_transition,
         "delays": delays,
         "constraints": constraints,
         "pulse_widths": pulse_widths,
@@ -1144,16 +1160,23 @@ def flop_sections(cell_name, corners, registers):
     # constraints
     lines += ["", "## Constraints", "",
               f"Each check is the rise_constraint (the pin rising) or fall_constraint (the pin falling) of the "
-              f"pin's timing group against the rising edge of {clock}, a table of one entry, and each row gives "
-              f"the {clock} slew and the pin slew that it is stated at. Recovery and removal are given for "
-              f"{clear} {release}, which ends the clear.", ""]
+              f"pin's timing group against the rising edge of {clock}, a table over the {clock} slew and the pin "
+              f"slew. Each row gives the table's middle entry with its two slews, and the least and greatest "
+              f"entries over the whole table. Recovery and removal are given for {clear} {release}, which ends "
+              f"the clear.", ""]
+    limits = {name: data["figures"]["max_transition_ns"] for name, data in corners.items()}
+    inputs = (pins["data"], clock, clear)
+    lines += ["The max_transition of each input bounds the slews at which STA reads these tables.", ""]
+    lines += table(("Corner", *(f"{pin} max_transition (ns)" for pin in inputs)),
+                   [(name, *(number(found[pin], 4) for pin in inputs)) for name, found in limits.items()]) + [""]
     rows = []
     for name, data in corners.items():
         for figure in data["figures"]["constraints"]:
             rows.append((name, figure["check"], figure["pin"], "rising" if figure["edge"] == "rise" else "falling",
                          number(figure["clock_slew_ns"], 4), number(figure["pin_slew_ns"], 4),
-                         number(figure["value"])))
-    lines += table(("Corner", "Check", "Pin", "Pin edge", f"{clock} slew (ns)", "Pin slew (ns)", "Value (ps)"), rows)
+                         number(figure["value"]), number(figure["least"]), number(figure["greatest"])))
+    lines += table(("Corner", "Check", "Pin", "Pin edge", f"{clock} slew (ns)", "Pin slew (ns)", "Value (ps)",
+                    "Least (ps)", "Greatest (ps)"), rows)
 
     # pulse widths
     lines += ["", "## Minimum pulse widths", "",

@@ -19,7 +19,6 @@ DELAY_TEMPLATE = "hiward_delay_5x5"
 POWER_TEMPLATE = "hiward_power_5x5"
 SEQUENTIAL_DELAY_TEMPLATE = "hiward_delay_4x4"
 SEQUENTIAL_POWER_TEMPLATE = "hiward_power_4x4"
-CONSTRAINT_TEMPLATE = "hiward_constraint_1x1"
 CONSTRAINT_TYPES = tuple(f"{check}_{edge}" for check in ("setup", "hold", "recovery", "removal",
                                                          "non_seq_setup", "non_seq_hold")
                          for edge in ("rising", "falling"))
@@ -37,10 +36,11 @@ class Arc:
 
 @dataclass
 class Constraint:
+    """A check against a related pin: scalars, or rows over the related pin's slew when indexed."""
     related_pin: str
     timing_type: str
-    rise: float | None
-    fall: float | None
+    rise: float | list | None
+    fall: float | list | None
     index: tuple = ()
 
 
@@ -80,6 +80,7 @@ class Library:
     loads: tuple
     cells: list
     sequential: tuple = ()
+    constraint_grid: tuple = ()
 
 
 def number(value):
@@ -131,19 +132,27 @@ def scalars(writer, names, values):
             writer.close()
 
 
-def constraint_tables(writer, constraint):
-    """Write a constraint's values, as scalars or at one slew of the related and one of the constrained pin."""
+def constraint_template(grid):
+    related, constrained = grid
+    return f"hiward_constraint_{len(related)}x{len(constrained)}"
+
+
+def constraint_tables(writer, library, constraint):
+    """Write a constraint's values, as scalars or as tables over the related and the constrained pin's slew."""
     if not constraint.index:
         scalars(writer, CONSTRAINT_TABLES, (constraint.rise, constraint.fall))
         return
-    related, constrained = constraint.index
-    for name, value in zip(CONSTRAINT_TABLES, (constraint.rise, constraint.fall)):
-        if value is not None:
-            writer.open(f"{name} ({CONSTRAINT_TEMPLATE})")
-            writer.line(f'index_1 ("{number(related)}");')
-            writer.line(f'index_2 ("{number(constrained)}");')
-            writer.line(f'values ("{number(value)}");')
-            writer.close()
+    index = tuple(tuple(axis) for axis in constraint.index)
+    if index != tuple(tuple(axis) for axis in library.constraint_grid):
+        raise ValueError(f"{constraint.timing_type} to {constraint.related_pin} has an index that is not the "
+                         f"library's constraint grid: {index}")
+    for name, rows in zip(CONSTRAINT_TABLES, (constraint.rise, constraint.fall)):
+        if rows is None:
+            continue
+        if len(rows) != len(index[0]) or any(len(row) != len(index[1]) for row in rows):
+            raise ValueError(f"{constraint.timing_type} {name} to {constraint.related_pin} does not fill its "
+                             f"{len(index[0])} by {len(index[1])} grid")
+        table(writer, name, constraint_template(index), index, rows)
 
 
 def arc_templates(library, arc):
@@ -199,14 +208,14 @@ def header(writer, library):
             writer.line(f"index_2 ({numbers(loads)});")
             writer.close()
 
-    # constraints of a flop at one slew of each pin, the table point's
-    if library.sequential:
-        point = library.sequential[0][len(library.sequential[0]) // 2]
-        writer.open(f"lu_table_template ({CONSTRAINT_TEMPLATE})")
+    # constraints of a flop over the slew of the related and the constrained pin
+    if library.constraint_grid:
+        related, constrained = library.constraint_grid
+        writer.open(f"lu_table_template ({constraint_template(library.constraint_grid)})")
         writer.attribute("variable_1", "related_pin_transition")
         writer.attribute("variable_2", "constrained_pin_transition")
-        writer.line(f'index_1 ("{number(point)}");')
-        writer.line(f'index_2 ("{number(point)}");')
+        writer.line(f"index_1 ({numbers(related)});")
+        writer.line(f"index_2 ({numbers(constrained)});")
         writer.close()
 
 
@@ -243,7 +252,7 @@ def output_pin(writer, library, pin):
         writer.close()
 
 
-def input_pin(writer, pin):
+def input_pin(writer, library, pin):
     if pin.clock:
         writer.attribute("clock", "true")
     writer.attribute("max_transition", number(pin.max_transition))
@@ -262,7 +271,7 @@ def input_pin(writer, pin):
         writer.open("timing ()")
         writer.attribute("related_pin", f'"{constraint.related_pin}"')
         writer.attribute("timing_type", constraint.timing_type)
-        constraint_tables(writer, constraint)
+        constraint_tables(writer, library, constraint)
         writer.close()
 
     # A high pulse starts on a rising edge, so it is the rise_constraint.
@@ -325,7 +334,7 @@ def write(library):
             if pin.direction == "output":
                 output_pin(writer, library, pin)
             else:
-                input_pin(writer, pin)
+                input_pin(writer, library, pin)
             writer.close()
         writer.close()
     writer.close()

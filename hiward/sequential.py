@@ -3,13 +3,19 @@
 from dataclasses import dataclass
 from itertools import product
 
-from hiward import edges, liberty
+from hiward import constraints, edges, liberty
 from hiward.edges import MEASURES
 
 # 4 by 4 grid, whose upper middle entries are the table point of the 5 by 5 cells
 SLEWS = (0.0186, 0.0966, 0.3294, 1.263)
 LOADS = (0.001, 0.0234, 0.0648, 0.18)
 TABLE_POINT = (2, 2)
+
+# Setup, hold, recovery and removal are tables over the clock's and the pin's slew up to the inputs'
+# max_transition. The limits bend with both slews, so the grid is dense enough that a table read
+# between its entries stays within 5% or 2 ps of the limit.
+CONSTRAINT_SLEWS = (0.0186, 0.0966, 0.174, 0.2517, 0.3294)
+MAX_TRANSITION = CONSTRAINT_SLEWS[-1]
 
 SLEW_SHARE = 0.6
 LOW_SHARE = 0.2
@@ -18,25 +24,6 @@ SETTLE = 2.5
 SETTLE_PER_PF = 30.0
 MAX_STEP = 0.02
 SETTLED_SHARE = 0.01
-
-# A constraint holds where the clock-to-Q delay has grown by at most this share over its value with
-# ample margin, and the flop stores the right value.
-PUSH_OUT = 0.10
-
-# Each search runs a reference transient with ample margin, then halves its bracket this many times.
-SEARCH_STEPS = 5
-AMPLE = 2.0
-
-# search brackets in ns, from the side that fails to the side that holds
-BRACKETS = {
-    "setup": (-0.10, 0.50),
-    "hold": (-0.40, 0.40),
-    "recovery": (-0.20, 1.00),
-    "removal": (-1.00, 0.40),
-    "clock_high": (0.04, 0.80),
-    "clock_low": (0.04, 0.80),
-    "clear_low": (0.04, 0.80),
-}
 
 LEAKAGE_STOP = 1e-3
 
@@ -213,164 +200,6 @@ def edge_figures(values, key, vdd, load, length, out_rises, in_rises):
     return edges.edge_figures(values, key, vdd, load, length, out_rises, in_rises)
 
 
-# constraint searches
-
-@dataclass(frozen=True)
-class Search:
-    kind: str
-    edge: str
-    timing_type: str
-    pin: str
-    related: str
-
-
-def searches(flop):
-    """Return every constraint and pulse width of a flop, each as one search."""
-    found = []
-    for edge in ("rise", "fall"):
-        found.append(Search("setup", edge, "setup_rising", flop.data, flop.clock))
-        found.append(Search("hold", edge, "hold_rising", flop.data, flop.clock))
-    found.append(Search("recovery", "rise", "recovery_rising", flop.clear, flop.clock))
-    found.append(Search("removal", "rise", "removal_rising", flop.clear, flop.clock))
-    found.append(Search("clock_high", "rise", "min_pulse_width", flop.clock, flop.clock))
-    found.append(Search("clock_low", "fall", "min_pulse_width", flop.clock, flop.clock))
-    found.append(Search("clear_low", "fall", "min_pulse_width", flop.clear, flop.clear))
-    return found
-
-
-def search_slew(search):
-    """Return the slew of a search's edges: the table point's, and the fastest for a pulse width.
-
-    A pulse cannot be narrower than its own edges, which take 0.55 ns at the table point's slew.
-    """
-    return SLEWS[0] if search.timing_type == "min_pulse_width" else SLEWS[TABLE_POINT[0]]
-
-
-# event of each search: the clock edge (or the pulse) comes at EVENT, and its gap moves the other edge
-EVENT = 8.0
-STOP = EVENT + 4.0
-
-
-def search_sources(search, flop, vdd, ramp):
-    """Return the sources of one search with {gap} in ns, the level Q must reach and how a pass is judged.
-
-    The judge is "reach" (Q crosses half toward the level by the check time and ends there) or "stay"
-    (Q never crosses half after the event).
-    """
-    preload = [(3.0, 1), (4.5, 0)]
-    if search.kind == "setup":
-        value = 1 if search.edge == "rise" else 0
-        data = [(1.0, 1 - value), (f"{EVENT}-gap", value)]
-        clock = preload + [(EVENT, 1)]
-        clear = [(0.5, 1)]
-        judge = "reach"
-    elif search.kind == "hold":
-        new = 1 if search.edge == "rise" else 0
-        value = 1 - new
-        data = [(1.0, new), (5.5, value), (f"{EVENT}+gap", new)]
-        clock = preload + [(EVENT, 1)]
-        clear = [(0.5, 1)]
-        judge = "reach"
-    elif search.kind == "recovery":
-        value = 1
-        data = [(1.0, 1)]
-        clock = [(EVENT, 1)]
-        clear = [(f"{EVENT}-gap", 1)]
-        judge = "reach"
-    elif search.kind == "removal":
-        value = 0
-        data = [(1.0, 1)]
-        clock = [(EVENT, 1)]
-        clear = [(f"{EVENT}+gap", 1)]
-        judge = "stay"
-    elif search.kind == "clock_high":
-        value = 1
-        data = [(1.0, 1)]
-        clock = [(EVENT, 1), (f"{EVENT}+gap", 0)]
-        clear = [(0.5, 1)]
-        judge = "reach"
-    elif search.kind == "clock_low":
-        value = 1
-        data = [(5.0, 1)]
-        clock = [(2.0, 1), (f"{EVENT}-gap", 0), (EVENT, 1)]
-        clear = [(0.5, 1)]
-        judge = "reach"
-    elif search.kind == "clear_low":
-        value = 0
-        data = [(1.0, 1)]
-        clock = preload
-        clear = [(0.5, 1), (EVENT, 0), (f"{EVENT}+gap", 1)]
-        judge = "reach_end"
-    else:
-        raise SequentialError(f"unknown search {search.kind}")
-    sources = [param_pwl(flop.data, vdd, 0, [(str(t), v) for t, v in data], ramp),
-               param_pwl(flop.clock, vdd, 0, [(str(t), v) for t, v in clock], ramp),
-               param_pwl(flop.clear, vdd, 0, [(str(t), v) for t, v in clear], ramp)]
-    return sources, value, judge
-
-
-def search_deck(header, control, cell, flop, corner, search):
-    """Return the deck of one search: a reference transient with ample gap, then a bisection in SEARCH_STEPS."""
-    vdd = corner.vdd
-    title = f"{cell.name} {search.kind} {search.edge} of {search.pin}, {corner.name}"
-    lines = header(cell, corner, title)
-    ramp = ramp_of(search_slew(search))
-    sources, value, judge = search_sources(search, flop, vdd, ramp)
-    low, high = BRACKETS[search.kind]
-    lines.append(f".param gap={AMPLE:.6g} load={LOADS[TABLE_POINT[1]] * 1e-12:.6g}")
-    lines += [f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"] + sources + instance(cell)
-
-    out = f"v({cell.outputs[0].lower()})"
-    half = vdd / 2
-    cross = "rise" if value else "fall"
-    event = f"{EVENT * 1e-9:.9g}"
-    stop = f"{STOP * 1e-9:.9g}"
-    steps = [f"set fail = {low:.6g}", f"set held = {high:.6g}", "set decided = 1",
-             f"tran 1e-12 {stop} 0 {MAX_STEP * 1e-9:.6g}"]
-
-    # The reference transient must pass; it also gives the delay that the check time allows.
-    if judge == "reach":
-        steps += [f"meas tran tq when {out}={half:.6g} {cross}=1 td={event}",
-                  f"let limit = {event} + {1 + PUSH_OUT:g} * (tq - {event})",
-                  'set check = "$&limit"']
-    steps += [f"meas tran qend find {out} at={stop}",
-              f"meas tran qtop max {out} from={event} to={stop}",
-              f"meas tran qlow min {out} from={event} to={stop}"]
-    steps += verdict(judge, value, half, "reference")
-    steps += ["if $passed = 0", "  set decided = 0", "end"]
-
-    # bisection between the failing and the holding side
-    steps.append(f"repeat {SEARCH_STEPS}")
-    steps += ["  let middle = ($fail + $held) / 2", '  set probe = "$&middle"', "  alterparam gap = $probe", "  reset",
-              f"  tran 1e-12 {stop} 0 {MAX_STEP * 1e-9:.6g}"]
-    if judge == "reach":
-        steps.append(f"  meas tran qcheck find {out} at=$check")
-    steps += [f"  meas tran qend find {out} at={stop}",
-              f"  meas tran qtop max {out} from={event} to={stop}",
-              f"  meas tran qlow min {out} from={event} to={stop}"]
-    steps += ["  " + line for line in verdict(judge, value, half, "probe")]
-    steps += ["  if $passed = 1", "    set held = $probe", "  else", "    set fail = $probe", "  end", "end"]
-    name = f"{search.kind}_{search.edge}"
-    steps += ["if $decided = 1", f'  echo "{name} = $held"', f'  echo "{name}_fail = $fail"',
-              "else", f'  echo "{name}: the reference run with a gap of {AMPLE:g} ns fails"', "end"]
-    return "\n".join(lines + control(steps)), (name, f"{name}_fail")
-
-
-def verdict(judge, value, half, run):
-    """Return control lines that set passed to 1 or 0 from the measures of one run."""
-    if judge == "reach":
-        reached = "qcheck" if run == "probe" else "qend"
-        if value:
-            test = f"{reached} > {half:.6g} & qend > {half:.6g}"
-        else:
-            test = f"{reached} < {half:.6g} & qend < {half:.6g}"
-    elif judge == "reach_end":
-        test = f"qend < {half:.6g}" if value == 0 else f"qend > {half:.6g}"
-    else:
-        test = f"qtop < {half:.6g}" if value == 0 else f"qlow > {half:.6g}"
-    return ["set passed = 0", f"if {test}", "  set passed = 1", "end"]
-
-
 # input energy, leakage
 
 POWER_WINDOW = 2.0
@@ -452,6 +281,17 @@ def leakage_deck(header, control, cell, flop, corner):
 
 # jobs and Liberty
 
+def checks(flop):
+    """Return each check of a flop with the related and constrained slews it is searched at.
+
+    A pulse width is searched at the fastest slew alone, because a pulse cannot be narrower than its own
+    edges, which take 0.55 ns at the table point's slew.
+    """
+    found = [(check, CONSTRAINT_SLEWS, CONSTRAINT_SLEWS) for check in constraints.constraint_checks(flop)]
+    found += [(check, SLEWS[:1], SLEWS[:1]) for check in constraints.width_checks(flop)]
+    return found
+
+
 def jobs(cell, flop, corner, work, header, control, job):
     """Return every ngspice run of a flop at one corner, built by job(kind, pin, state, slew, folder, deck, names)."""
     found = []
@@ -460,29 +300,16 @@ def jobs(cell, flop, corner, work, header, control, job):
         found.append(job("clock", flop.clock, (), index, work / cell.name / f"clock_s{index}", deck, names))
         deck, names, _ = clear_deck(header, control, cell, flop, corner, slew)
         found.append(job("clear", flop.clear, (), index, work / cell.name / f"clear_s{index}", deck, names))
-    for search in searches(flop):
-        deck, names = search_deck(header, control, cell, flop, corner, search)
-        found.append(job("search", search.pin, (search.kind, search.edge), -1,
-                         work / cell.name / f"{search.kind}_{search.edge}", deck, names))
+    for check, related, constrained in checks(flop):
+        deck, names = constraints.table_deck(header, control, cell, flop, corner, check, related, constrained,
+                                             LOADS[TABLE_POINT[1]])
+        found.append(job("table", check.pin, (check.kind, check.edge), -1, work / cell.name / check.name, deck,
+                         names))
     deck, names, _ = power_deck(header, control, cell, flop, corner)
     found.append(job("power", "", (), -1, work / cell.name / "power", deck, names))
     deck, names = leakage_deck(header, control, cell, flop, corner)
     found.append(job("leakage", "", (), -1, work / cell.name / "leakage", deck, names))
     return found
-
-
-def search_value(search, values, folder):
-    """Return the limit of one search in ns, refusing one that sits at an end of its bracket."""
-    name = f"{search.kind}_{search.edge}"
-    held, failed = values[name], values[f"{name}_fail"]
-    low, high = BRACKETS[search.kind]
-    step = (high - low) / 2 ** SEARCH_STEPS
-    if held >= high - 1e-9:
-        raise SequentialError(f"{folder}: {name} held only at the end of its bracket, {high:g} ns, so the limit "
-                              f"lies between it and {AMPLE:g} ns")
-    if failed <= low + 1e-9 and held <= low + step + 1e-9:
-        raise SequentialError(f"{folder}: {name} never failed, so the limit lies below {low:g} ns")
-    return held
 
 
 def build_cell(cell, flop, corner, results):
@@ -541,24 +368,26 @@ def build_cell(cell, flop, corner, results):
             tables[name].append(row)
     arcs.append(liberty.Arc(flop.clear, "positive_unate", tables, timing_type="clear", index=index))
 
-    # constraints and pulse widths
+    # constraint tables and pulse widths
     limits = {}
-    for search in searches(flop):
-        folder, values = results[(cell.name, "search", search.pin, (search.kind, search.edge), -1)]
-        limits[search.kind, search.edge] = search_value(search, values, folder)
-    # Give the constraints at the slew they were searched at, so that a check uses the same edges.
-    point = (SLEWS[TABLE_POINT[0]], SLEWS[TABLE_POINT[0]])
-    constraints = {
+    for check, related, constrained in checks(flop):
+        folder, values = results[(cell.name, "table", check.pin, (check.kind, check.edge), -1)]
+        try:
+            limits[check.kind, check.edge] = constraints.read_table(check, values, related, constrained, folder)
+        except constraints.ConstraintError as error:
+            raise SequentialError(str(error)) from None
+    grid = (CONSTRAINT_SLEWS, CONSTRAINT_SLEWS)
+    checks_of = {
         flop.data: [liberty.Constraint(flop.clock, "setup_rising", limits["setup", "rise"], limits["setup", "fall"],
-                                       point),
+                                       grid),
                     liberty.Constraint(flop.clock, "hold_rising", limits["hold", "rise"], limits["hold", "fall"],
-                                       point)],
-        flop.clear: [liberty.Constraint(flop.clock, "recovery_rising", limits["recovery", "rise"], None, point),
-                     liberty.Constraint(flop.clock, "removal_rising", limits["removal", "rise"], None, point)],
+                                       grid)],
+        flop.clear: [liberty.Constraint(flop.clock, "recovery_rising", limits["recovery", "rise"], None, grid),
+                     liberty.Constraint(flop.clock, "removal_rising", limits["removal", "rise"], None, grid)],
         flop.clock: [],
     }
-    widths = {flop.clock: (limits["clock_high", "rise"], limits["clock_low", "fall"]),
-              flop.clear: (None, limits["clear_low", "fall"]), flop.data: ()}
+    widths = {flop.clock: (limits["clock_high", "rise"][0][0], limits["clock_low", "fall"][0][0]),
+              flop.clear: (None, limits["clear_low", "fall"][0][0]), flop.data: ()}
 
     # input energy and the data pin's charge, each input toggling alone
     folder, values = results[(cell.name, "power", "", (), -1)]
@@ -592,8 +421,8 @@ def build_cell(cell, flop, corner, results):
                         max_capacitance=LOADS[-1])]
     for pin in cell.inputs:
         capacitance = {edge: (sum(found) / len(found), min(found), max(found)) for edge, found in charges[pin].items()}
-        pins.append(liberty.Pin(pin, "input", capacitance=capacitance, max_transition=SLEWS[-1],
-                                constraints=constraints[pin], clock=pin == flop.clock,
+        pins.append(liberty.Pin(pin, "input", capacitance=capacitance, max_transition=MAX_TRANSITION,
+                                constraints=checks_of[pin], clock=pin == flop.clock,
                                 power=(power[pin]["rise"], power[pin]["fall"]), pulse_width=widths[pin]))
     return liberty.Cell(cell.name, cell.area, leakage, pins,
                         ff=("IQ", "IQN", flop.clock, flop.data, f"!{flop.clear}"))

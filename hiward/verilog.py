@@ -79,15 +79,29 @@ def arc_delays(timing, library, where):
 
 # Scalar limits
 
-def scalar_time(table, what, cell, library, signed=False):
+def scalar_time(table, what, cell, library):
     """Return a scalar constraint in ns."""
     where = f"{library.path}:{table.line}: cell {cell.name}, {what}"
     if len(table.index_1) > 1 or len(table.index_2) > 1:
         raise VerilogError(f"{where} is indexed; only a scalar or a single entry is modelled")
     value = table.values[0][0] * library.time_ns
-    if value < 0 and not signed:
+    if value < 0:
         raise VerilogError(f"{where} is negative ({value} ns)")
     return value
+
+
+def constraint_point(table, what, cell, library):
+    """Return a setup, hold, recovery or removal in ns: a scalar, or a table's entry at its table point."""
+    where = f"{library.path}:{table.line}: cell {cell.name}, {what}"
+    if len(table.index_1) <= 1 and len(table.index_2) <= 1:
+        return table.values[0][0] * library.time_ns
+    template = library.templates.get(table.template)
+    variables = {template["variable_1"], template["variable_2"]} if template else set()
+    if variables != {"related_pin_transition", "constrained_pin_transition"}:
+        raise VerilogError(f"{where}: template '{table.template}' is not indexed by the related and the "
+                           f"constrained pin's transition")
+    value, _, _ = middle_entry(table)
+    return value * library.time_ns
 
 
 def pulse_sides(pin, cell, library):
@@ -264,8 +278,8 @@ def flop_checks(cell, pins, library):
                     raise VerilogError(f"{where}: has a {name}, but an active-low clear is released on a rise")
                 if (check, edge) in limits:
                     raise VerilogError(f"{where}: a second {check} for {pin.name} on a {edge}")
-                limits[check, edge] = scalar_time(table, f"{timing.timing_type} {name} of {pin.name}", cell,
-                                                  library, signed=True)
+                limits[check, edge] = constraint_point(table, f"{timing.timing_type} {name} of {pin.name}", cell,
+                                                       library)
 
     # paired limits, each pair whole or absent
     lines = []

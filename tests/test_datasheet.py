@@ -611,12 +611,14 @@ def test_flop_page_holds_each_row(tmp_path, flop_gds, cached_kit, monkeypatch):
         "| 31.68 | 7.56 | 239.50 |",
         "| typ_1p20V_25C | CLK to Q | rising_edge | 0.3294 | 0.0648 | 571.9 | 478.0 |",
         "| slow_1p08V_125C | RESET_B to Q | clear | 0.3294 | 0.0648 |  | 610.5 |",
-        "| typ_1p20V_25C | setup | D | rising | 0.3294 | 0.3294 | 125.0 |",
-        "| typ_1p20V_25C | setup | D | falling | 0.3294 | 0.3294 | 50.0 |",
-        "| slow_1p08V_125C | hold | D | rising | 0.3294 | 0.3294 | -125.0 |",
-        "| slow_1p08V_125C | hold | D | falling | 0.3294 | 0.3294 | 0.0 |",
-        "| typ_1p20V_25C | recovery | RESET_B | rising | 0.3294 | 0.3294 | 50.0 |",
-        "| typ_1p20V_25C | removal | RESET_B | rising | 0.3294 | 0.3294 | -25.0 |",
+        "| typ_1p20V_25C | setup | D | rising | 0.3294 | 0.3294 | 125.0 | 125.0 | 125.0 |",
+        "| typ_1p20V_25C | setup | D | falling | 0.3294 | 0.3294 | 50.0 | 50.0 | 50.0 |",
+        "| slow_1p08V_125C | hold | D | rising | 0.3294 | 0.3294 | -125.0 | -125.0 | -125.0 |",
+        "| slow_1p08V_125C | hold | D | falling | 0.3294 | 0.3294 | 0.0 | 0.0 | 0.0 |",
+        "| typ_1p20V_25C | recovery | RESET_B | rising | 0.3294 | 0.3294 | 50.0 | 50.0 | 50.0 |",
+        "| typ_1p20V_25C | removal | RESET_B | rising | 0.3294 | 0.3294 | -25.0 | -25.0 | -25.0 |",
+        "| Corner | D max_transition (ns) | CLK max_transition (ns) | RESET_B max_transition (ns) |",
+        "| slow_1p08V_125C | 1.2630 | 1.2630 | 1.2630 |",
         "| slow_1p08V_125C | CLK | 206.2 | 182.5 |",
         "| typ_1p20V_25C | RESET_B |  | 111.2 |",
         "| typ_1p20V_25C | CLK to Q | 0.3294 | 0.0648 | 61.03 | 57.35 |",
@@ -643,6 +645,42 @@ def test_flop_page_holds_each_row(tmp_path, flop_gds, cached_kit, monkeypatch):
         assert text.count(f"| {corner} | (a) | ") == 2 and text.count(f"| {corner} | (b) | ") == 2
     assert "| 1.000 | 1.000 |" in text
     assert "/work" not in text.replace(str(flop_gds), "")
+
+
+def test_flop_constraint_table_gives_its_middle_entry_and_range(tmp_path):
+    # a 3 by 3 setup table whose template names the constrained pin first
+    text = FLOP_LIBS[CORNERS[0]].read_text()
+    template = '  lu_table_template (pin_first_3x3) {\n    variable_1 : constrained_pin_transition;\n' \
+               '    variable_2 : related_pin_transition;\n    index_1 ("0.0186, 0.174, 0.3294");\n' \
+               '    index_2 ("0.0186, 0.0966, 0.3294");\n  }\n'
+    start = text.index("  cell (")
+    text = text[:start] + template + text[start:]
+    setup = text.index("timing_type : setup_rising;")
+    opening = text.index("rise_constraint (", setup)
+    text = drop_group(text, opening)
+    table = '        rise_constraint (pin_first_3x3) {\n          values ( \\\n            "0.01, 0.02, 0.03", \\\n' \
+            '            "0.04, 0.05, -0.06", \\\n            "0.07, 0.08, 0.09" \\\n          );\n        }\n'
+    text = text[:opening] + table + text[opening:]
+    path = tmp_path / "setup_table.lib"
+    path.write_text(text)
+    found = flop_figures(path)["constraints"][0]
+    print(found)
+    assert (found["check"], found["edge"]) == ("setup", "rise")
+    assert found["value"] == pytest.approx(50.0) and (found["clock_slew_ns"], found["pin_slew_ns"]) == (0.0966, 0.174)
+    assert (found["least"], found["greatest"]) == (pytest.approx(-60.0), pytest.approx(90.0))
+
+
+def test_flop_input_without_max_transition_fails(tmp_path):
+    text = FLOP_LIBS["typ_1p20V_25C"].read_text()
+    start = text.index("    pin (D) {")
+    line = "      max_transition : 1.263;\n"
+    cut = text.index(line, start)
+    path = tmp_path / "no_max_transition.lib"
+    path.write_text(text[:cut] + text[cut + len(line):])
+    with pytest.raises(DatasheetError, match=r"no_max_transition.lib:\d+: input D of hiward_tmrdfrq_1 has no "
+                                             r"max_transition") as failure:
+        flop_figures(path)
+    print(failure.value)
 
 
 def drop_group(text, start):

@@ -1,11 +1,11 @@
-# Flop characterisation: its description, decks and searches
+# Flop characterisation: its description and decks
 
 from pathlib import Path
 
 import pytest
 
-from hiward import characterise, sequential
-from hiward.sequential import Flop, Search, SequentialError
+from hiward import sequential
+from hiward.sequential import Flop, SequentialError
 
 ROOT = Path(__file__).resolve().parent.parent
 INPUTS = ("D", "CLK", "RESET_B")
@@ -31,23 +31,19 @@ def test_garbled_flop_fails_naming_the_file(table, message):
     assert str(caught.value).startswith("cells/trial/cell.toml: ") and message in str(caught.value)
 
 
-def test_every_constraint_and_pulse_is_searched():
-    found = [(search.kind, search.edge, search.timing_type, search.pin, search.related)
-             for search in sequential.searches(FLOP)]
-    assert found == [
-        ("setup", "rise", "setup_rising", "D", "CLK"), ("hold", "rise", "hold_rising", "D", "CLK"),
-        ("setup", "fall", "setup_rising", "D", "CLK"), ("hold", "fall", "hold_rising", "D", "CLK"),
-        ("recovery", "rise", "recovery_rising", "RESET_B", "CLK"),
-        ("removal", "rise", "removal_rising", "RESET_B", "CLK"),
-        ("clock_high", "rise", "min_pulse_width", "CLK", "CLK"),
-        ("clock_low", "fall", "min_pulse_width", "CLK", "CLK"),
-        ("clear_low", "fall", "min_pulse_width", "RESET_B", "RESET_B")]
+def test_constraints_are_tables_and_pulse_widths_take_the_fastest_edges():
+    found = {check.name: (related, constrained) for check, related, constrained in sequential.checks(FLOP)}
+    grid = (sequential.CONSTRAINT_SLEWS, sequential.CONSTRAINT_SLEWS)
+    assert [name for name in found] == ["setup_rise", "hold_rise", "setup_fall", "hold_fall", "recovery_rise",
+                                        "removal_rise", "clock_high_rise", "clock_low_fall", "clear_low_fall"]
+    assert all(found[name] == grid for name in list(found)[:6])
+    assert all(found[name] == ((sequential.SLEWS[0],), (sequential.SLEWS[0],)) for name in list(found)[6:])
 
 
-def test_pulse_widths_are_searched_with_the_fastest_edges():
-    for search in sequential.searches(FLOP):
-        expected = sequential.SLEWS[0] if search.timing_type == "min_pulse_width" else sequential.SLEWS[2]
-        assert sequential.search_slew(search) == expected
+def test_constraint_grid_reaches_the_max_transition():
+    assert sequential.MAX_TRANSITION == sequential.CONSTRAINT_SLEWS[-1]
+    assert sequential.CONSTRAINT_SLEWS == tuple(sorted(set(sequential.CONSTRAINT_SLEWS)))
+    assert sequential.CONSTRAINT_SLEWS[0] == sequential.SLEWS[0]
 
 
 def test_held_states_of_a_flop():
@@ -57,41 +53,9 @@ def test_held_states_of_a_flop():
     assert all(stored == 0 for clear, _, _, stored in states if not clear)
 
 
-SETUP = Search("setup", "rise", "setup_rising", "D", "CLK")
-
-
-@pytest.mark.parametrize("held, failed", [(0.125, 0.10625), (0.50 - 0.6 / 32, 0.50 - 0.6 / 16)])
-def test_search_value_inside_the_bracket(held, failed):
-    values = {"setup_rise": held, "setup_rise_fail": failed}
-    assert sequential.search_value(SETUP, values, "run") == held
-
-
-def test_search_that_never_held_inside_its_bracket_fails():
-    values = {"setup_rise": 0.5, "setup_rise_fail": 0.48125}
-    with pytest.raises(SequentialError, match="held only at the end of its bracket"):
-        sequential.search_value(SETUP, values, "run")
-
-
-def test_search_that_never_failed_fails():
-    values = {"setup_rise": -0.1 + 0.6 / 32, "setup_rise_fail": -0.1}
-    with pytest.raises(SequentialError, match="never failed"):
-        sequential.search_value(SETUP, values, "run")
-
-
 def test_pwl_steps_are_centred_and_skip_repeats():
     text = sequential.pwl("d", 1.2, 0, [(1.0, 1), (2.0, 1), (3.0, 0)], 0.2)
     assert text == "vd d 0 pwl(0 0 9e-10 0 1.1e-09 1.2 2.9e-09 1.2 3.1e-09 0)"
-
-
-def test_search_deck_is_bounded_by_its_count():
-    cell = characterise.Cell("hiward_tmrdfrq_1", INPUTS, ("Q",), None, Path("absent.spice"),
-                             ("D", "CLK", "RESET_B", "Q", "VDD", "VSS"), 1.0, flop=FLOP)
-    corner = characterise.Corner("typ_1p20V_25C", "tt", 1.2, 25, "typ", "typ")
-    deck, names = sequential.search_deck(lambda *args: ["* title"], lambda steps: steps, cell, FLOP, corner, SETUP)
-    print(deck)
-    assert names == ("setup_rise", "setup_rise_fail")
-    assert deck.count("tran 1e-12") == 2 and f"repeat {sequential.SEARCH_STEPS}" in deck
-    assert sequential.SEARCH_STEPS + 1 <= 6
 
 
 def edge_values(first, last):

@@ -112,12 +112,12 @@ module hiward_tmrdfrq_1 (Q, D, CLK, RESET_B);
 	specify
 		(posedge CLK => (Q +: D)) = (0.729329, 0.657255);
 		(negedge RESET_B => (Q +: 1'b0)) = (0.704229, 0.704229);
-		$setuphold(posedge CLK, posedge D, 0.05, 0);
-		$setuphold(posedge CLK, negedge D, -0.00625, 0.075);
-		$recrem(posedge RESET_B, posedge CLK, 0.5875, -0.51875);
-		$width(posedge CLK, 0.15875);
-		$width(negedge CLK, 0.3725);
-		$width(negedge RESET_B, 0.20625);
+		$setuphold(posedge CLK, posedge D, 0.05, -0.022);
+		$setuphold(posedge CLK, negedge D, 0.014, 0.026);
+		$recrem(posedge RESET_B, posedge CLK, 0.487, -0.469);
+		$width(posedge CLK, 0.158);
+		$width(negedge CLK, 0.37);
+		$width(negedge RESET_B, 0.209);
 	endspecify
 endmodule
 `endcelldefine

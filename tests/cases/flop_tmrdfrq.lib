@@ -50,11 +50,11 @@ library (hiward_typ_1p20V_25C) {
     index_1 ("0.0186, 0.3294, 1.263, 2.5074");
     index_2 ("0.001, 0.0648, 0.18, 0.3");
   }
-  lu_table_template (hiward_constraint_1x1) {
+  lu_table_template (hiward_constraint_2x2) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("1.263");
-    index_2 ("1.263");
+    index_1 ("0.0186, 0.3294");
+    index_2 ("0.0186, 0.3294");
   }
   cell (hiward_tmrdfrq_1) {
     area : 98.784;
@@ -195,29 +195,41 @@ library (hiward_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (hiward_constraint_1x1) {
-          index_1 ("1.263");
-          index_2 ("1.263");
-          values ("0.12");
+        rise_constraint (hiward_constraint_2x2) {
+          index_1 ("0.0186, 0.3294");
+          index_2 ("0.0186, 0.3294");
+          values ( \
+            "0.1, 0.11", \
+            "0.115, 0.12" \
+          );
         }
-        fall_constraint (hiward_constraint_1x1) {
-          index_1 ("1.263");
-          index_2 ("1.263");
-          values ("0.15");
+        fall_constraint (hiward_constraint_2x2) {
+          index_1 ("0.0186, 0.3294");
+          index_2 ("0.0186, 0.3294");
+          values ( \
+            "0.13, 0.14", \
+            "0.145, 0.15" \
+          );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (hiward_constraint_1x1) {
-          index_1 ("1.263");
-          index_2 ("1.263");
-          values ("-0.03");
+        rise_constraint (hiward_constraint_2x2) {
+          index_1 ("0.0186, 0.3294");
+          index_2 ("0.0186, 0.3294");
+          values ( \
+            "-0.05, -0.04", \
+            "-0.035, -0.03" \
+          );
         }
-        fall_constraint (hiward_constraint_1x1) {
-          index_1 ("1.263");
-          index_2 ("1.263");
-          values ("0.02");
+        fall_constraint (hiward_constraint_2x2) {
+          index_1 ("0.0186, 0.3294");
+          index_2 ("0.0186, 0.3294");
+          values ( \
+            "0, 0.01", \
+            "0.015, 0.02" \
+          );
         }
       }
       internal_power () {

@@ -64,7 +64,13 @@ Each copy is one vertical slice over both half rows, in its own rings and NWell 
 
 The register bank's lane hiward_bank_tmr holds eight hiward_tmrdfrq_1 on the filtered data, loading on every clock edge and cleared by rst_n, and drives the output qt.
 
-A cell.toml with a [flop] table (clocked_on, next_state and clear) is characterised by hiward/sequential.py. Clock-to-Q and clear-to-Q are 4 by 4 tables, whose third slew and load are the table point of the other cells. Setup, hold, recovery and removal are searched at that slew: a reference transient with 2 ns of margin gives the clock-to-Q delay, and five bisection steps then find the least margin at which Q still reaches its value within 10% more than that delay, six transients in all. They are written as tables of one entry at the table point's slew of both pins, so that signoff's arcs check uses the same edges. The minimum pulse widths of CLK (high and low) and RESET_B (low) are searched the same way with the fastest slew of the grid, because a pulse cannot be narrower than its own edges, and are written as scalars. Each input also gets the energy of toggling alone, and leakage is given for each of the 12 held states. The Verilog model is a sequential primitive with the clear row first, specify delays for CLK and RESET_B, and $setuphold, $recrem and $width checks, which Icarus reads but does not run.
+A cell.toml with a [flop] table (clocked_on, next_state and clear) is characterised by hiward/sequential.py. Clock-to-Q and clear-to-Q are 4 by 4 tables, whose third slew and load are the table point of the other cells. Each input also gets the energy of toggling alone, and leakage is given for each of the 12 held states.
+
+Setup, hold, recovery and removal are 5 by 5 tables over the CLK slew and the slew of D or RESET_B, at 0.0186, 0.0966, 0.174, 0.2517 and 0.3294 ns. These limits bend with both slews, so D, CLK and RESET_B have a max_transition of 0.3294 ns, and STA reads no table beyond its last entry. An entry is the least margin at which Q, loaded with the table point's 64.8 fF, still reaches its value within 10% more than its clock-to-Q delay with 2 ns of margin and stays there. For removal, Q must stay at 0 through the clock edge. hiward/constraints.py writes one ngspice deck for each table. It runs a reference transient for each CLK slew and then searches the entries row by row, each from a prediction of the entries found before it. A search bisects on a lattice of whole picoseconds and widens a bracket that missed, at most six times, so an entry lies less than 1 ps above the limit that its deck finds, whichever bracket it started from. The searches run with a relative tolerance of 1e-3 against the 1e-4 of the delay decks, which takes less than half the time and moves a limit by at most 1 ps either way. Read between its entries as STA reads it, a table stays within 5% or 2 ps of the limit. tests/test_constraint_slews.py checks this with a second simulation of its own at one point between the entries of every table at each corner, and reports/constraint_grid.md gives the dense checks that chose the grid.
+
+The minimum pulse widths of CLK (high and low) and RESET_B (low) are searched the same way with the fastest slew of the grid, and a RESET_B pulse holds when Q falls within 10% more than its clear delay. They are written as scalars, which hold only for such fast edges: with 0.0966 ns edges a CLK high pulse 5% wider than the typical Liberty's does not load Q in time (miss:tmrdfrq_1_pulse_width_slews).
+
+The Verilog model is a sequential primitive with the clear row first, specify delays for CLK and RESET_B, and $setuphold, $recrem and $width checks, which Icarus reads but does not run. Its setup, hold, recovery and removal are the middle entries of their tables, at 0.174 ns of both pins.
 
 The layout generator places slices, each with its own rings in both halves and its own NWell island, and places one slice several times as copies whose nets take the copy's suffix. It refuses copies placed over one another, NWell islands closer than NW.b, junctions of different copies closer than the HW.SEP limit and copy-to-voter routes that differ by more than 0.2 um, and prints the least distance between junctions of different copies among the designed values.
 
@@ -127,6 +133,7 @@ The library is signed off only when the last line that signoff prints is `SIGNOF
 | doc/design_review.rst | the faults found in the design review and the test or run that covers each |
 | doc/datasheets/ | one datasheet for each cell, written by `python -m hiward.datasheet` |
 | reports/ci_time.md | wall time of CI and run counts of the characteriser, with the run that measured them |
+| reports/constraint_grid.md | the dense constraint searches of hiward_tmrdfrq_1 that chose its grid and max_transition, and the simulator settings of the searches |
 | reports/block.md | instances, area, wire length, slack and flow time of the register bank, from a named run |
 | reports/harden_hiward.md | hardening figures of the library's cells and the deck's run time, from a named run |
 | reports/harden_sg13g2_stdcell.md | hardening findings on the kit's sg13g2_stdcell cells and the deck's run time, from a named run |

@@ -5,7 +5,7 @@ TMR D flip-flop with active-low reset, X1. The output follows Q = IQ, the state 
 
 ## Sources
 
-Every figure of a corner is read from that corner's Liberty, whose first line says how it was written. `make` writes each Liberty with `python -m hiward.characterise --corner CORNER`, which runs ngspice on `build/extracted/hiward_tmrdfrq_1.spice` from `signoff extract`, and reports/ci_time.md names the run that made the committed files. The area is the prBoundary (189/4) of `build/gds/hiward_tmrdfrq_1.gds`. This page was written by `make datasheets` on commit e0edfd6, 2026-12-23.
+Every figure of a corner is read from that corner's Liberty, whose first line says how it was written. `make` writes each Liberty with `python -m hiward.characterise --corner CORNER`, which runs ngspice on `build/extracted/hiward_tmrdfrq_1.spice` from `signoff extract`, and reports/ci_time.md names the run that made the committed files. The area is the prBoundary (189/4) of `build/gds/hiward_tmrdfrq_1.gds`. This page was written by `make datasheets` on commit 90d0ad5 with local changes, 2026-12-23.
 
 | Corner | Liberty | First line of the Liberty |
 |---|---|---|
@@ -42,22 +42,29 @@ Each delay is cell_rise or cell_fall read at the middle entry of index_1 (input 
 
 ## Constraints
 
-Each check is the rise_constraint (the pin rising) or fall_constraint (the pin falling) of the pin's timing group against the rising edge of CLK, a table of one entry, and each row gives the CLK slew and the pin slew that it is stated at. Recovery and removal are given for RESET_B rising, which ends the clear.
+Each check is the rise_constraint (the pin rising) or fall_constraint (the pin falling) of the pin's timing group against the rising edge of CLK, a table over the CLK slew and the pin slew. Each row gives the table's middle entry with its two slews, and the least and greatest entries over the whole table. Recovery and removal are given for RESET_B rising, which ends the clear.
 
-| Corner | Check | Pin | Pin edge | CLK slew (ns) | Pin slew (ns) | Value (ps) |
-|---|---|---|---|---|---|---|
-| typ_1p20V_25C | setup | D | rising | 0.3294 | 0.3294 | 50.0 |
-| typ_1p20V_25C | setup | D | falling | 0.3294 | 0.3294 | -6.2 |
-| typ_1p20V_25C | hold | D | rising | 0.3294 | 0.3294 | 0.0 |
-| typ_1p20V_25C | hold | D | falling | 0.3294 | 0.3294 | 75.0 |
-| typ_1p20V_25C | recovery | RESET_B | rising | 0.3294 | 0.3294 | 587.5 |
-| typ_1p20V_25C | removal | RESET_B | rising | 0.3294 | 0.3294 | -518.8 |
-| slow_1p08V_125C | setup | D | rising | 0.3294 | 0.3294 | 106.2 |
-| slow_1p08V_125C | setup | D | falling | 0.3294 | 0.3294 | 12.5 |
-| slow_1p08V_125C | hold | D | rising | 0.3294 | 0.3294 | -25.0 |
-| slow_1p08V_125C | hold | D | falling | 0.3294 | 0.3294 | 75.0 |
-| slow_1p08V_125C | recovery | RESET_B | rising | 0.3294 | 0.3294 | 850.0 |
-| slow_1p08V_125C | removal | RESET_B | rising | 0.3294 | 0.3294 | -781.2 |
+The max_transition of each input bounds the slews at which STA reads these tables.
+
+| Corner | D max_transition (ns) | CLK max_transition (ns) | RESET_B max_transition (ns) |
+|---|---|---|---|
+| typ_1p20V_25C | 0.3294 | 0.3294 | 0.3294 |
+| slow_1p08V_125C | 0.3294 | 0.3294 | 0.3294 |
+
+| Corner | Check | Pin | Pin edge | CLK slew (ns) | Pin slew (ns) | Value (ps) | Least (ps) | Greatest (ps) |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | setup | D | rising | 0.1740 | 0.1740 | 50.0 | -51.0 | 152.0 |
+| typ_1p20V_25C | setup | D | falling | 0.1740 | 0.1740 | 14.0 | -105.0 | 133.0 |
+| typ_1p20V_25C | hold | D | rising | 0.1740 | 0.1740 | -22.0 | -130.0 | 88.0 |
+| typ_1p20V_25C | hold | D | falling | 0.1740 | 0.1740 | 26.0 | -78.0 | 136.0 |
+| typ_1p20V_25C | recovery | RESET_B | rising | 0.1740 | 0.1740 | 487.0 | 422.0 | 564.0 |
+| typ_1p20V_25C | removal | RESET_B | rising | 0.1740 | 0.1740 | -469.0 | -559.0 | -395.0 |
+| slow_1p08V_125C | setup | D | rising | 0.1740 | 0.1740 | 86.0 | -36.0 | 207.0 |
+| slow_1p08V_125C | setup | D | falling | 0.1740 | 0.1740 | 36.0 | -96.0 | 165.0 |
+| slow_1p08V_125C | hold | D | rising | 0.1740 | 0.1740 | -42.0 | -171.0 | 91.0 |
+| slow_1p08V_125C | hold | D | falling | 0.1740 | 0.1740 | 33.0 | -80.0 | 159.0 |
+| slow_1p08V_125C | recovery | RESET_B | rising | 0.1740 | 0.1740 | 748.0 | 679.0 | 823.0 |
+| slow_1p08V_125C | removal | RESET_B | rising | 0.1740 | 0.1740 | -703.0 | -796.0 | -632.0 |
 
 ## Minimum pulse widths
 
@@ -65,10 +72,10 @@ Each width is the rise_constraint (high pulse) or fall_constraint (low pulse) of
 
 | Corner | Pin | High pulse (ps) | Low pulse (ps) |
 |---|---|---|---|
-| typ_1p20V_25C | CLK | 158.8 | 372.5 |
-| typ_1p20V_25C | RESET_B |  | 206.2 |
-| slow_1p08V_125C | CLK | 277.5 | 610.0 |
-| slow_1p08V_125C | RESET_B |  | 325.0 |
+| typ_1p20V_25C | CLK | 158.0 | 370.0 |
+| typ_1p20V_25C | RESET_B |  | 209.0 |
+| slow_1p08V_125C | CLK | 262.0 | 595.0 |
+| slow_1p08V_125C | RESET_B |  | 349.0 |
 
 ## Internal energy
 
