@@ -64,7 +64,7 @@ build/extracted/%.spice: build/gds/%.gds netlists/%.spice $(CONFIG)
 	test -s $@
 
 # characterisation, one Liberty per corner
-build/lib/hiward_%.lib: $(EXTRACTED) $(LAYOUTS) hiward/characterise.py hiward/function.py hiward/library.py hiward/gds.py hiward/liberty.py hiward/bench.py hiward/spice.py $(wildcard benches/*.sp) signoff/hiward.limits.toml $(CELLS:%=cells/%/cell.toml) | $(VENV)/.installed
+build/lib/hiward_%.lib: $(EXTRACTED) $(LAYOUTS) hiward/characterise.py hiward/sequential.py hiward/constraints.py hiward/edges.py hiward/function.py hiward/library.py hiward/gds.py hiward/liberty.py hiward/bench.py hiward/spice.py $(wildcard benches/*.sp) signoff/hiward.limits.toml $(CELLS:%=cells/%/cell.toml) | $(VENV)/.installed
 	$(PYTHON) -m hiward.characterise --corner $* --jobs $(JOBS) --out $@ $(CELLS)
 
 # abstract and model

@@ -13,7 +13,7 @@ TABLE_POINT = (2, 2)
 
 # Setup, hold, recovery and removal are tables over the clock's and the pin's slew up to the inputs'
 # max_transition. The limits bend with both slews, so the grid is dense enough that a table read
-# between its entries stays within 5% or 2 ps of the limit.
+# between its entries stays within 5% or 2 ps of the limit (reports/constraint_grid.md).
 CONSTRAINT_SLEWS = (0.0186, 0.0966, 0.174, 0.2517, 0.3294)
 MAX_TRANSITION = CONSTRAINT_SLEWS[-1]
 

@@ -80,7 +80,7 @@ def arc_delays(timing, library, where):
 # Scalar limits
 
 def scalar_time(table, what, cell, library):
-    """Return a scalar constraint in ns."""
+    """Return a scalar or one-entry limit in ns, such as a pulse width, which cannot be negative."""
     where = f"{library.path}:{table.line}: cell {cell.name}, {what}"
     if len(table.index_1) > 1 or len(table.index_2) > 1:
         raise VerilogError(f"{where} is indexed; only a scalar or a single entry is modelled")

@@ -160,6 +160,8 @@ WIDTHS = {
 
 # slews of the clock and of the pin at each corner, each between two entries of the tables
 POINTS = {"typ_1p20V_25C": (0.0576, 0.2906), "slow_1p08V_125C": (0.2134, 0.1353)}
+
+
 def wave(name, steps, start=0):
     """Return a PWL source through (middle time in ns, level, ramp in ns) steps."""
     points = [(0.0, start)]
@@ -250,17 +252,17 @@ def tolerance(value_ps):
 
 
 def probe_plan(corner):
-    """Return each probe of a corner as (name, check, Q's value, judge, Liberty value in ps, clock and pin ramp)."""
+    """Return each probe of a corner as (check, Q's value, judge, Liberty value in ps, clock and pin ramp)."""
     library = read_liberty(ROOT / f"lib/hiward_{corner}.lib")
     plan = []
     clock, pin_slew = POINTS[corner]
     for check, (pin, timing_type, table, value, judge) in CHECKS.items():
         read = lookup(library, pin, timing_type, table, clock, pin_slew) * 1000
-        plan.append((check, check, value, judge, read, clock / 0.6, pin_slew / 0.6))
+        plan.append((check, value, judge, read, clock / 0.6, pin_slew / 0.6))
     for check, (pin, table, value) in WIDTHS.items():
         (timing,) = library.cells[CELL].pins[pin].pulse_widths
         read = timing.tables[table].values[0][0] * library.time_ns * 1000
-        plan.append((check, check, value, "reach", read, FAST / 0.6, FAST / 0.6))
+        plan.append((check, value, "reach", read, FAST / 0.6, FAST / 0.6))
     return plan
 
 
@@ -271,12 +273,12 @@ def probes(tmp_path_factory):
     jobs = {}
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
         for corner in CORNERS:
-            for name, check, value, judge, read, clock_ramp, pin_ramp in probe_plan(corner):
+            for check, value, judge, read, clock_ramp, pin_ramp in probe_plan(corner):
                 margin = tolerance(read)
                 margins = {"high": read + margin, "low": read - margin}
-                folder = tmp_path_factory.mktemp(f"{corner}_{name}")
-                print(f"starting the {name} probe at {corner} in {folder}", flush=True)
-                jobs[corner, name] = (read, margin, margins, pool.submit(
+                folder = tmp_path_factory.mktemp(f"{corner}_{check}")
+                print(f"starting the {check} probe at {corner} in {folder}", flush=True)
+                jobs[corner, check] = (read, margin, margins, pool.submit(
                     run_probe, corner, check, value, judge, margins, clock_ramp, pin_ramp, folder))
         return {key: (read, margin, margins, future.result()) for key, (read, margin, margins, future) in jobs.items()}
 

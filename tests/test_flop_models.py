@@ -374,7 +374,10 @@ def test_model_loads_holds_and_clears_at_the_table_delays(tmp_path):
      "clear 'RESET_B' is not the inverse of an input pin"),
     ("flop_clear_no_fall.lib", "timing_type : clear;\n        cell_fall (hiward_delay_4x4)",
      "timing_type : clear;\n        cell_fall_gone (hiward_delay_4x4)", "arc RESET_B to Q: arc has no cell_fall table"),
-], ids=["no_next_state", "no_clock", "empty_recovery", "output_data", "enable", "clear_high", "clear_no_fall"])
+    ("flop_setup_template.lib", "variable_1 : related_pin_transition;", "variable_1 : input_net_transition;",
+     "template 'hiward_constraint_2x2' is not indexed by the related and the constrained pin's transition"),
+], ids=["no_next_state", "no_clock", "empty_recovery", "output_data", "enable", "clear_high", "clear_no_fall",
+        "setup_template"])
 def test_garbled_flop_fails_naming_the_file(tmp_path, name, old, new, words):
     path = variant(tmp_path, name, old, new)
     with pytest.raises((LibertyError, VerilogError)) as caught:

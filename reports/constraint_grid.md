@@ -4,7 +4,7 @@ The setup and hold tables of hiward_tmrdfrq_1 bend with both slews, so the grid 
 
 ## The runs
 
-All runs were made on 2026-12-23 on this project's 8-core development machine, on `build/extracted/hiward_tmrdfrq_1.spice` from `signoff extract`, with the decks of hiward/constraints.py in the working tree that became the commit adding this report. Each dense row was one deck with a single CLK slew and every pin slew of its row, with 64.8 fF on Q, the searches' own simulator options and a largest time step of 20 ps. Every entry is the least whole picosecond at which the cell holds by the rule of the README.
+All runs were made on 2026-12-23 on this project's 8-core development machine, on `build/extracted/hiward_tmrdfrq_1.spice` from `signoff extract`, with the decks of hiward/constraints.py in the working tree that became commit 7c6339e. Each dense row was one deck with a single CLK slew and every pin slew of its row, with 64.8 fF on Q, the searches' own simulator options and a largest time step of 20 ps, and with wider brackets around the predictions than 7c6339e has, which changes the number of transients but not the entries. Every entry is the least whole picosecond at which the cell holds by the rule of the README.
 
 | Run | Corner | CLK and pin slews (ns) | Checks | Entries |
 |---|---|---|---|---|

@@ -5,7 +5,7 @@ TMR D flip-flop with active-low reset, X1. The output follows Q = IQ, the state 
 
 ## Sources
 
-Every figure of a corner is read from that corner's Liberty, whose first line says how it was written. `make` writes each Liberty with `python -m hiward.characterise --corner CORNER`, which runs ngspice on `build/extracted/hiward_tmrdfrq_1.spice` from `signoff extract`, and reports/ci_time.md names the run that made the committed files. The area is the prBoundary (189/4) of `build/gds/hiward_tmrdfrq_1.gds`. This page was written by `make datasheets` on commit 90d0ad5 with local changes, 2026-12-23.
+Every figure of a corner is read from that corner's Liberty, whose first line says how it was written. `make` writes each Liberty with `python -m hiward.characterise --corner CORNER`, which runs ngspice on `build/extracted/hiward_tmrdfrq_1.spice` from `signoff extract`, and reports/ci_time.md names the run that made the committed files. The area is the prBoundary (189/4) of `build/gds/hiward_tmrdfrq_1.gds`. This page was written by `make datasheets` on commit 7c6339e, 2026-12-23.
 
 | Corner | Liberty | First line of the Liberty |
 |---|---|---|
