@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the first release was reviewed before design work began and was read a second time against the specification. A third round followed the change to both half rows. Every fault that these rounds found is listed below with the case that fails, the fix now in the plan and the test or run that covers it. Rows D1 to D9 come from the first round, D10 and D11 from the second, D12 from the layout of the first cell and D13 and D14 from the review of the half-row change. Rows D15 to D21 come from a round on the hardening deck, which read its issue and the plan and ran probe layouts through the built deck. Rows D22 to D26 come from a review of the TMR flip-flop and the copy rules, which worked their budgets and geometric limits with numbers from the kit's LEF and CDL, the generator's constants and Magic's SG13G2 capacitances. Row D27 comes from the characterised TMR flip-flop. Where the part that a row covers is not built yet, the row names its entry in signoff/pending, which stays there until the part is built and passes.
+The plan of the first release was reviewed before design work began and was read a second time against the specification. A third round followed the change to both half rows. Every fault that these rounds found is listed below with the case that fails, the fix now in the plan and the test or run that covers it. Rows D1 to D9 come from the first round, D10 and D11 from the second, D12 from the layout of the first cell and D13 and D14 from the review of the half-row change. Rows D15 to D21 come from a round on the hardening deck, which read its issue and the plan and ran probe layouts through the built deck. Rows D22 to D26 come from a review of the TMR flip-flop and the copy rules, which worked their budgets and geometric limits with numbers from the kit's LEF and CDL, the generator's constants and Magic's SG13G2 capacitances. Row D27 comes from the characterised TMR flip-flop, and D28 from probes of the filter in the register bank and of the flip-flop's copies. Where the part that a row covers is not built yet, the row names its entry in signoff/pending, which stays there until the part is built and passes.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,8 @@ The plan of the first release was reviewed before design work began and was read
      - high
      - 5 by 5 tables to a 0.3294 ns max_transition, searched to 1 ps.
      - tests/test_constraint_slews.py
+   * - D28
+     - Filter thresholds lack conditions: in the bank at the slow corner, a high pulse under 400 ps misses X. Equal-length copy routes differ in capacitance.
+     - medium
+     - Stated in the README, the first also in the datasheet.
+     - No test; hiward:spec:tmrdfrq_copy_spread.

@@ -1065,10 +1065,11 @@ def page(cell_name, cell, corners, gds, width, height, kit, sources, run=None, f
     # pulse thresholds of a filter
     if filters:
         pin, output = cell["inputs"][0], cell["outputs"][0]
+        conditions = " ".join(cell["filter"]["conditions"].split())
         lines += ["", "## Pulse thresholds", "",
                   f"A pulse on {pin} narrower than its threshold never reaches {output}. The high and low pulse "
                   f"thresholds are the rise_constraint and fall_constraint of the min_pulse_width group of "
-                  f"{pin}, and the skew is their difference over their mean.", ""]
+                  f"{pin}, and the skew is their difference over their mean. {conditions}", ""]
         rows = [(name, number(data["thresholds"]["high"]), number(data["thresholds"]["low"]),
                  number(data["thresholds"]["skew"])) for name, data in corners.items()]
         lines += table(("Corner", "High pulse (ps)", "Low pulse (ps)", "Skew (%)"), rows)
@@ -1482,6 +1483,10 @@ def build(cell_name, libraries, gds, cell_path, kit_dir, run=None, kit_spice=KIT
     is_filter = "filter" in cell
     if is_filter and (inputs, outputs) != (["A"], ["X"]):
         raise DatasheetError(f"{cell_path}: a filter has input A and output X, not {inputs} and {outputs}")
+    conditions = cell["filter"].get("conditions") if is_filter and isinstance(cell["filter"], dict) else None
+    if is_filter and (not isinstance(conditions, str) or not conditions.strip()):
+        raise DatasheetError(f"{cell_path}: [filter] needs conditions, the sentences that say where the "
+                             f"thresholds hold")
     for data in corners.values() if is_filter else ():
         data["thresholds"] = filter_thresholds(data["library"], cell_name, "A")
 

@@ -436,6 +436,17 @@ def test_filter_page_gives_each_kit_filter_in_order(tmp_path, filter_gds, monkey
     assert rows[2][7:] == ["330.0", "300.0", "9.5 |"]
     assert "`benches/filter1.sp`" in text and "on the kit's schematic netlists" in text
     assert "written by `make datasheets` on the test run." in text
+    assert "difference over their mean. They hold on the bench of this case.\n" in text
+
+
+@pytest.mark.parametrize("conditions", ["", 'conditions = "  "\n', "conditions = 30\n"])
+def test_filter_without_its_conditions_stops_the_page(tmp_path, filter_gds, conditions):
+    text = (CASES / "datasheet_filter1.toml").read_text()
+    start = text.index("conditions = ")
+    toml = tmp_path / "cell.toml"
+    toml.write_text(text[:start] + conditions + text[text.index("\n", start) + 1:])
+    with pytest.raises(DatasheetError, match="cell.toml: \\[filter\\] needs conditions"):
+        datasheet.build(FILTER, dict(FILTER_LIBS), filter_gds, toml, datasheet.KIT_LIB_DIR, "the test run")
 
 
 def test_bench_without_a_threshold_stops_the_page(tmp_path, filter_gds):

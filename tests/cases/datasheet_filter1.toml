@@ -8,3 +8,4 @@ ports = ["A", "X", "VDD", "VSS"]
 [filter]
 deck = "benches/filter1.sp"
 bench = "filter1"
+conditions = "They hold on the bench of this case."

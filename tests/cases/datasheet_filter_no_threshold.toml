@@ -8,3 +8,4 @@ ports = ["A", "X", "VDD", "VSS"]
 [filter]
 deck = "tests/cases/datasheet_filter_no_threshold.sp"
 bench = "filter1"
+conditions = "They hold on the bench of this case."

@@ -23,8 +23,9 @@ Each run started from a fresh clone of its commit on this project's 8-core AMD E
 | 31d5b9e | 2026-12-23 | 2 | 32 min 14 s | | | | | | |
 | 90a0244 | 2026-12-23 | 2 | 31 min 1 s | | | | 561 | 8 | 706 |
 | 7c6339e | 2026-12-23 | 2 | 43 min 47 s | 208 s | 417.9 s | arcs, 206 s | 615 | 9 | 706 |
+| 01bedd5 | 2026-12-23 | 2 | 42 min 22 s | 223 s | 410.6 s | arcs, 218 s | 616 | 9 | 706 |
 
-A run from a fresh clone of abedf91, which added the sliced generator, failed after 14 min 29 s in signoff's faults check, because the planted patch of hw_ring no longer applied to the changed generator. 0e38ee6 rewrote the patches and added a test that every patch applies without fuzz. The figures of 31d5b9e and 90a0244 are those that the closing note of the session that ran them gives, and the rest of those runs was not kept. The landing of 90a0244 passed CI in 1196 s on the landing machine, whose cores are not recorded.
+A run from a fresh clone of abedf91, which added the sliced generator, failed after 14 min 29 s in signoff's faults check, because the planted patch of hw_ring no longer applied to the changed generator. 0e38ee6 rewrote the patches and added a test that every patch applies without fuzz. The figures of 31d5b9e and 90a0244 are those that the closing note of the session that ran them gives, and the rest of those runs was not kept. The landing of 90a0244 passed CI in 1196 s and that of 01bedd5 in 1302 s on the landing machine, whose cores are not recorded.
 
 The expected failures are the listed misses: maj3_1_input_loads on c448866 to ec9663a, then kit_voter_rise_delay, maj3_1_energy at both corners from 16c9aa5 on, filter1_pathpulse_icarus twice from a8310a6 on, tmrdfrq_1_area once and tmrdfrq_1_delay at both corners from 95bcaee on, and tmrdfrq_1_pulse_width_slews from 7c6339e on. The tests of 7da0b92 and later include the hardening deck on its drawn cases, on hiward_maj3_1 with the three planted faults and on every cell of sg13g2_stdcell, and those of 21375d4 and later the second simulations of energy, leakage and the kit-built voter.
 
@@ -65,6 +66,8 @@ The library takes 78 runs per corner from e0edfd6 on, 156 at both corners agains
 | four cells | slow_1p08V_125C | 78 | 488.0 s | 95bcaee |
 | four cells, constraint tables | typ_1p20V_25C | 78 | 786.3 s | 7c6339e |
 | four cells, constraint tables | slow_1p08V_125C | 78 | 832.4 s | 7c6339e |
+| four cells, constraint tables | typ_1p20V_25C | 78 | 814.1 s | 01bedd5 |
+| four cells, constraint tables | slow_1p08V_125C | 78 | 732.1 s | 01bedd5 |
 
 From 7c6339e on the characterisation of both corners takes 27 minutes on two cores, over its budget of 20 minutes, and CI takes 44 minutes. Against the run of 95bcaee, the constraint tables of hiward_tmrdfrq_1 added 4.7 minutes to the typical corner and 5.7 minutes to the slow one.
 

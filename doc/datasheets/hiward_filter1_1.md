@@ -5,7 +5,7 @@ Delay filter, class 1, X1. The output follows X = A.
 
 ## Sources
 
-Every figure of a corner is read from that corner's Liberty, whose first line says how it was written. `make` writes each Liberty with `python -m hiward.characterise --corner CORNER`, which runs ngspice on `build/extracted/hiward_filter1_1.spice` from `signoff extract`, and reports/ci_time.md names the run that made the committed files. The area is the prBoundary (189/4) of `build/gds/hiward_filter1_1.gds`. This page was written by `make datasheets` on commit e0edfd6, 2026-12-23.
+Every figure of a corner is read from that corner's Liberty, whose first line says how it was written. `make` writes each Liberty with `python -m hiward.characterise --corner CORNER`, which runs ngspice on `build/extracted/hiward_filter1_1.spice` from `signoff extract`, and reports/ci_time.md names the run that made the committed files. The area is the prBoundary (189/4) of `build/gds/hiward_filter1_1.gds`. This page was written by `make datasheets` on commit 01bedd5 with local changes, 2026-12-23.
 
 | Corner | Liberty | First line of the Liberty |
 |---|---|---|
@@ -38,7 +38,7 @@ Each delay is cell_rise or cell_fall read at the middle entry of index_1 (input 
 
 ## Pulse thresholds
 
-A pulse on A narrower than its threshold never reaches X. The high and low pulse thresholds are the rise_constraint and fall_constraint of the min_pulse_width group of A, and the skew is their difference over their mean.
+A pulse on A narrower than its threshold never reaches X. The high and low pulse thresholds are the rise_constraint and fall_constraint of the min_pulse_width group of A, and the skew is their difference over their mean. The thresholds hold for the bench's 30 ps edges on A into 10 fF on X, and they grow with the load on X and with slower edges on A. In the register bank hiward_bank at the slow corner, with a kit sg13g2_buf_1 driving A and X driving D of one hiward_tmrdfrq_1 and A1 of three sg13g2_mux2_1, the high-pulse threshold is above the class limit of 400 ps.
 
 | Corner | High pulse (ps) | Low pulse (ps) | Skew (%) |
 |---|---|---|---|
