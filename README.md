@@ -50,7 +50,7 @@ The testbench tests/block/hiward_bank_tb.v runs on the kit's Verilog models and 
 
 A delay filter passes a level on A to X only once A has held it for the filter's threshold. hiward_filter1_1 delays A by two inverters into Ad and compares A with Ad in a C-element, which takes their value once both agree and holds otherwise. A pulse narrower than the line's delay ends before Ad arrives, so the C-element never sees both inputs agree on the new value.
 
-The threshold is measured by benches/filter1.sp, a plain ngspice deck that is the [[bench]] named filter1 of signoff/hiward.toml, on the extracted netlist at each corner. It drives one instance with a high pulse and another with a low pulse, each measured between the middles of its two 30 ps edges into 10 fF. A first pair of runs checks that a 1056 ps pulse reaches X and a 32 ps pulse does not, where reaching means that X crosses half the supply. Ten bisection steps then narrow each threshold to 1 ps. The deck prints filter1.threshold_ps once for each polarity, so signoff's spec check holds both against the class limits (200 to 400 ps), as well as filter1.skew_pct (at most 10%) and the delay from A to X for a rising and a falling level held for 2 ns. Both thresholds, and the min_pulse_width that the Liberty takes from them, hold for these 30 ps edges into 10 fF: a threshold grows with the load on X and with slower edges on A. In the register bank at the slow corner, where a kit sg13g2_buf_1 drives A and X drives D of one hiward_tmrdfrq_1 and A1 of three sg13g2_mux2_1, the high-pulse threshold is above the class limit of 400 ps. A bracket that does not hold prints no threshold, so the spec check fails.
+The threshold is measured by benches/filter1.sp, a plain ngspice deck that is the [[bench]] named filter1 of signoff/hiward.toml, on the extracted netlist at each corner. It drives one instance with a high pulse and another with a low pulse, each measured between the middles of its two 30 ps edges into 10 fF. A first pair of runs checks that a 1056 ps pulse reaches X and a 32 ps pulse does not, where reaching means that X crosses half the supply. Ten bisection steps then narrow each threshold to 1 ps. The deck prints filter1.threshold_ps once for each polarity, so signoff's spec check holds both against the class limits (200 to 400 ps), as well as filter1.skew_pct (at most 10%) and the delay from A to X for a rising and a falling level held for 2 ns. Both thresholds, and the min_pulse_width that the Liberty takes from them, hold for these 30 ps edges into 10 fF: a threshold grows with the load on X and with slower edges on A. In the register bank at the slow corner, where a kit sg13g2_buf_1 drives A and X drives D of one hiward_tmrdfrq_1 and A1 of three sg13g2_mux2_1, the high-pulse threshold is above the class limit of 400 ps. A probe deck on the extracted netlists of 01bedd5 found this, and no test holds it. A bracket that does not hold prints no threshold, so the spec check fails.
 
 The characteriser runs the same deck at each corner and writes the two thresholds into the Liberty as a min_pulse_width group of A, the high pulse as its rise_constraint and the low pulse as its fall_constraint. The Verilog model sets PATHPULSE$A$X to the narrower of the two at the typical corner. signoff's arcs check notes the min_pulse_width of the filter as not simulated, since a buffer has no input sequence that shows it, so tests/test_filter_pulses.py stands in for it. It drives the extracted filter at each corner with pulses 5% under and 5% over each Liberty threshold, measured back from the waveforms, and expects X to stay under half the supply on the narrow ones and to cross it and return on the wide ones. Icarus 13.0 ignores PATHPULSE$ and rejects every pulse shorter than the path delay, as for an inertial delay, so in Icarus the model also rejects pulses between the threshold and the path delay. tests/test_pulse_width.py keeps that case as an expected failure, and signoff/pending lists it as miss:filter1_pathpulse_icarus.
 
