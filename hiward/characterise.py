@@ -11,7 +11,7 @@ from itertools import product
 from pathlib import Path
 
 from hiward import bench, liberty, library, sequential, spice
-from hiward.edges import MEASURES, edge_figures, edge_measures, swing_error
+from hiward.edges import HIGH_SHARE, LOW_SHARE, MEASURES, edge_figures, edge_measures, ramp_of, swing_error
 from hiward.function import read_function
 from hiward.spice import SimulationError
 
@@ -19,10 +19,6 @@ from hiward.spice import SimulationError
 SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
 LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)
 
-# The 20-80 part of a straight 0-100 ramp is 0.6 of its length.
-SLEW_SHARE = 0.6
-LOW_SHARE = 0.2
-HIGH_SHARE = 0.8
 
 # Transient timing in ns. Each edge gets a window that grows with the load,
 # and an output that has not settled by its end stops the run.
@@ -335,7 +331,7 @@ def control(lines):
 
 def edge_times(slew, load):
     """Return the ramp and the start of the rising edge, the falling edge and the stop, in ns."""
-    ramp = slew / SLEW_SHARE
+    ramp = ramp_of(slew)
     settle = SETTLE + SETTLE_PER_PF * load
     fall = START + ramp + settle
     return ramp, START, fall, fall + ramp + settle
@@ -394,7 +390,7 @@ def state_deck(cell, corner, output, pin, arc, slew):
     lines = header(cell, corner, title)
 
     # The side inputs leave the forcing vector at START, and pin moves once the cell has settled.
-    ramp = slew / SLEW_SHARE
+    ramp = ramp_of(slew)
     settle = SETTLE + SETTLE_PER_PF * LOADS[0]
     edge = START + ramp + settle
     old = 0 if in_edge == "rise" else 1
@@ -427,7 +423,7 @@ def state_deck(cell, corner, output, pin, arc, slew):
 def state_point(values, index, corner, slew, load, in_edge, out_edge):
     """Turn one load's measurements of a state cell's edge into delay, slew, energy and pin charge."""
     vdd = corner.vdd
-    ramp = slew / SLEW_SHARE
+    ramp = ramp_of(slew)
     length = (ramp + SETTLE + SETTLE_PER_PF * load) * 1e-9
     key = f"e{index}"
     error = swing_error(values, key, vdd, out_edge == "rise", SETTLED_SHARE)
@@ -445,7 +441,7 @@ def state_leakage_deck(cell, corner):
     """
     vdd = corner.vdd
     lines = header(cell, corner, f"{cell.name} leakage per stable state, {corner.name}")
-    ramp = SLEWS[0] / SLEW_SHARE
+    ramp = ramp_of(SLEWS[0])
     steps = [f"tran {LEAKAGE_STOP / 1000:.6g} {LEAKAGE_STOP:.6g} 0 {LEAKAGE_STOP / 100:.6g}"]
     window = f"from={LEAKAGE_STOP * 0.99:.6g} to={LEAKAGE_STOP:.6g}"
     names = []

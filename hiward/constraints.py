@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+from hiward.edges import ramp_of
+
 # A check holds where Q reaches its value within this share more than its clock-to-Q delay with
 # ample margin, and stays there.
 PUSH_OUT = 0.10
@@ -37,8 +39,7 @@ WIDENINGS = 6
 OPTIONS = ".option chgtol=1e-16 trtol=1 reltol=1e-3"
 
 # transient timing in ns
-SLEW_SHARE = 0.6
-FAST_RAMP = 0.0186 / SLEW_SHARE
+FAST_RAMP = ramp_of(0.0186)
 RELEASE = 0.1
 PRELOAD = 1.5
 PRELOAD_HIGH = 0.6
@@ -86,10 +87,6 @@ def width_checks(flop):
 
 
 # sources
-
-def ramp_of(slew):
-    return slew / SLEW_SHARE
-
 
 @dataclass(frozen=True)
 class Timeline:

@@ -2,6 +2,16 @@
 
 MEASURES = ("d", "s", "qi", "qs", "ii", "is", "vb", "ve")
 
+# The 20-80 part of a straight 0-100 ramp is 0.6 of its length.
+SLEW_SHARE = 0.6
+LOW_SHARE = 0.2
+HIGH_SHARE = 0.8
+
+
+def ramp_of(slew):
+    """Return the length of a straight 0-100 ramp whose 20-80 part is slew."""
+    return slew / SLEW_SHARE
+
 
 def edge_measures(key, inp, out, source, in_edge, out_edge, levels, begin, end, after=False):
     """Return the meas lines of one input edge: delay, output slew, pin and supply charge, end currents, levels.

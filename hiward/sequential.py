@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from itertools import product
 
 from hiward import constraints, edges, liberty
-from hiward.edges import MEASURES
+from hiward.edges import HIGH_SHARE, LOW_SHARE, MEASURES, ramp_of
 
 # 4 by 4 grid, whose upper middle entries are the table point of the 5 by 5 cells
 SLEWS = (0.0186, 0.0966, 0.3294, 1.263)
@@ -17,9 +17,6 @@ TABLE_POINT = (2, 2)
 CONSTRAINT_SLEWS = (0.0186, 0.0966, 0.174, 0.2517, 0.3294)
 MAX_TRANSITION = CONSTRAINT_SLEWS[-1]
 
-SLEW_SHARE = 0.6
-LOW_SHARE = 0.2
-HIGH_SHARE = 0.8
 SETTLE = 2.5
 SETTLE_PER_PF = 30.0
 MAX_STEP = 0.02
@@ -59,10 +56,6 @@ def read_flop(table, inputs, where):
 
 
 # sources
-
-def ramp_of(slew):
-    return slew / SLEW_SHARE
-
 
 def settle_of(load):
     return SETTLE + SETTLE_PER_PF * load
