@@ -17,7 +17,7 @@ from hiward import bench, spice
 from hiward.function import read_function
 from hiward.gds import open_cell
 from hiward.library import read_toml
-from hiward.liberty import EVEN_AXIS, TABLE_POINT, LibertyError, middle, middle_entry, read_liberty
+from hiward.liberty import EVEN_AXIS, TABLE_POINT, LibertyError, constraint_entry, middle, middle_entry, read_liberty
 from hiward.runs import RunError, run_name
 from hiward.spice import SimulationError
 
@@ -297,10 +297,10 @@ def _constraint(library, table, what, where):
     least and greatest entries in ns."""
     if not table.index_1 or not table.index_2:
         raise DatasheetError(f"{where}:{table.line}: {what} is not indexed by the slew of both pins")
-    variables = library.templates.get(table.template, {})
-    value, related, constrained = middle_entry(table)
-    if variables.get("variable_1") == "constrained_pin_transition":
-        related, constrained = constrained, related
+    try:
+        value, related, constrained = constraint_entry(table, library.templates, where)
+    except LibertyError as error:
+        raise DatasheetError(f"{error} ({what})") from None
     entries = [entry for row in table.values for entry in row]
     unit = library.time_ns
     return value * unit, related * unit, constrained * unit, min(entries) * unit, max(entries) * unit

@@ -661,6 +661,28 @@ def middle_entry(table):
     return table.values[row][column], table.index_1[row], table.index_2[column]
 
 
+CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
+
+
+def constraint_entry(table, templates, where):
+    """Return a constraint table's value at the table point and the related and the constrained pin's
+    transition there, in the library's units; both transitions are None for a scalar.
+
+    An indexed table's template must name both transitions, in either order.
+    """
+    if not table.index_1 and not table.index_2:
+        return table.values[0][0], None, None
+    template = templates.get(table.template) or {}
+    variables = (template.get("variable_1"), template.get("variable_2"))
+    if sorted(variables, key=str) != sorted(CONSTRAINT_VARIABLES) or not table.index_1 or not table.index_2:
+        raise LibertyError(f"{where}:{table.line}: template '{table.template}' is not indexed by the related and "
+                           f"the constrained pin's transition")
+    value, first, second = middle_entry(table)
+    if variables[0] == "constrained_pin_transition":
+        first, second = second, first
+    return value, first, second
+
+
 # Library view
 
 def _numbers(text, path, line, what):

@@ -6,7 +6,8 @@ from itertools import product
 from pathlib import Path
 
 from hiward.function import read_function
-from hiward.liberty import CONSTRAINT_TABLES, EVEN_AXIS, TABLE_POINT, LibertyError, middle_entry, read_liberty
+from hiward.liberty import (CONSTRAINT_TABLES, EVEN_AXIS, TABLE_POINT, LibertyError, constraint_entry, middle_entry,
+                            read_liberty)
 
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
@@ -92,15 +93,10 @@ def scalar_time(table, what, cell, library):
 
 def constraint_point(table, what, cell, library):
     """Return a setup, hold, recovery or removal in ns: a scalar, or a table's entry at its table point."""
-    where = f"{library.path}:{table.line}: cell {cell.name}, {what}"
-    if len(table.index_1) <= 1 and len(table.index_2) <= 1:
-        return table.values[0][0] * library.time_ns
-    template = library.templates.get(table.template)
-    variables = {template["variable_1"], template["variable_2"]} if template else set()
-    if variables != {"related_pin_transition", "constrained_pin_transition"}:
-        raise VerilogError(f"{where}: template '{table.template}' is not indexed by the related and the "
-                           f"constrained pin's transition")
-    value, _, _ = middle_entry(table)
+    try:
+        value, _, _ = constraint_entry(table, library.templates, library.path)
+    except LibertyError as error:
+        raise VerilogError(f"{error} (cell {cell.name}, {what})") from None
     return value * library.time_ns
 
 

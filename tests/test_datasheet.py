@@ -681,6 +681,17 @@ def test_flop_constraint_table_gives_its_middle_entry_and_range(tmp_path):
     assert (found["least"], found["greatest"]) == (pytest.approx(-60.0), pytest.approx(90.0))
 
 
+def test_flop_constraint_table_without_both_transitions_fails(tmp_path):
+    text = FLOP_LIBS[CORNERS[0]].read_text()
+    line = "    variable_1 : related_pin_transition;\n"
+    assert text.count(line) == 1
+    path = tmp_path / "setup_template.lib"
+    path.write_text(text.replace(line, "    variable_1 : input_net_transition;\n"))
+    with pytest.raises(DatasheetError, match=r"setup_template.lib:\d+: template 'hiward_constraint_\w+' is not "
+                                             r"indexed by the related and the constrained pin's transition"):
+        flop_figures(path)
+
+
 def test_flop_input_without_max_transition_fails(tmp_path):
     text = FLOP_LIBS["typ_1p20V_25C"].read_text()
     start = text.index("    pin (D) {")
